@@ -1,0 +1,47 @@
+PYTHON ?= .venv/bin/python
+BASE_PYTHON ?= python3
+CARGO ?= cargo
+SIGNOFF ?= signoff
+SIGNOFF_FLAGS ?=
+CONFIG := signoff/domino.toml
+DOMINO := target/release/domino
+
+# The solve stage runs the z3 bridge with this interpreter.
+export DOMINO_PYTHON := $(PYTHON)
+
+.PHONY: all venv build cells extract signoff test lef
+
+# The steps of all run one after another, in the order given.
+.NOTPARALLEL:
+
+all: venv build cells extract signoff
+
+venv: .venv/installed
+
+.venv/installed: requirements.txt
+	$(BASE_PYTHON) -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+build:
+	$(CARGO) build --release
+
+cells: build
+	$(DOMINO) build all
+
+extract:
+	$(SIGNOFF) extract $(CONFIG)
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
+
+test: venv
+	$(CARGO) test --release
+	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"
+	@sed -e '/^#/d' -e '/^$$/d' signoff/pending
+
+# Run this only after a deliberate rebuild, since the rebuilt check compares lef/ with build/lef/.
+lef:
+	mkdir -p lef
+	cp build/lef/*.lef lef/

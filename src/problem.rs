@@ -1,0 +1,453 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+
+use serde::{Deserialize, Serialize};
+
+use crate::cdl::{self, Polarity};
+use crate::rules::Rules;
+use crate::template::Template;
+
+/// Every length the later stages need, in nanometres, derived from the kit's rules and the row template.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Geometry {
+    pub height: i64,
+    pub site: i64,
+    pub slot_pitch: i64,
+    pub rail_half: i64,
+    pub contact: i64,
+    pub contact_space: i64,
+    pub activ_enclosure: i64,
+    pub poly_enclosure: i64,
+    pub activ_space: i64,
+    pub gate_endcap: i64,
+    pub poly_space: i64,
+    pub poly_to_activ: i64,
+    pub poly_area: i64,
+    pub m1_space: i64,
+    pub m1_endcap: i64,
+    pub m1_area: i64,
+    pub via: i64,
+    pub via_space: i64,
+    pub m1_via_enclosure: i64,
+    pub m1_via_endcap: i64,
+    pub m2_width: i64,
+    pub m2_space: i64,
+    pub m2_via_enclosure: i64,
+    pub m2_via_endcap: i64,
+    pub m2_area: i64,
+    pub node_half_height: i64,
+    pub n_activ_bottom: i64,
+    pub p_activ_top: i64,
+    pub n_max_finger: i64,
+    pub p_max_finger: i64,
+    pub levels: Vec<i64>,
+    pub metal1_pitch: i64,
+    pub metal2_pitch: i64,
+}
+
+fn round_down(value: i64, grid: i64) -> i64 {
+    value.div_euclid(grid) * grid
+}
+
+impl Geometry {
+    pub fn derive(rules: &Rules, template: &Template) -> Result<Geometry, String> {
+        let contact = rules.nm("Cnt_a")?;
+        let activ_enclosure = rules.nm("Cnt_c")?;
+        let m1_space = rules.nm("M1_b")?;
+        let m1_endcap = rules.nm("M1_c1")?;
+        let via = rules.nm("V1_a")?;
+        let m1_via_enclosure = rules.nm("V1_c")?;
+        let rail_half = template.rail_width / 2;
+        let poly_pad_half = contact / 2 + rules.nm("Cnt_d")?;
+
+        // Two ways to step from one contact column to the next; the wider sets the slot.
+        let gate_step = rules.nm("Gat_a")? + 2 * rules.nm("Cnt_f")? + contact;
+        let break_step = contact + 2 * activ_enclosure + rules.nm("Act_b")?;
+        let slot_pitch = gate_step.max(break_step);
+
+        // The rows sit as close to the rails as the pSD gate rules and the strap-to-rail space allow.
+        let n_activ_bottom = (template.tap_psd_top + rules.nm("pSD_j")?)
+            .max(template.tap_psd_top + rules.nm("pSD_d")?)
+            .max(rail_half + m1_space - activ_enclosure + m1_endcap);
+        let p_activ_top = (template.pmos_psd_top - rules.nm("pSD_i")?)
+            .min(template.height - rail_half - m1_space + activ_enclosure - m1_endcap);
+
+        // Channel levels are Metal1 tracks with room for a contacted finger on both sides.
+        let node_half_height = via / 2 + m1_via_enclosure;
+        let smallest_finger = 2 * activ_enclosure + contact;
+        let n_room = |y: i64| -> i64 {
+            let metal = y - node_half_height - m1_space - m1_endcap + activ_enclosure;
+            let poly = y - poly_pad_half - rules.nm("Gat_d").unwrap_or(i64::MAX);
+            let contact_on_poly = y - contact / 2 - rules.nm("Cnt_e").unwrap_or(i64::MAX);
+            metal.min(poly).min(contact_on_poly) - n_activ_bottom
+        };
+        let p_room = |y: i64| -> i64 {
+            let metal = y + node_half_height + m1_space + m1_endcap - activ_enclosure;
+            let poly = y + poly_pad_half + rules.nm("Gat_d").unwrap_or(i64::MAX);
+            let contact_on_poly = y + contact / 2 + rules.nm("Cnt_e").unwrap_or(i64::MAX);
+            p_activ_top - metal.max(poly).max(contact_on_poly)
+        };
+        let pitch = template.metal1_pitch;
+        let levels: Vec<i64> = (1..template.height / pitch)
+            .map(|j| j * pitch)
+            .filter(|&y| n_room(y) >= smallest_finger && p_room(y) >= smallest_finger)
+            .collect();
+        if levels.len() < 2 {
+            return Err(format!("the row leaves {} channel levels; two are needed", levels.len()));
+        }
+        let n_max_finger = round_down(n_room(levels[0]), 5);
+        let p_max_finger = round_down(p_room(*levels.last().unwrap()), 5);
+
+        Ok(Geometry {
+            height: template.height,
+            site: template.site_width,
+            slot_pitch,
+            rail_half,
+            contact,
+            contact_space: rules.nm("Cnt_b")?,
+            activ_enclosure,
+            poly_enclosure: rules.nm("Cnt_d")?,
+            activ_space: rules.nm("Act_b")?,
+            gate_endcap: rules.nm("Gat_c")?,
+            poly_space: rules.nm("Gat_b")?,
+            poly_to_activ: rules.nm("Gat_d")?,
+            poly_area: rules.nm2("Gat_e")?,
+            m1_space,
+            m1_endcap,
+            m1_area: rules.nm2("M1_d")?,
+            via,
+            via_space: rules.nm("V1_b")?,
+            m1_via_enclosure,
+            m1_via_endcap: rules.nm("V1_c1")?,
+            m2_width: rules.nm("Mn_a")?,
+            m2_space: rules.nm("Mn_b")?,
+            m2_via_enclosure: rules.nm("Vn_c")?,
+            m2_via_endcap: rules.nm("Vn_c1")?,
+            m2_area: rules.nm2("Mn_d")?,
+            node_half_height,
+            n_activ_bottom,
+            p_activ_top,
+            n_max_finger,
+            p_max_finger,
+            levels,
+            metal1_pitch: template.metal1_pitch,
+            metal2_pitch: template.metal2_pitch,
+        })
+    }
+
+    /// Sites needed for a given number of slots: half a slot of margin on each side.
+    pub fn sites_for(&self, slots: i64) -> i64 {
+        let width = self.slot_pitch * (slots + 1);
+        (width + self.site - 1) / self.site
+    }
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Finger {
+    pub device: String,
+    pub index: i64,
+    pub polarity: Polarity,
+    pub w: i64,
+    pub l: i64,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Problem {
+    pub cell: String,
+    pub kit: String,
+    pub ports: Vec<String>,
+    pub directions: BTreeMap<String, char>,
+    pub labels: Vec<String>,
+    pub power: String,
+    pub ground: String,
+    pub devices: Vec<cdl::Device>,
+    pub fingers: Vec<Finger>,
+    /// Chains of fingers whose order is fixed: fingers of one device, and interchangeable devices.
+    pub ordered: Vec<Vec<usize>>,
+    pub lower_bound_slots: i64,
+    pub lower_bound_sites: i64,
+    pub max_slots: i64,
+    pub geometry: Geometry,
+}
+
+/// The hand-written description of a cell.
+#[derive(Debug, Clone, Deserialize)]
+pub struct CellDescription {
+    pub function: String,
+    pub style: String,
+    pub drive: i64,
+    pub nearest_kit_gate: String,
+    pub release: String,
+    pub keeper: Vec<String>,
+    #[serde(default)]
+    pub interchangeable: Vec<Vec<String>>,
+}
+
+impl CellDescription {
+    pub fn load(path: &Path) -> Result<CellDescription, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
+        toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e))
+    }
+}
+
+const LABELS: [&str; 2] = ["DYN", "N_FOOT"];
+
+pub fn build(
+    subckt: &cdl::Subckt,
+    description: &CellDescription,
+    kit: &str,
+    geometry: Geometry,
+) -> Result<Problem, String> {
+    let cell = &subckt.name;
+    let power = "VDD".to_string();
+    let ground = "VSS".to_string();
+    for rail in [&power, &ground] {
+        if subckt.pininfo.get(rail.as_str()) != Some(&'B') {
+            return Err(format!("{cell}: port {rail} must be present with direction B"));
+        }
+    }
+    for label in LABELS {
+        let used = subckt.devices.iter().any(|d| [&d.drain, &d.gate, &d.source].iter().any(|n| n.as_str() == label));
+        if !used {
+            return Err(format!("{cell}: the schematic has no net {label}"));
+        }
+    }
+    for keeper in &description.keeper {
+        if !subckt.devices.iter().any(|d| &d.name == keeper) {
+            return Err(format!("{cell}: keeper device {keeper} is not in the schematic"));
+        }
+    }
+
+    // Fold devices into fingers that fit their row.
+    let mut fingers = Vec::new();
+    let mut ordered = Vec::new();
+    let mut first_finger: BTreeMap<String, usize> = BTreeMap::new();
+    for device in &subckt.devices {
+        let (body, limit) = match device.polarity {
+            Polarity::Nmos => (&ground, geometry.n_max_finger),
+            Polarity::Pmos => (&power, geometry.p_max_finger),
+        };
+        if &device.body != body {
+            return Err(format!("{cell}: device {} has body {}, not {}", device.name, device.body, body));
+        }
+        let count = device.ng.max((device.w_nm + limit - 1) / limit);
+        let narrowest = 2 * geometry.activ_enclosure + geometry.contact;
+        if device.w_nm / count < narrowest {
+            return Err(format!("{cell}: device {} has fingers of {} nm, narrower than a contacted {} nm", device.name, device.w_nm / count, narrowest));
+        }
+        if device.w_nm % (5 * count) != 0 {
+            return Err(format!("{cell}: device {} of {} nm does not fold into {} fingers on the 5 nm grid", device.name, device.w_nm, count));
+        }
+        let mut chain = Vec::new();
+        for index in 0..count {
+            chain.push(fingers.len());
+            fingers.push(Finger {
+                device: device.name.clone(),
+                index,
+                polarity: device.polarity,
+                w: device.w_nm / count,
+                l: device.l_nm,
+                drain: device.drain.clone(),
+                gate: device.gate.clone(),
+                source: device.source.clone(),
+            });
+        }
+        first_finger.insert(device.name.clone(), chain[0]);
+        if chain.len() > 1 {
+            ordered.push(chain);
+        }
+    }
+
+    // Interchangeable devices keep their order, which breaks the pigeonhole symmetry.
+    let class_of = |gate: &str| -> Option<usize> {
+        description.interchangeable.iter().position(|group| group.iter().any(|p| p == gate))
+    };
+    let mut classes: BTreeMap<String, Vec<&cdl::Device>> = BTreeMap::new();
+    for device in &subckt.devices {
+        let mut terminals = [device.drain.clone(), device.source.clone()];
+        terminals.sort();
+        let gate_key = match class_of(&device.gate) {
+            Some(group) => format!("group{group}"),
+            None => format!("net:{}", device.gate),
+        };
+        let key = format!(
+            "{:?}/{}/{}/{}/{}/{}/{}",
+            device.polarity, device.w_nm, device.l_nm, device.ng, terminals[0], terminals[1], gate_key
+        );
+        classes.entry(key).or_default().push(device);
+    }
+    for members in classes.values() {
+        if members.len() > 1 {
+            ordered.push(members.iter().map(|d| first_finger[&d.name]).collect());
+        }
+    }
+
+    let lower_bound_slots = lower_bound(&fingers);
+    let max_slots = [Polarity::Nmos, Polarity::Pmos]
+        .iter()
+        .map(|p| 2 * fingers.iter().filter(|f| f.polarity == *p).count() as i64)
+        .max()
+        .unwrap_or(0);
+    Ok(Problem {
+        cell: cell.clone(),
+        kit: kit.to_string(),
+        ports: subckt.ports.clone(),
+        directions: subckt.pininfo.clone(),
+        labels: LABELS.iter().map(|s| s.to_string()).collect(),
+        power,
+        ground,
+        devices: subckt.devices.clone(),
+        fingers,
+        ordered,
+        lower_bound_slots,
+        lower_bound_sites: geometry.sites_for(lower_bound_slots),
+        max_slots,
+        geometry,
+    })
+}
+
+/// Slots that a row needs at least: its fingers, plus one break between every two diffusion
+/// chains. A connected diffusion graph with k odd-degree nets needs max(1, k / 2) chains.
+pub fn row_lower_bound(fingers: &[&Finger]) -> i64 {
+    if fingers.is_empty() {
+        return 0;
+    }
+    let mut nets: BTreeSet<&str> = BTreeSet::new();
+    for f in fingers {
+        nets.insert(&f.drain);
+        nets.insert(&f.source);
+    }
+    let nets: Vec<&str> = nets.into_iter().collect();
+    let index = |n: &str| nets.iter().position(|m| *m == n).unwrap();
+    let mut parent: Vec<usize> = (0..nets.len()).collect();
+    fn find(parent: &mut Vec<usize>, i: usize) -> usize {
+        let mut i = i;
+        while parent[i] != i {
+            parent[i] = parent[parent[i]];
+            i = parent[i];
+        }
+        i
+    }
+    let mut degree = vec![0i64; nets.len()];
+    let mut used = vec![false; nets.len()];
+    for f in fingers {
+        let (a, b) = (index(&f.drain), index(&f.source));
+        degree[a] += 1;
+        degree[b] += 1;
+        used[a] = true;
+        used[b] = true;
+        let (ra, rb) = (find(&mut parent, a), find(&mut parent, b));
+        parent[ra] = rb;
+    }
+    let mut odd: BTreeMap<usize, i64> = BTreeMap::new();
+    for i in 0..nets.len() {
+        if used[i] {
+            let root = find(&mut parent, i);
+            *odd.entry(root).or_insert(0) += degree[i] % 2;
+        }
+    }
+    let chains: i64 = odd.values().map(|k| (k / 2).max(1)).sum();
+    fingers.len() as i64 + chains - 1
+}
+
+pub fn lower_bound(fingers: &[Finger]) -> i64 {
+    [Polarity::Nmos, Polarity::Pmos]
+        .iter()
+        .map(|p| row_lower_bound(&fingers.iter().filter(|f| f.polarity == *p).collect::<Vec<_>>()))
+        .max()
+        .unwrap_or(0)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn finger(drain: &str, source: &str) -> Finger {
+        Finger {
+            device: "M".into(),
+            index: 0,
+            polarity: Polarity::Nmos,
+            w: 500,
+            l: 130,
+            drain: drain.into(),
+            gate: "G".into(),
+            source: source.into(),
+        }
+    }
+
+    #[test]
+    fn one_chain_needs_no_break() {
+        // Z-VSS, VSS-NF twice, NF-DYN four times: odd nets Z and VSS only.
+        let mut row = vec![finger("Z", "VSS"), finger("NF", "VSS"), finger("NF", "VSS")];
+        for _ in 0..4 {
+            row.push(finger("DYN", "NF"));
+        }
+        let refs: Vec<&Finger> = row.iter().collect();
+        assert_eq!(row_lower_bound(&refs), 7);
+    }
+
+    #[test]
+    fn odd_nets_force_breaks() {
+        // Three separate devices: three components, each a chain of its own.
+        let row = [finger("A", "B"), finger("C", "D"), finger("E", "F")];
+        let refs: Vec<&Finger> = row.iter().collect();
+        assert_eq!(row_lower_bound(&refs), 5);
+
+        // A star of three devices on X has four odd nets, so two chains and one break.
+        let star = [finger("X", "A"), finger("X", "B"), finger("X", "C")];
+        let refs: Vec<&Finger> = star.iter().collect();
+        assert_eq!(row_lower_bound(&refs), 4);
+    }
+
+    #[test]
+    fn sites_round_up_just_past_a_site() {
+        let g = Geometry { slot_pitch: 510, site: 480, ..test_geometry() };
+        // 7 slots need 8 pitches, 4080 nm: 8.5 sites, so 9.
+        assert_eq!(g.sites_for(7), 9);
+        // 15 slots need 8160 nm, exactly 17 sites.
+        assert_eq!(g.sites_for(15), 17);
+        // One slot more needs 8670 nm, just past 18 sites (8640 nm).
+        assert_eq!(g.sites_for(16), 19);
+    }
+
+    pub fn test_geometry() -> Geometry {
+        Geometry {
+            height: 3780,
+            site: 480,
+            slot_pitch: 510,
+            rail_half: 220,
+            contact: 160,
+            contact_space: 180,
+            activ_enclosure: 70,
+            poly_enclosure: 70,
+            activ_space: 210,
+            gate_endcap: 180,
+            poly_space: 180,
+            poly_to_activ: 70,
+            poly_area: 90000,
+            m1_space: 180,
+            m1_endcap: 50,
+            m1_area: 90000,
+            via: 190,
+            via_space: 220,
+            m1_via_enclosure: 10,
+            m1_via_endcap: 50,
+            m2_width: 200,
+            m2_space: 210,
+            m2_via_enclosure: 5,
+            m2_via_endcap: 50,
+            m2_area: 144000,
+            node_half_height: 105,
+            n_activ_bottom: 480,
+            p_activ_top: 3300,
+            n_max_finger: 515,
+            p_max_finger: 515,
+            levels: vec![1260, 1680, 2100, 2520],
+            metal1_pitch: 420,
+            metal2_pitch: 480,
+        }
+    }
+}

@@ -1,0 +1,1012 @@
+use std::cmp::Reverse;
+use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
+
+use crate::cdl::Polarity;
+use crate::problem::{Geometry, Problem};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+    }
+
+    pub fn around(x: i64, y: i64, half_width: i64, half_height: i64) -> Rect {
+        Rect::new(x - half_width, y - half_height, x + half_width, y + half_height)
+    }
+
+    /// Euclidean distance between two rectangles; zero when they touch or overlap.
+    pub fn distance(&self, other: &Rect) -> f64 {
+        let dx = (other.x0 - self.x1).max(self.x0 - other.x1).max(0) as f64;
+        let dy = (other.y0 - self.y1).max(self.y0 - other.y1).max(0) as f64;
+        (dx * dx + dy * dy).sqrt()
+    }
+
+    pub fn touches(&self, other: &Rect) -> bool {
+        self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
+    }
+
+    pub fn area(&self) -> i64 {
+        (self.x1 - self.x0) * (self.y1 - self.y0)
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Layer {
+    Activ,
+    Poly,
+    Contact,
+    Metal1,
+    Via1,
+    Metal2,
+}
+
+#[derive(Debug, Clone)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+    pub net: String,
+    pub fixed: bool,
+}
+
+#[derive(Debug, Clone, Copy)]
+pub struct Placed {
+    pub slot: i64,
+    pub flipped: bool,
+}
+
+/// Where the solver put each finger, and the cell's frame in nanometres.
+#[derive(Debug, Clone)]
+pub struct Placement {
+    pub slots: i64,
+    pub sites: i64,
+    pub width: i64,
+    pub origin: i64,
+    pub fingers: Vec<Placed>,
+}
+
+impl Placement {
+    pub fn from_solution(problem: &Problem, solution: &serde_json::Value) -> Result<Placement, String> {
+        let values = solution.get("values").ok_or("solution has no values")?;
+        let int = |name: &str| -> Result<i64, String> {
+            values.get(name).and_then(|v| v.as_i64()).ok_or_else(|| format!("solution has no integer {name}"))
+        };
+        let boolean = |name: &str| -> Result<bool, String> {
+            values.get(name).and_then(|v| v.as_bool()).ok_or_else(|| format!("solution has no boolean {name}"))
+        };
+        let g = &problem.geometry;
+        let slots = int("slots")?;
+        let sites = int("sites")?;
+        let width = sites * g.site;
+        if width < g.slot_pitch * (slots + 1) {
+            return Err(format!("{sites} sites cannot hold {slots} slots"));
+        }
+        let mut fingers = Vec::new();
+        for i in 0..problem.fingers.len() {
+            fingers.push(Placed { slot: int(&format!("pos{i}"))?, flipped: boolean(&format!("flip{i}"))? });
+        }
+        let spare = width - g.slot_pitch * slots;
+        let origin = (spare / 2).div_euclid(5) * 5;
+        Ok(Placement { slots, sites, width, origin, fingers })
+    }
+
+    /// x of a half-slot column: even columns hold contacts, odd ones gates.
+    pub fn column_x(&self, g: &Geometry, column: i64) -> i64 {
+        self.origin + column * g.slot_pitch / 2
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Routed {
+    pub shapes: Vec<Shape>,
+    pub pins: BTreeMap<String, Rect>,
+    pub labels: BTreeMap<String, (i64, i64)>,
+    pub passes: usize,
+}
+
+/// A diffusion contact column of one row: its net and the height its fingers share.
+#[derive(Debug, Clone)]
+struct Column {
+    net: String,
+    bottom: i64,
+    top: i64,
+    contact_bottom: i64,
+    contact_top: i64,
+}
+
+#[derive(Debug, Clone)]
+enum Terminal {
+    Strap { row: Polarity, column: i64 },
+    Gate { column: i64, rows: Vec<Polarity> },
+    Pin,
+}
+
+/// A routing node: layer, half-slot column and level (0 the NMOS row, then the channel, last the PMOS row).
+type Node = (Layer, i64, usize);
+
+struct Grid<'a> {
+    g: &'a Geometry,
+    placement: &'a Placement,
+    columns: i64,
+    level_y: Vec<i64>,
+    n_columns: BTreeMap<i64, Column>,
+    p_columns: BTreeMap<i64, Column>,
+    gates: BTreeMap<(Polarity, i64), (String, i64)>,
+    power: String,
+    ground: String,
+}
+
+#[derive(Clone)]
+struct State {
+    shapes: Vec<Shape>,
+    nodes: BTreeMap<String, Vec<(Node, Vec<(Layer, Rect)>)>>,
+    pins: BTreeMap<String, Rect>,
+}
+
+type Options = Vec<(usize, i64, Vec<(Layer, Rect)>)>;
+
+const ITERATIONS: usize = 1000;
+const CONFLICT_COST: i64 = 60;
+
+pub fn route(problem: &Problem, placement: &Placement) -> Result<Routed, String> {
+    let g = &problem.geometry;
+    let mut grid = Grid {
+        g,
+        placement,
+        columns: 2 * placement.slots,
+        level_y: Vec::new(),
+        n_columns: BTreeMap::new(),
+        p_columns: BTreeMap::new(),
+        gates: BTreeMap::new(),
+        power: problem.power.clone(),
+        ground: problem.ground.clone(),
+    };
+
+    // Row levels sit where a via fits on a full-height strap.
+    let via_reach = g.via / 2 + g.m1_via_endcap;
+    let n_row = g.n_activ_bottom + g.activ_enclosure - g.m1_endcap + via_reach;
+    let p_row = g.p_activ_top - g.activ_enclosure + g.m1_endcap - via_reach;
+    grid.level_y.push(n_row);
+    grid.level_y.extend(g.levels.iter().copied());
+    grid.level_y.push(p_row);
+
+    // Diffusion columns and gates of both rows.
+    for (i, finger) in problem.fingers.iter().enumerate() {
+        let placed = placement.fingers[i];
+        let (left, right) = if placed.flipped { (&finger.source, &finger.drain) } else { (&finger.drain, &finger.source) };
+        let (bottom, top) = match finger.polarity {
+            Polarity::Nmos => (g.n_activ_bottom, g.n_activ_bottom + finger.w),
+            Polarity::Pmos => (g.p_activ_top - finger.w, g.p_activ_top),
+        };
+        let columns = match finger.polarity {
+            Polarity::Nmos => &mut grid.n_columns,
+            Polarity::Pmos => &mut grid.p_columns,
+        };
+        for (column, net) in [(2 * placed.slot, left), (2 * placed.slot + 2, right)] {
+            let entry = columns.entry(column).or_insert(Column { net: net.clone(), bottom, top, contact_bottom: bottom, contact_top: top });
+            if &entry.net != net {
+                return Err(format!("slot {} shares diffusion between {} and {}", placed.slot, entry.net, net));
+            }
+            entry.bottom = entry.bottom.min(bottom);
+            entry.top = entry.top.max(top);
+            entry.contact_bottom = entry.contact_bottom.max(bottom);
+            entry.contact_top = entry.contact_top.min(top);
+        }
+        if grid.gates.insert((finger.polarity, 2 * placed.slot + 1), (finger.gate.clone(), finger.l)).is_some() {
+            return Err(format!("two fingers in slot {} of one row", placed.slot));
+        }
+    }
+
+    // Terminals of every signal net.
+    let mut terminals: BTreeMap<String, Vec<Terminal>> = BTreeMap::new();
+    for (row, columns) in [(Polarity::Nmos, &grid.n_columns), (Polarity::Pmos, &grid.p_columns)] {
+        for (&column, info) in columns {
+            let rail = if row == Polarity::Nmos { &problem.ground } else { &problem.power };
+            if &info.net == rail {
+                continue;
+            }
+            if info.net == problem.power || info.net == problem.ground {
+                return Err(format!("{} reaches the wrong row at column {}", info.net, column));
+            }
+            terminals.entry(info.net.clone()).or_default().push(Terminal::Strap { row, column });
+        }
+    }
+    let gate_columns: BTreeSet<i64> = grid.gates.keys().map(|(_, c)| *c).collect();
+    for column in gate_columns {
+        let n = grid.gates.get(&(Polarity::Nmos, column)).map(|(net, _)| net.clone());
+        let p = grid.gates.get(&(Polarity::Pmos, column)).map(|(net, _)| net.clone());
+        for net in [&n, &p].into_iter().flatten() {
+            if *net == problem.power || *net == problem.ground {
+                return Err(format!("gate tied to {net} at column {column} is not supported"));
+            }
+        }
+        match (n, p) {
+            (Some(a), Some(b)) if a == b => {
+                terminals.entry(a).or_default().push(Terminal::Gate { column, rows: vec![Polarity::Nmos, Polarity::Pmos] })
+            }
+            (n, p) => {
+                if let Some(a) = n {
+                    terminals.entry(a).or_default().push(Terminal::Gate { column, rows: vec![Polarity::Nmos] });
+                }
+                if let Some(b) = p {
+                    terminals.entry(b).or_default().push(Terminal::Gate { column, rows: vec![Polarity::Pmos] });
+                }
+            }
+        }
+    }
+    for port in &problem.ports {
+        if *port == problem.power || *port == problem.ground {
+            continue;
+        }
+        terminals.get_mut(port).ok_or_else(|| format!("port {port} touches no device"))?.push(Terminal::Pin);
+    }
+
+    let base = grid.fixed_shapes(problem)?;
+    let nets: Vec<String> = terminals.keys().cloned().collect();
+
+    // Negotiated congestion: nets may overlap at a price that grows each pass, and places that
+    // stay contested grow dearer, until every net keeps its spacing to every other.
+    let mut order: Vec<usize> = (0..nets.len()).collect();
+    order.sort_by_key(|&i| Reverse(terminals[&nets[i]].len()));
+    let mut state = State { shapes: base, nodes: BTreeMap::new(), pins: BTreeMap::new() };
+    let mut history: BTreeMap<Node, i64> = BTreeMap::new();
+    let mut present = 1;
+    let mut last_error = String::new();
+    for pass in 0..ITERATIONS {
+        for &i in &order {
+            let net = &nets[i];
+            state.shapes.retain(|s| s.fixed || &s.net != net);
+            state.nodes.remove(net);
+            state.pins.remove(net);
+            grid.route_net(&mut state, net, &terminals[net], &history, present).map_err(|e| format!("net {net}: {e}"))?;
+        }
+        let contested = grid.contested(&state);
+        if contested.is_empty() {
+            match grid.finish(problem, state.clone()) {
+                Ok(mut routed) => {
+                    routed.passes = pass + 1;
+                    return Ok(routed);
+                }
+                Err(e) => last_error = e,
+            }
+        } else {
+            let mut pairs = BTreeSet::new();
+            for (net, nodes) in &state.nodes {
+                for (_, shapes) in nodes {
+                    for other in grid.clashes(&state, net, shapes).unwrap_or_default() {
+                        pairs.insert(format!("{net}/{other}"));
+                    }
+                }
+            }
+            last_error = format!("{} contested places between {}", contested.len(), pairs.into_iter().collect::<Vec<_>>().join(" "));
+        }
+        for node in contested {
+            *history.entry(node).or_insert(0) += 40;
+        }
+        present += 1;
+    }
+    Err(format!("no routing after {ITERATIONS} passes; last: {last_error}"))
+}
+
+impl<'a> Grid<'a> {
+    fn x(&self, column: i64) -> i64 {
+        self.placement.column_x(self.g, column)
+    }
+
+    fn channel(&self, level: usize) -> bool {
+        level >= 1 && level <= self.g.levels.len()
+    }
+
+    fn row_level(&self, row: Polarity) -> usize {
+        match row {
+            Polarity::Nmos => 0,
+            Polarity::Pmos => self.level_y.len() - 1,
+        }
+    }
+
+    fn column(&self, row: Polarity, column: i64) -> Option<&Column> {
+        match row {
+            Polarity::Nmos => self.n_columns.get(&column),
+            Polarity::Pmos => self.p_columns.get(&column),
+        }
+    }
+
+    fn strap(&self, row: Polarity, column: i64) -> Rect {
+        let info = self.column(row, column).expect("strap on a diffusion column");
+        let half = self.g.via / 2 + self.g.m1_via_enclosure;
+        let inset = self.g.activ_enclosure - self.g.m1_endcap;
+        Rect::new(self.x(column) - half, info.bottom + inset, self.x(column) + half, info.top - inset)
+    }
+
+    /// Metal shapes of a node, drawn the same whether a via lands on it or not.
+    fn node_rect(&self, node: Node) -> Rect {
+        let (layer, column, level) = node;
+        let x = self.x(column);
+        let y = self.level_y[level];
+        let reach = self.g.via / 2 + self.g.m1_via_endcap;
+        match layer {
+            Layer::Metal1 => Rect::around(x, y, reach, self.g.node_half_height),
+            _ => Rect::around(x, y, self.g.via / 2 + self.g.m2_via_endcap, self.g.via / 2 + self.g.m2_via_endcap),
+        }
+    }
+
+    fn fixed_shapes(&self, problem: &Problem) -> Result<Vec<Shape>, String> {
+        let g = self.g;
+        let mut shapes = Vec::new();
+        let width = self.placement.width;
+        shapes.push(Shape { layer: Layer::Metal1, rect: Rect::new(0, -g.rail_half, width, g.rail_half), net: self.ground.clone(), fixed: true });
+        shapes.push(Shape { layer: Layer::Metal1, rect: Rect::new(0, g.height - g.rail_half, width, g.height + g.rail_half), net: self.power.clone(), fixed: true });
+        for (row, columns) in [(Polarity::Nmos, &self.n_columns), (Polarity::Pmos, &self.p_columns)] {
+            for (&column, info) in columns {
+                let mut rect = self.strap(row, column);
+                if row == Polarity::Nmos && info.net == problem.ground {
+                    rect.y0 = 0;
+                }
+                if row == Polarity::Pmos && info.net == problem.power {
+                    rect.y1 = g.height;
+                }
+                shapes.push(Shape { layer: Layer::Metal1, rect, net: info.net.clone(), fixed: true });
+            }
+        }
+        for (&(row, column), (net, length)) in &self.gates {
+            let x = self.x(column);
+            let rect = match row {
+                Polarity::Nmos => Rect::new(x - length / 2, g.n_activ_bottom - g.gate_endcap, x + length / 2, self.n_top(column) + g.gate_endcap),
+                Polarity::Pmos => Rect::new(x - length / 2, self.p_bottom(column) - g.gate_endcap, x + length / 2, g.p_activ_top + g.gate_endcap),
+            };
+            shapes.push(Shape { layer: Layer::Poly, rect, net: net.clone(), fixed: true });
+        }
+        Ok(shapes)
+    }
+
+    fn finger_span(&self, row: Polarity, column: i64) -> (i64, i64) {
+        let left = self.column(row, column - 1);
+        let right = self.column(row, column + 1);
+        match (left, right) {
+            (Some(a), Some(b)) => (a.bottom.min(b.bottom), a.top.max(b.top)),
+            (Some(a), None) | (None, Some(a)) => (a.bottom, a.top),
+            (None, None) => (self.g.n_activ_bottom, self.g.n_activ_bottom),
+        }
+    }
+
+    fn n_top(&self, column: i64) -> i64 {
+        self.finger_span(Polarity::Nmos, column).1
+    }
+
+    fn p_bottom(&self, column: i64) -> i64 {
+        self.finger_span(Polarity::Pmos, column).0
+    }
+
+    /// Other nets whose routed shapes the new shapes come too close to, or None where the
+    /// shapes break a rule against the cell's fixed shapes or frame.
+    fn clashes(&self, state: &State, net: &str, new: &[(Layer, Rect)]) -> Option<BTreeSet<String>> {
+        let g = self.g;
+        let width = self.placement.width;
+        let mut nets = BTreeSet::new();
+        for (layer, rect) in new {
+            let (space, margin) = self.spacing(*layer);
+            if rect.x0 < margin || rect.x1 > width - margin {
+                return None;
+            }
+            for shape in &state.shapes {
+                if shape.layer != *layer {
+                    continue;
+                }
+                let same = shape.net == net && (*layer != Layer::Via1 || shape.rect == *rect);
+                if !same && shape.rect.distance(rect) < space as f64 {
+                    if shape.fixed {
+                        return None;
+                    }
+                    nets.insert(shape.net.clone());
+                }
+            }
+            let pad = 2 * (g.contact / 2 + g.poly_enclosure);
+            if *layer == Layer::Poly && rect.x1 - rect.x0 >= pad {
+                // Contact pads keep their distance from diffusion; gate runs cross their own.
+                for columns in [&self.n_columns, &self.p_columns] {
+                    for (&column, info) in columns {
+                        let half = g.contact / 2 + g.activ_enclosure;
+                        let activ = Rect::new(self.x(column) - half, info.bottom, self.x(column) + half, info.top);
+                        if activ.distance(rect) < g.poly_to_activ as f64 {
+                            return None;
+                        }
+                    }
+                }
+            }
+        }
+        Some(nets)
+    }
+
+    fn spacing(&self, layer: Layer) -> (i64, i64) {
+        let g = self.g;
+        match layer {
+            Layer::Metal1 => (g.m1_space, g.m1_space / 2),
+            Layer::Metal2 => (g.m2_space, g.m2_space / 2),
+            Layer::Poly => (g.poly_space, g.poly_space / 2),
+            Layer::Via1 => (g.via_space, g.via_space / 2),
+            Layer::Contact => (g.contact_space, 0),
+            Layer::Activ => (g.activ_space, g.activ_space / 2),
+        }
+    }
+
+    fn legal(&self, state: &State, net: &str, new: &[(Layer, Rect)]) -> bool {
+        self.clashes(state, net, new).map_or(false, |nets| nets.is_empty())
+    }
+
+    fn price(&self, state: &State, net: &str, new: &[(Layer, Rect)], present: i64) -> Option<i64> {
+        self.clashes(state, net, new).map(|nets| nets.len() as i64 * CONFLICT_COST * present)
+    }
+
+    /// Nodes whose shapes come too close to another net's routed shapes.
+    fn contested(&self, state: &State) -> Vec<Node> {
+        let mut out = Vec::new();
+        for (net, nodes) in &state.nodes {
+            for (node, shapes) in nodes {
+                let clash = self.clashes(state, net, shapes).map_or(true, |nets| !nets.is_empty());
+                if clash {
+                    out.push(*node);
+                }
+            }
+        }
+        out
+    }
+
+    /// Shapes that a gate contact at a channel level adds: the poly run from the row and the pad.
+    fn gate_shapes(&self, column: i64, rows: &[Polarity], level: usize) -> Vec<(Layer, Rect)> {
+        let g = self.g;
+        let x = self.x(column);
+        let y = self.level_y[level];
+        let pad = g.contact / 2 + g.poly_enclosure;
+        let length = rows.iter().filter_map(|r| self.gates.get(&(*r, column))).map(|(_, l)| *l).max().unwrap_or(130);
+        let mut shapes = vec![(Layer::Poly, Rect::around(x, y, pad, pad)), (Layer::Contact, Rect::around(x, y, g.contact / 2, g.contact / 2))];
+        if rows.len() == 2 {
+            shapes.push((Layer::Poly, Rect::new(x - length / 2, self.n_top(column), x + length / 2, self.p_bottom(column))));
+        } else if rows[0] == Polarity::Nmos {
+            shapes.push((Layer::Poly, Rect::new(x - length / 2, self.n_top(column), x + length / 2, y)));
+        } else {
+            shapes.push((Layer::Poly, Rect::new(x - length / 2, y, x + length / 2, self.p_bottom(column))));
+        }
+        shapes.push((Layer::Metal1, self.node_rect((Layer::Metal1, column, level))));
+        shapes
+    }
+
+    /// The cheapest pin window at a channel node: a Metal1 bar centred on a Metal2 track, long
+    /// enough for the Metal1 area rule, on a level that lies on a Metal1 track.
+    fn pin_window(&self, state: &State, net: &str, column: i64, level: usize, present: i64) -> Option<(Rect, i64)> {
+        let g = self.g;
+        let y = self.level_y[level];
+        if y % g.metal1_pitch != 0 {
+            return None;
+        }
+        let half_height = g.node_half_height;
+        let half_width = ((g.m1_area + 2 * half_height - 1) / (2 * half_height) + 9) / 10 * 5;
+        let half_width = half_width.max(g.via / 2 + g.m1_via_endcap);
+        let x = self.x(column);
+        let node = self.node_rect((Layer::Metal1, column, level));
+        let reach = 2 * g.metal2_pitch;
+        let mut best: Option<(Rect, i64)> = None;
+        for k in (x - reach).div_euclid(g.metal2_pitch)..=(x + reach).div_euclid(g.metal2_pitch) + 1 {
+            let centre = k * g.metal2_pitch;
+            let window = Rect::around(centre, y, half_width, half_height);
+            if !window.touches(&node) {
+                continue;
+            }
+            let hull = Rect::new(window.x0.min(node.x0), window.y0, window.x1.max(node.x1), window.y1);
+            if let Some(price) = self.price(state, net, &[(Layer::Metal1, hull)], present) {
+                let cost = price + (centre - x).abs() / 100;
+                if best.map_or(true, |(_, c)| cost < c) {
+                    best = Some((hull, cost));
+                }
+            }
+        }
+        best
+    }
+
+    fn neighbours(&self, node: Node) -> Vec<(Node, i64, Vec<(Layer, Rect)>)> {
+        let g = self.g;
+        let (layer, column, level) = node;
+        let mut out = Vec::new();
+        let top = self.level_y.len() - 1;
+        let x = self.x(column);
+        let y = self.level_y[level];
+        let half_m1 = g.via / 2 + g.m1_via_enclosure;
+        let half_m2 = g.m2_width / 2;
+        match layer {
+            Layer::Metal1 => {
+                if self.channel(level) {
+                    for next in [column - 1, column + 1] {
+                        if next >= 0 && next <= self.columns {
+                            let to = (Layer::Metal1, next, level);
+                            let wire = Rect::new(x, y - g.node_half_height, self.x(next), y + g.node_half_height);
+                            out.push((to, 10, vec![(Layer::Metal1, wire), (Layer::Metal1, self.node_rect(to))]));
+                        }
+                    }
+                    for next in [level - 1, level + 1] {
+                        if self.channel(next) {
+                            let to = (Layer::Metal1, column, next);
+                            let wire = Rect::new(x - half_m1, y, x + half_m1, self.level_y[next]);
+                            out.push((to, 12, vec![(Layer::Metal1, wire), (Layer::Metal1, self.node_rect(to))]));
+                        }
+                    }
+                }
+
+                // A strap climbs into the channel, or a channel node drops onto a strap below.
+                for (row, row_level, channel_level) in [(Polarity::Nmos, 0, 1), (Polarity::Pmos, top, top - 1)] {
+                    if self.column(row, column).is_none() {
+                        continue;
+                    }
+                    let strap = self.strap(row, column);
+                    if level == row_level {
+                        let to = (Layer::Metal1, column, channel_level);
+                        let wire = match row {
+                            Polarity::Nmos => Rect::new(x - half_m1, strap.y1, x + half_m1, self.level_y[channel_level]),
+                            Polarity::Pmos => Rect::new(x - half_m1, self.level_y[channel_level], x + half_m1, strap.y0),
+                        };
+                        out.push((to, 12, vec![(Layer::Metal1, wire), (Layer::Metal1, self.node_rect(to))]));
+                    } else if level == channel_level {
+                        let to = (Layer::Metal1, column, row_level);
+                        let wire = match row {
+                            Polarity::Nmos => Rect::new(x - half_m1, strap.y1, x + half_m1, y),
+                            Polarity::Pmos => Rect::new(x - half_m1, y, x + half_m1, strap.y0),
+                        };
+                        out.push((to, 12, vec![(Layer::Metal1, wire)]));
+                    }
+                }
+
+                // Via up: on channel nodes, or on a strap that holds it.
+                let via = Rect::around(x, y, g.via / 2, g.via / 2);
+                let row_ok = |row: Polarity| -> bool {
+                    self.column(row, column).map_or(false, |_| {
+                        let strap = self.strap(row, column);
+                        strap.y0 <= y - g.via / 2 - g.m1_via_endcap && strap.y1 >= y + g.via / 2 + g.m1_via_endcap
+                    })
+                };
+                let allowed = self.channel(level)
+                    || (level == 0 && row_ok(Polarity::Nmos))
+                    || (level == top && row_ok(Polarity::Pmos));
+                if allowed {
+                    let to = (Layer::Metal2, column, level);
+                    out.push((to, 40, vec![(Layer::Via1, via), (Layer::Metal2, self.node_rect(to))]));
+                }
+            }
+            Layer::Metal2 => {
+                for next in [column - 1, column + 1] {
+                    if next >= 0 && next <= self.columns {
+                        let to = (Layer::Metal2, next, level);
+                        let wire = Rect::new(x, y - half_m2, self.x(next), y + half_m2);
+                        out.push((to, 30, vec![(Layer::Metal2, wire), (Layer::Metal2, self.node_rect(to))]));
+                    }
+                }
+                for next in [level as i64 - 1, level as i64 + 1] {
+                    if next >= 0 && next as usize <= top {
+                        let to = (Layer::Metal2, column, next as usize);
+                        let wire = Rect::new(x - half_m2, y, x + half_m2, self.level_y[next as usize]);
+                        out.push((to, 30, vec![(Layer::Metal2, wire), (Layer::Metal2, self.node_rect(to))]));
+                    }
+                }
+                let m1 = (Layer::Metal1, column, level);
+                let strap_level = level == 0 || level == top;
+                if strap_level {
+                    let row = if level == 0 { Polarity::Nmos } else { Polarity::Pmos };
+                    let holds = self.column(row, column).map_or(false, |_| {
+                        let strap = self.strap(row, column);
+                        strap.y0 <= y - g.via / 2 - g.m1_via_endcap && strap.y1 >= y + g.via / 2 + g.m1_via_endcap
+                    });
+                    if !holds {
+                        return out;
+                    }
+                }
+                let mut shapes = vec![(Layer::Via1, Rect::around(x, y, g.via / 2, g.via / 2))];
+                if !strap_level {
+                    shapes.push((Layer::Metal1, self.node_rect(m1)));
+                }
+                out.push((m1, 40, shapes));
+            }
+            _ => {}
+        }
+        out
+    }
+
+    fn route_net(&self, state: &mut State, net: &str, terminals: &[Terminal], history: &BTreeMap<Node, i64>, present: i64) -> Result<(), String> {
+        let mut tree: BTreeSet<Node> = BTreeSet::new();
+        let mut pending: Vec<&Terminal> = terminals.iter().collect();
+        let mut placed: Vec<(Node, Vec<(Layer, Rect)>)> = Vec::new();
+
+        // Start from a strap if the net has one; its node is fixed.
+        if let Some(i) = pending.iter().position(|t| matches!(t, Terminal::Strap { .. })) {
+            if let Terminal::Strap { row, column } = pending.remove(i) {
+                tree.insert((Layer::Metal1, *column, self.row_level(*row)));
+            }
+        }
+
+        while !pending.is_empty() {
+            let mut targets: BTreeMap<Node, Options> = BTreeMap::new();
+            for (i, terminal) in pending.iter().enumerate() {
+                for (node, bias, shapes) in self.accesses(state, net, terminal) {
+                    if let Some(price) = self.price(state, net, &shapes, present) {
+                        let past = history.get(&node).copied().unwrap_or(0);
+                        targets.entry(node).or_default().push((i, bias + price + past, shapes));
+                    }
+                }
+            }
+
+            // Sources: the tree, or, for a net with no strap, every access of its first terminal.
+            let mut sources: Vec<(Node, i64, Option<(usize, Vec<(Layer, Rect)>)>)> = tree.iter().map(|n| (*n, 0, None)).collect();
+            if tree.is_empty() {
+                for (node, options) in &targets {
+                    for (i, cost, shapes) in options {
+                        if *i == 0 {
+                            sources.push((*node, *cost, Some((0, shapes.clone()))));
+                        }
+                    }
+                }
+            }
+            if sources.is_empty() || targets.is_empty() {
+                return Err("a terminal has no access".into());
+            }
+
+            let (path, reached, start) = self.search(state, net, &sources, &targets, &tree, history, present)?;
+            let mut done: Vec<usize> = Vec::new();
+            if let Some((i, shapes)) = start {
+                self.commit(state, net, pending[i], path[0].0, shapes, &mut placed);
+                done.push(i);
+            }
+            for (node, shapes) in &path {
+                if tree.contains(node) {
+                    continue;
+                }
+                for (layer, rect) in shapes {
+                    state.shapes.push(Shape { layer: *layer, rect: *rect, net: net.to_string(), fixed: false });
+                }
+                placed.push((*node, shapes.clone()));
+                tree.insert(*node);
+            }
+            let (i, shapes) = reached;
+            if !done.contains(&i) {
+                self.commit(state, net, pending[i], path.last().unwrap().0, shapes, &mut placed);
+                done.push(i);
+            }
+            done.sort();
+            for i in done.into_iter().rev() {
+                pending.remove(i);
+            }
+        }
+        state.nodes.insert(net.to_string(), placed);
+        Ok(())
+    }
+
+    /// Every way of reaching a terminal: the node, a preference cost and the shapes it adds.
+    fn accesses(&self, state: &State, net: &str, terminal: &Terminal) -> Vec<(Node, i64, Vec<(Layer, Rect)>)> {
+        let mut out = Vec::new();
+        match terminal {
+            Terminal::Strap { row, column } => out.push(((Layer::Metal1, *column, self.row_level(*row)), 0, Vec::new())),
+            Terminal::Gate { column, rows } => {
+                for level in 1..=self.g.levels.len() {
+                    let bias = match rows.as_slice() {
+                        [Polarity::Nmos] => level as i64 - 1,
+                        [Polarity::Pmos] => (self.g.levels.len() - level) as i64,
+                        _ => 0,
+                    };
+                    out.push(((Layer::Metal1, *column, level), 3 * bias, self.gate_shapes(*column, rows, level)));
+                }
+            }
+            Terminal::Pin => {
+                for level in 1..=self.g.levels.len() {
+                    for column in 0..=self.columns {
+                        if let Some((window, cost)) = self.pin_window(state, net, column, level, 1) {
+                            out.push(((Layer::Metal1, column, level), 2 + cost, vec![(Layer::Metal1, window)]));
+                        }
+                    }
+                }
+            }
+        }
+        out
+    }
+
+    fn commit(&self, state: &mut State, net: &str, terminal: &Terminal, node: Node, shapes: Vec<(Layer, Rect)>, placed: &mut Vec<(Node, Vec<(Layer, Rect)>)>) {
+        for (layer, rect) in &shapes {
+            state.shapes.push(Shape { layer: *layer, rect: *rect, net: net.to_string(), fixed: false });
+        }
+        if let Terminal::Pin = terminal {
+            if let Some((_, rect)) = shapes.first() {
+                state.pins.insert(net.to_string(), *rect);
+            }
+        }
+        placed.push((node, shapes));
+    }
+
+    #[allow(clippy::type_complexity, clippy::too_many_arguments)]
+    fn search(
+        &self,
+        state: &State,
+        net: &str,
+        sources: &[(Node, i64, Option<(usize, Vec<(Layer, Rect)>)>)],
+        targets: &BTreeMap<Node, Options>,
+        tree: &BTreeSet<Node>,
+        history: &BTreeMap<Node, i64>,
+        present: i64,
+    ) -> Result<(Vec<(Node, Vec<(Layer, Rect)>)>, (usize, Vec<(Layer, Rect)>), Option<(usize, Vec<(Layer, Rect)>)>), String> {
+        let mut best: BTreeMap<Node, i64> = BTreeMap::new();
+        let mut previous: BTreeMap<Node, (Node, Vec<(Layer, Rect)>)> = BTreeMap::new();
+        let mut origin: BTreeMap<Node, usize> = BTreeMap::new();
+        let mut heap = BinaryHeap::new();
+        for (k, (node, cost, _)) in sources.iter().enumerate() {
+            if best.get(node).map_or(true, |&c| *cost < c) {
+                best.insert(*node, *cost);
+                origin.insert(*node, k);
+                heap.push(Reverse((*cost, *node)));
+            }
+        }
+        while let Some(Reverse((cost, node))) = heap.pop() {
+            if best.get(&node).map_or(false, |&c| cost > c) {
+                continue;
+            }
+            let source = origin[&node];
+            if let Some(options) = targets.get(&node) {
+                // A target of the terminal that the search started from does not count.
+                let chosen = options
+                    .iter()
+                    .filter(|(i, _, _)| sources[source].2.as_ref().map_or(true, |(first, _)| first != i))
+                    .min_by_key(|(_, c, _)| *c)
+                    .cloned();
+                if let Some((i, _, shapes)) = chosen {
+                    // Each step carries the shapes of the edge that leads into its node.
+                    let mut path = Vec::new();
+                    let mut walk = node;
+                    loop {
+                        match previous.get(&walk) {
+                            Some((prev, edge)) => {
+                                path.push((walk, edge.clone()));
+                                walk = *prev;
+                            }
+                            None => {
+                                path.push((walk, Vec::new()));
+                                break;
+                            }
+                        }
+                    }
+                    path.reverse();
+                    return Ok((path, (i, shapes), sources[source].2.clone()));
+                }
+            }
+            for (next, step, shapes) in self.neighbours(node) {
+                if tree.contains(&next) {
+                    continue;
+                }
+                let strap_node = next.0 == Layer::Metal1 && (next.2 == 0 || next.2 == self.level_y.len() - 1);
+                if strap_node && !targets.contains_key(&next) {
+                    continue;
+                }
+                let Some(price) = self.price(state, net, &shapes, present) else { continue };
+                let total = cost + step + price + history.get(&next).copied().unwrap_or(0);
+                if best.get(&next).map_or(true, |&c| total < c) {
+                    best.insert(next, total);
+                    origin.insert(next, source);
+                    previous.insert(next, (node, shapes));
+                    heap.push(Reverse((total, next)));
+                }
+            }
+        }
+        Err("no path to the remaining terminals".into())
+    }
+
+    /// Fills gaps narrower than the spacing between shapes of one net, then checks areas.
+    fn finish(&self, problem: &Problem, mut state: State) -> Result<Routed, String> {
+        let g = self.g;
+        for (layer, space) in [(Layer::Metal1, g.m1_space), (Layer::Metal2, g.m2_space), (Layer::Poly, g.poly_space)] {
+            let mut filled: BTreeSet<(usize, usize)> = BTreeSet::new();
+            for round in 0.. {
+                if round == 200 {
+                    return Err(format!("gaps on {layer:?} keep appearing after 200 fills"));
+                }
+                let mut filler = None;
+                'outer: for (i, a) in state.shapes.iter().enumerate() {
+                    if a.layer != layer {
+                        continue;
+                    }
+                    for (j, b) in state.shapes.iter().enumerate().skip(i + 1) {
+                        if b.layer != layer || b.net != a.net || filled.contains(&(i, j)) {
+                            continue;
+                        }
+                        let d = a.rect.distance(&b.rect);
+                        if d > 0.0 && d < space as f64 {
+                            let (r, q) = (a.rect, b.rect);
+                            let x_overlap = r.x0.max(q.x0) < r.x1.min(q.x1);
+                            let y_overlap = r.y0.max(q.y0) < r.y1.min(q.y1);
+                            // A diagonal gap gets a box that reaches into both shapes.
+                            let reach = if !x_overlap && !y_overlap { space / 2 } else { 0 };
+                            let (x0, x1) = if x_overlap { (r.x0.max(q.x0), r.x1.min(q.x1)) } else { (r.x1.min(q.x1) - reach, r.x0.max(q.x0) + reach) };
+                            let (y0, y1) = if y_overlap { (r.y0.max(q.y0), r.y1.min(q.y1)) } else { (r.y1.min(q.y1) - reach, r.y0.max(q.y0) + reach) };
+                            let gap = Rect::new(x0, y0, x1, y1);
+                            filled.insert((i, j));
+                            let own: Vec<Rect> = state.shapes.iter().filter(|s| s.layer == layer && s.net == a.net).map(|s| s.rect).collect();
+                            if covered(&gap, &own) {
+                                continue;
+                            }
+                            filler = Some((gap, a.net.clone()));
+                            break 'outer;
+                        }
+                    }
+                }
+                let Some((gap, net)) = filler else { break };
+                if !self.legal(&state, &net, &[(layer, gap)]) {
+                    return Err(format!("a gap in net {net} on {layer:?} cannot be filled"));
+                }
+                state.shapes.push(Shape { layer, rect: gap, net, fixed: false });
+            }
+        }
+
+        // Minimum areas of every connected piece of metal and poly.
+        for (layer, area) in [(Layer::Metal1, g.m1_area), (Layer::Metal2, g.m2_area), (Layer::Poly, g.poly_area)] {
+            for piece in pieces(&state.shapes, layer) {
+                let total = union_area(&piece);
+                if total < area {
+                    return Err(format!("a {layer:?} piece has {total} nm2, under {area}"));
+                }
+            }
+        }
+
+        state.shapes.extend(self.device_shapes(problem));
+
+        let mut labels = BTreeMap::new();
+        for label in &problem.labels {
+            let column = self
+                .n_columns
+                .iter()
+                .chain(self.p_columns.iter())
+                .find(|(_, info)| &info.net == label)
+                .map(|(c, _)| *c);
+            let column = column.ok_or_else(|| format!("net {label} has no diffusion to label"))?;
+            let row = if self.n_columns.get(&column).map_or(false, |i| &i.net == label) { Polarity::Nmos } else { Polarity::Pmos };
+            let strap = self.strap(row, column);
+            labels.insert(label.clone(), ((strap.x0 + strap.x1) / 2, (strap.y0 + strap.y1) / 2));
+        }
+        Ok(Routed { shapes: state.shapes, pins: state.pins, labels, passes: 0 })
+    }
+}
+
+impl<'a> Grid<'a> {
+    /// Diffusion of every finger and the contacts of every diffusion column.
+    fn device_shapes(&self, problem: &Problem) -> Vec<Shape> {
+        let g = self.g;
+        let mut shapes = Vec::new();
+        let half = g.contact / 2 + g.activ_enclosure;
+        let span = |i: usize| -> (i64, i64) {
+            let f = &problem.fingers[i];
+            match f.polarity {
+                Polarity::Nmos => (g.n_activ_bottom, g.n_activ_bottom + f.w),
+                Polarity::Pmos => (g.p_activ_top - f.w, g.p_activ_top),
+            }
+        };
+        let at = |polarity: Polarity, slot: i64| -> Option<usize> {
+            (0..problem.fingers.len()).find(|&j| problem.fingers[j].polarity == polarity && self.placement.fingers[j].slot == slot)
+        };
+        for (i, finger) in problem.fingers.iter().enumerate() {
+            let slot = self.placement.fingers[i].slot;
+            let (bottom, top) = span(i);
+            let mut left = self.x(2 * slot) - half;
+            let mut right = self.x(2 * slot + 2) + half;
+
+            // Where a narrower neighbour shares the diffusion, the part of this finger beyond the
+            // neighbour's height stops short of the neighbour's gate by the poly-to-Activ space.
+            for (side, neighbour) in [(-1i64, at(finger.polarity, slot - 1)), (1, at(finger.polarity, slot + 1))] {
+                let Some(j) = neighbour else { continue };
+                let (nb, nt) = span(j);
+                if nt - nb >= top - bottom {
+                    continue;
+                }
+                let gate_x = self.x(2 * (slot + side) + 1);
+                let stop = g.poly_to_activ + problem.fingers[j].l / 2;
+                let (inner_left, inner_right) = if side < 0 { (gate_x + stop, right) } else { (left, gate_x - stop) };
+                shapes.push(Shape { layer: Layer::Activ, rect: Rect::new(inner_left, bottom, inner_right, top), net: finger.device.clone(), fixed: true });
+                shapes.push(Shape { layer: Layer::Activ, rect: Rect::new(left.min(inner_left), nb, right.max(inner_right), nt), net: finger.device.clone(), fixed: true });
+                if side < 0 {
+                    left = inner_left;
+                } else {
+                    right = inner_right;
+                }
+            }
+            shapes.push(Shape { layer: Layer::Activ, rect: Rect::new(left, bottom, right, top), net: finger.device.clone(), fixed: true });
+        }
+        for columns in [&self.n_columns, &self.p_columns] {
+            for (&column, info) in columns {
+                let room = info.contact_top - info.contact_bottom - 2 * g.activ_enclosure;
+                let count = (room - g.contact) / (g.contact + g.contact_space) + 1;
+                let used = count * g.contact + (count - 1) * g.contact_space;
+                let start = info.contact_bottom + (info.contact_top - info.contact_bottom - used) / 2;
+                let start = start.div_euclid(5) * 5;
+                for k in 0..count {
+                    let y = start + k * (g.contact + g.contact_space);
+                    let x = self.x(column);
+                    let rect = Rect::new(x - g.contact / 2, y, x + g.contact / 2, y + g.contact);
+                    shapes.push(Shape { layer: Layer::Contact, rect, net: info.net.clone(), fixed: true });
+                }
+            }
+        }
+        shapes
+    }
+}
+
+/// Groups the shapes of one layer into touching pieces.
+fn pieces(shapes: &[Shape], layer: Layer) -> Vec<Vec<Rect>> {
+    let rects: Vec<Rect> = shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect();
+    let mut group: Vec<usize> = (0..rects.len()).collect();
+    fn find(group: &mut Vec<usize>, i: usize) -> usize {
+        let mut i = i;
+        while group[i] != i {
+            group[i] = group[group[i]];
+            i = group[i];
+        }
+        i
+    }
+    for i in 0..rects.len() {
+        for j in i + 1..rects.len() {
+            if rects[i].touches(&rects[j]) {
+                let (a, b) = (find(&mut group, i), find(&mut group, j));
+                group[a] = b;
+            }
+        }
+    }
+    let mut out: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
+    for i in 0..rects.len() {
+        let root = find(&mut group, i);
+        out.entry(root).or_default().push(rects[i]);
+    }
+    out.into_values().collect()
+}
+
+/// True if the rectangles together cover the whole of the target.
+fn covered(target: &Rect, rects: &[Rect]) -> bool {
+    let clipped: Vec<Rect> = rects
+        .iter()
+        .filter(|r| r.x0 < target.x1 && r.x1 > target.x0 && r.y0 < target.y1 && r.y1 > target.y0)
+        .map(|r| Rect::new(r.x0.max(target.x0), r.y0.max(target.y0), r.x1.min(target.x1), r.y1.min(target.y1)))
+        .collect();
+    union_area(&clipped) == target.area()
+}
+
+/// Area of a union of rectangles, by coordinate compression.
+pub fn union_area(rects: &[Rect]) -> i64 {
+    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    let mut ys: Vec<i64> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+    xs.sort();
+    xs.dedup();
+    ys.sort();
+    ys.dedup();
+    let mut total = 0;
+    for i in 0..xs.len().saturating_sub(1) {
+        for j in 0..ys.len().saturating_sub(1) {
+            let cell = Rect::new(xs[i], ys[j], xs[i + 1], ys[j + 1]);
+            if rects.iter().any(|r| r.x0 <= cell.x0 && r.x1 >= cell.x1 && r.y0 <= cell.y0 && r.y1 >= cell.y1) {
+                total += cell.area();
+            }
+        }
+    }
+    total
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn distance_is_euclidean_between_corners() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert_eq!(a.distance(&Rect::new(130, 140, 200, 200)), 50.0);
+        assert_eq!(a.distance(&Rect::new(100, 0, 200, 100)), 0.0);
+        assert_eq!(a.distance(&Rect::new(50, 180, 60, 200)), 80.0);
+    }
+
+    #[test]
+    fn union_area_counts_overlap_once() {
+        let rects = [Rect::new(0, 0, 100, 100), Rect::new(50, 0, 150, 100)];
+        assert_eq!(union_area(&rects), 15000);
+        assert_eq!(union_area(&[]), 0);
+    }
+}
