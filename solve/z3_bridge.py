@@ -1,6 +1,6 @@
 """Solve a placement model from `domino model` with z3 and prove the optimum.
 
-The model names its objectives in a comment line ("; objective sites wirelength"). Each is
+The model names its objectives in a comment line ("; objective sites splits wirelength"). Each is
 minimised in turn: the bridge finds a solution at value v and shows the model unsatisfiable at
 v - 1. Every check runs under a resource count, never a time limit, so a run is repeatable.
 """
@@ -11,9 +11,9 @@ import sys
 
 import z3
 
-# The OR16's four objectives checks need at most a few hundred thousand units each with the
-# ordering constraints in place; ten million leaves room for the wider cells of the plan.
-DEFAULT_RLIMIT = 10_000_000
+# Calibrated on the sixteen-input stand-in in tests/cases, whose largest check (the proof of
+# its split optimum) took 25.1 million units; the OR4's largest took 3.2 million.
+DEFAULT_RLIMIT = 40_000_000
 
 
 class Undecided(Exception):

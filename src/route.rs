@@ -1004,6 +1004,23 @@ mod tests {
     }
 
     #[test]
+    fn spacing_holds_at_the_rule_and_fails_just_under() {
+        let a = Rect::new(0, 0, 160, 500);
+        assert!(a.distance(&Rect::new(340, 0, 500, 500)) >= 180.0);
+        assert!(a.distance(&Rect::new(335, 0, 500, 500)) < 180.0);
+        assert!(Rect::new(340, 0, 500, 500).distance(&a) >= 180.0);
+        assert!(Rect::new(335, 0, 500, 500).distance(&a) < 180.0);
+    }
+
+    #[test]
+    fn coverage_needs_every_part_of_the_target() {
+        let target = Rect::new(0, 0, 100, 100);
+        assert!(covered(&target, &[Rect::new(0, 0, 60, 100), Rect::new(50, 0, 100, 100)]));
+        assert!(!covered(&target, &[Rect::new(0, 0, 60, 100), Rect::new(65, 0, 100, 100)]));
+        assert!(!covered(&target, &[]));
+    }
+
+    #[test]
     fn union_area_counts_overlap_once() {
         let rects = [Rect::new(0, 0, 100, 100), Rect::new(50, 0, 150, 100)];
         assert_eq!(union_area(&rects), 15000);

@@ -8,8 +8,8 @@
 * PMOS gate by 0.30u, and the channel between the rows keeps four Metal1 tracks. We therefore use
 * 0.5u for the evaluation devices and the precharge, and draw the footer and the inverter PMOS as
 * two fingers of 0.5u each. The keeper stays at 0.3u, the narrowest finger that takes a contact,
-* so KR rises from 0.50 to 0.60: a slightly stronger keeper, which trades a little evaluation
-* speed for noise margin.
+* so KR rises from 0.50 to 0.60. In schematic runs of both sizings (doc/studies/or4_sizing) this
+* slows the evaluate edge by about a tenth and raises the unity noise gain.
 *
 .SUBCKT domino_or4_fdl_1 Z A B C D CLK VDD VSS
 *.PININFO A:I B:I C:I D:I CLK:I Z:O VDD:B VSS:B
