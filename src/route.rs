@@ -65,7 +65,6 @@ pub struct Placed {
 #[derive(Debug, Clone)]
 pub struct Placement {
     pub slots: i64,
-    pub sites: i64,
     pub width: i64,
     pub origin: i64,
     pub fingers: Vec<Placed>,
@@ -93,7 +92,7 @@ impl Placement {
         }
         let spare = width - g.slot_pitch * slots;
         let origin = (spare / 2).div_euclid(5) * 5;
-        Ok(Placement { slots, sites, width, origin, fingers })
+        Ok(Placement { slots, width, origin, fingers })
     }
 
     /// x of a half-slot column: even columns hold contacts, odd ones gates.

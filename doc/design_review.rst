@@ -1,0 +1,189 @@
+Design review
+=============
+
+This is our own table for the design review of the plan. It has one row for each finding of the plan's
+design review, R1 to R14, and one row for each case of the second review, S1 to S4. Each row says what covers
+the finding today and which later part of the plan covers the rest. The plan's review counts every R finding
+as serious. An S case is serious where its schematic run showed that it holds and minor where it did not hold
+for the stand-in sizing. The S figures come from the schematic decks in doc/studies/review2, which run plain
+stand-ins of cells that have no CDL yet, without layout parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 27 35
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A keeperless AO22 or AND4 with all inputs low keeps Z low anyway, because the off precharge PMOS leaks
+       more than the off series stack, so deleting the keeper would not fail the hold test.
+     - serious
+     - The hold bench also reports dyn_droop_pct against a limit of 0.1 % and runs a second state, the
+       leakiest one that keeps Z low. DYN is a labelled net in every cell, and the CKL's keeper is K1 and K2
+       together.
+     - Not built yet: the hold benches of the keeper cells and their keeper-deletion faults in tests/faults/.
+   * - R2
+     - The sixteen interchangeable evaluation devices of the OR16 make the proof one site below the optimum a
+       pigeonhole problem that z3 leaves undecided, so the cell would never build.
+     - serious
+     - The model fixes the order of interchangeable devices and of the fingers of each device, and asserts
+       the program's own lower bound on slots (src/problem.rs, src/model.rs).
+     - In tests/test_solve.py, test_sixteen_into_fifteen_refuted refutes sixteen devices in fifteen slots
+       and test_sixteen_into_sixteen_placed places them in sixteen, both within the committed count.
+       test_fifteen_slots_without_order_undecided shows that without the ordering the fifteen-slot case is
+       not decided within the same count.
+       test_lower_bound_is_tight refutes one slot below the program's bound and places at the bound, and
+       test_or4_fails_just_below_its_largest_check makes the OR4 fail one unit under its largest check with
+       the cell and stage named. The cargo tests one_chain_needs_no_break, odd_nets_force_breaks and
+       sites_round_up_just_past_a_site in src/problem.rs test the bound's arithmetic.
+
+       The committed count, DEFAULT_RLIMIT in solve/z3_bridge.py, is based on or16_cmf_case, the OR16
+       stand-in in tests/cases, which needs more than the OR4. Not built yet: calibrating the counts on the
+       real domino_or16_cmf_1, its case for both solvers and its failing run just below those counts, which
+       wait for that cell and the CP-SAT bridge.
+   * - R3
+     - In the plan's first CMFDL reading, tying M9 off raises UNG slightly instead of lowering it, so the
+       M9 fault could only be caught by a limit almost on top of the design.
+     - serious
+     - The CMFDL study reports UNG with M9 working and tied off for every reading at both corners. A reading
+       qualifies only if tying M9 off lowers UNG by at least 30 mV at both corners at no cost in UNG or
+       delay, and otherwise the fault stays in as a listed miss. The UNG bench fails at the edge of its
+       bracket or when Z is still rising as CLK falls.
+     - Not built yet: the CMFDL study at both corners, then the M9 fault on the extracted
+       domino_or16_cmf_1.
+   * - R4
+     - With combinational CLK arcs and a rise setup on every input, OpenSTA times each cascaded domino input
+       against its own evaluate edge and carries the clock into Z.
+     - serious
+     - CLK to Z is typed rising_edge and falling_edge, and inputs get fall constraints only. If the liberty
+       check refuses that form, the block SDC carries a commented false path on domino-to-domino rise setups.
+     - Not built yet: the characteriser and Liberty, the OpenSTA run of an AO22, OR8 and OR4 chain between
+       flip-flops, and ``signoff run --only liberty,arcs`` on domino_or4_fdl_1.
+   * - R5
+     - A late rising input only delays the output, so the rise setup is negative and a bisection bracket
+       that starts at zero ends at its own edge.
+     - serious
+     - The rise constraint is dropped, as in R4. Every constraint search brackets both signs and fails at
+       either edge.
+     - Not built yet: the characteriser's constraint search with its unit tests, then the arcs items of
+       domino_or4_fdl_1.
+   * - R6
+     - The AO22's A and CLK arcs are markedly slower with B1 high and B2 low than with B low, so measuring
+       them in the all-low state misses the arcs check's 5 %.
+     - serious
+     - Every arc and constraint is measured in the slowest side state that its condition allows.
+     - Not built yet: the characteriser's unit test of the side-state choice, then the arcs items of
+       domino_ao22_fdl_1.
+   * - R7
+     - The ihp-sg13g2 platform never reads ADDITIONAL_LIBS, so a netlist with a domino cell stops at
+       ``hierarchy -check``, and once the Liberty is read ABC maps ordinary logic onto domino cells with data
+       on CLK.
+     - serious
+     - Our views go in through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, every
+       domino cell is in DONT_USE_CELLS, and the static flow never reads the domino Liberty.
+     - Not built yet: synthesis of blocks/every_cell and blocks/tagcmp with a count of domino instances in
+       each netlist.
+   * - R8
+     - Once the complement and hit inverters and realistic flip-flop figures are counted, the dual-rail AO22
+       mapping of the tag compare falls short of the 15 % period target.
+     - serious
+     - Each bit's mismatch is a static XOR that settles in precharge, the domino tree is four OR8 and one
+       OR4, and hit is the Q_N of the flip-flop that registers the tree.
+     - Not built yet: the routed minimum-period bisection of both tag-compare flows in blocks/tagcmp.
+   * - R9
+     - The contacted gate pitch is wider than the site and NMOS fingers are short, so domino cells are wide
+       and the dual-rail mapping costs more logic area than the static one.
+     - serious
+     - The XOR mapping of R8, and an area line in the budget.
+     - tests/test_solve.py, test_or4_lef_width_is_nine_sites checks the OR4's LEF width of 9 sites against
+       the hand calculation. Not built yet: the routed cell-area reports of both tag-compare flows, and the
+       widths of the AO22 and OR8, which are not drawn.
+   * - R10
+     - With combinational CLK arcs the domino CLK pins are not clock-tree sinks, so their insertion delay is
+       unbalanced and the precharge can beat the capturing flip-flop's hold.
+     - serious
+     - Edge-typed CLK arcs make the pins sinks. A two-flip-flop netlist with many domino loads goes through
+       clock-tree synthesis first, and the period script fails on negative hold slack at typical or on a
+       domino CLK slew outside the Liberty index.
+     - Not built yet: that netlist's min-delay report and slew check after ORFS clock-tree synthesis, and
+       the period script of blocks/tagcmp.
+   * - R11
+     - The first count of characterisation transients alone did not fit the CI budget on two cores, and
+       set-up, generator, faults and the N-FOOT study had no budget line.
+     - serious
+     - Delay tables of 5 by 5, constraint tables of 2 by 2 bisected in 8 bracketed steps, and one ngspice
+       process per cell and corner looping with alterparam. The N-FOOT study runs by make target outside CI,
+       and every stage has a budget line.
+     - .ci/run prints the wall time of each stage. Not built yet: the OR16's deck count and time, which wait
+       for the characteriser, the fault runs, and a CI run pinned to two cores.
+   * - R12
+     - With the kit's fingers the channel between the rows holds one row of gate pads, so a model with a free
+       channel track would put one net's pad above another's or route a wire between two pads, and draw could
+       not realise it. Our first OR4 kept four channel tracks instead, which cut its fingers to 0.515 um and
+       left it slower than sg13g2_or4_1 on extracted netlists (the plan's Row template section).
+     - serious
+     - The finger widths and the channel are chosen together. With the kit's widths the model carries one
+       shared pad row and a bound from pad slots, and with two channel levels both rows hold wider fingers.
+       The OR4 is re-sized on extracted netlists at both splits and the faster one is kept at no more area.
+     - Not built yet: the OR4 at the chosen split, its kit bench, and the unit test that feeds the model a
+       device list whose pads cannot fit and expects a refusal.
+   * - R13
+     - The N-FOOT sweep from 400 nm to 1 um crosses the row's finger limit, where each evaluation device folds
+       into two fingers and N_FOOT and delay jump with the layout rather than with width.
+     - serious
+     - Single-finger and folded widths are reported as separate series with the fold point stated, and
+       nothing is fitted across it.
+     - Not built yet: ``make study-nfoot`` and its table in doc/studies/nfoot.md.
+   * - R14
+     - In every CMFDL reading the UNG with M9 tied off stays far above the locked 0.45 V row, so the M9 fault
+       cannot fail that row.
+     - serious
+     - The study starts from the reading with M7 under the footer and picks the design on delay, UNG and
+       area. The CMFDL's own UNG promise is tightened in [limits] from its mismatch spread, and where M9's
+       effect lies inside that spread the fault stays in as a listed miss with its figures.
+     - Not built yet: the CMFDL study on extracted netlists with 30 mismatch samples, the tightened limit
+       and the M9 fault.
+   * - S1
+     - After an evaluate that drains the inner nodes of an AND4 or AO22 stack while its top device is off,
+       the next evaluate turns on all but the bottom device and DYN shares its charge with the drained nodes.
+     - minor
+     - None for the stand-in sizing, since DYN stays far above the output inverter's threshold. The plan adds
+       the two-cycle sequence to the hold bench of both cells and reports DYN's lowest value in the second
+       evaluate.
+     - share_tt.sp and share_ss.sp in doc/studies/review2. With 1.2u stacks the lowest DYN was 1.108 V for
+       the AND4 and 1.098 V for the AO22 at typical (share_tt.sp), and 0.970 V and 0.968 V at slow
+       (share_ss.sp), 0.08 to 0.11 V below the controls. At 2.4u the drop below the controls grew to 0.13 to
+       0.20 V in both decks. Not built yet: the hold benches of domino_and4_fdl_1 and domino_ao22_fdl_1.
+   * - S2
+     - All eight inputs of an FDL OR8 falling together just before CLK rises discharge DYN much further than
+       one falling input, so the one-input setup is not safe for the eight-wide fall of the tag compare.
+     - serious
+     - The fall setup of a wide OR must cover all inputs falling together. The characteriser measures that
+       state, and the tag compare SDC takes its value.
+     - setup_ss.sp in doc/studies/review2 gave a setup of −140.2 ps with one input falling and −64.6 ps with
+       all eight, and all eight falling at the one-input setup evaluated the stand-in fully. Not built yet:
+       the characteriser and the tag compare SDC.
+   * - S3
+     - The UNG bench pulses every input of a stacked cell at once, which is an easy state, and pulsing one
+       stack position with the rest of the stack held on gives a lower UNG.
+     - serious
+     - The UNG bench of the stacked cells also pulses each stack position alone with the rest held on, and
+       reports the lowest result.
+     - The decks in doc/studies/review2. At typical (ung_stack_tt.sp) the AND4 stand-in fell from 0.958 V
+       with all inputs pulsed to 0.751 V with D alone, and the AO22 from 0.730 V to 0.655 V. At slow
+       (ung_stack_ss.sp) they fell from 0.892 V to 0.712 V and from 0.684 V to 0.613 V. Every state cleared
+       the 0.45 V limit. Not built yet: the UNG benches of domino_and4_fdl_1 and domino_ao22_fdl_1.
+   * - S4
+     - The bench's noise pulse starts after the full keeper of a CKL or HSDL cell is on, so it misses the
+       start of evaluate, when the CKL holds DYN with K1 alone and the HSDL keeper is still off.
+     - serious
+     - The UNG bench of these cells also runs a pulse that is at full amplitude when CLK rises, and reports
+       the lower result.
+     - The decks in doc/studies/review2. At typical (ung_early_tt.sp) the early pulse lowered the CKL
+       stand-in's UNG from 0.727 V to 0.649 V and the HSDL's from 0.710 V to 0.593 V. At slow
+       (ung_early_ss.sp) it lowered them from 0.677 V to 0.589 V and from 0.670 V to 0.544 V. The FDL OR8
+       control moved by 3 mV at most. Not built yet: the UNG benches of domino_or8_ckl_1 and
+       domino_or8_hsd_1.

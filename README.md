@@ -48,6 +48,35 @@ after a deliberate rebuild. The rebuilt check compares the committed LEF with th
 | tests/ | unit tests, cases, fixtures and fault patches |
 | build/ | everything generated, never committed |
 
+## Generator
+
+`domino build CELL` runs four stages, each writing a file under build/CELL/ so that a failure can be
+reproduced from the file before it. Parse reads the CDL, folds each device into fingers that fit its row and
+writes problem.json. Model writes the placement as SMT-LIB2. Solve runs z3 under a fixed resource count and
+proves each optimum by refuting the next smaller value. Draw routes the placed cell and writes GDS and LEF.
+
+The model fixes the order of interchangeable devices and of the fingers of one device, and states its own
+lower bound on the width, as the plan's design review asked. Its objectives are the width in sites, then the
+split gate columns, then the wire length. A split column holds an NMOS and a PMOS gate of different nets, so
+its poly is cut in the channel and both contacts crowd it. Each split costs more for every diffusion beside it
+whose net must cross between the rows.
+
+The router works on a grid of half-slot columns and the Metal1 tracks of the channel, with Metal2 where
+Metal1 cannot pass, and checks every shape against the kit's spacing rules as it goes. Nets may overlap at a
+price that rises with each pass, and contested places grow dearer, until no two nets clash. If a placement
+does not route within the fixed number of passes, the build excludes it and solves again, up to a fixed count.
+
+## Departures from the plan
+
+The plan puts the Metal1 and Metal2 track of each net into the SMT model and minimises Metal2 segments second.
+We route after the solve instead, and the split columns stand in for the Metal2 count. The optimum is
+therefore proved for the placement, not for the routing, and this stays open in signoff/pending.
+
+The plan expects NMOS fingers of up to about 0.9 um. Our rows hold at most 0.515 um, because the tap pSD keeps
+0.30 um from an NMOS gate (pSD.j), the PMOS pSD encloses a PMOS gate by 0.30 um (pSD.i), and the channel keeps
+four Metal1 tracks for pins and routing. The generator derives both limits from the rule file and the
+template, and the cell's CDL header says how the OR4 was resized.
+
 ## Departures from the plan's packages
 
 The plan names gds21 and lef21 for writing GDS and LEF. Both are served on crates.io (0.2.0) and we use them
