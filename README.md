@@ -72,10 +72,12 @@ The plan puts the Metal1 and Metal2 track of each net into the SMT model and min
 We route after the solve instead, and the split columns stand in for the Metal2 count. The optimum is
 therefore proved for the placement, not for the routing, and this stays open in signoff/pending.
 
-The plan expects NMOS fingers of up to about 0.9 um. Our rows hold at most 0.515 um, because the tap pSD keeps
-0.30 um from an NMOS gate (pSD.j), the PMOS pSD encloses a PMOS gate by 0.30 um (pSD.i), and the channel keeps
-four Metal1 tracks for pins and routing. The generator derives both limits from the rule file and the
-template, and the cell's CDL header says how the OR4 was resized.
+The plan chooses the finger width and the channel together, either the kit's fingers with one shared row of
+gate pads or two channel levels with fingers of about 0.9 um, and never buys channel tracks with finger width.
+Our rows still keep four Metal1 tracks in the channel, which holds fingers to 0.515 um, because the tap pSD keeps
+0.30 um from an NMOS gate (pSD.j) and the PMOS pSD encloses a PMOS gate by 0.30 um (pSD.i). The generator
+derives this limit from the rule file and the template, and the cell's CDL header says how the OR4 was
+resized. The re-sizing at the plan's row splits stays open in signoff/pending.
 
 ## Departures from the plan's packages
 
