@@ -45,3 +45,8 @@ test: venv
 lef:
 	mkdir -p lef
 	cp build/lef/*.lef lef/
+
+# Reads every committed LEF in OpenROAD and checks that each pin of each domino cell has an access point.
+.PHONY: access
+access: venv
+	$(PYTHON) blocks/pin_access/pin_access.py lef/*.lef

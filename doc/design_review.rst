@@ -98,8 +98,9 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
        and the dual-rail mapping costs more logic area than the static one.
      - serious
      - The XOR mapping of R8, and an area line in the budget.
-     - tests/test_solve.py, test_or4_lef_width_is_nine_sites checks the OR4's LEF width of 9 sites against
-       the hand calculation. Not built yet: the routed cell-area reports of both tag-compare flows, and the
+     - tests/test_solve.py, test_or4_lower_bound_is_nine_sites_and_lef_ten checks the model's bound of 9
+       sites against the hand calculation, and the LEF width of 10 sites that the router reaches with every
+       pin clear of Metal2. Not built yet: the routed cell-area reports of both tag-compare flows, and the
        widths of the AO22 and OR8, which are not drawn.
    * - R10
      - With combinational CLK arcs the domino CLK pins are not clock-tree sinks, so their insertion delay is

@@ -46,7 +46,7 @@ def rlimit_count(solver):
     return 0
 
 
-def solve(text, rlimit, seed=1, blocked=()):
+def solve(text, rlimit, seed=1, blocked=(), min_sites=None):
     z3.set_param("smt.random_seed", seed)
     z3.set_param("sat.random_seed", seed)
     objectives = header(text, "objective")
@@ -56,6 +56,13 @@ def solve(text, rlimit, seed=1, blocked=()):
     solver = z3.Solver()
     solver.add(z3.parse_smt2_string(text))
     names = {str(d): d for d in _declarations(solver)}
+
+    # A build whose narrowest placements did not route asks for a wider cell.
+    if min_sites is not None:
+        if "sites" not in names:
+            raise Undecided("the model declares no sites")
+        solver.add(z3.Int("sites") >= min_sites)
+        lower = max(lower, min_sites)
 
     # Placements that the router could not complete are excluded by their slots.
     for values in blocked:
@@ -129,7 +136,7 @@ def solve(text, rlimit, seed=1, blocked=()):
         result = model.eval(declaration(), model_completion=True)
         values[name] = bool(z3.is_true(result)) if z3.is_bool(result) else result.as_long()
     return {"solver": "z3", "version": z3.get_version_string(), "rlimit": rlimit, "seed": seed, "blocked": len(blocked),
-            "optimum": optimum, "checks": log, "values": values}
+            "min_sites": min_sites, "optimum": optimum, "checks": log, "values": values}
 
 
 def _declarations(solver):
@@ -156,6 +163,7 @@ def main(argv=None):
     parser.add_argument("--rlimit", type=int, default=DEFAULT_RLIMIT)
     parser.add_argument("--cell", default="?")
     parser.add_argument("--blocked", help="JSON list of placements to exclude")
+    parser.add_argument("--min-sites", type=int, help="the narrowest cell to consider, in sites")
     args = parser.parse_args(argv)
     try:
         with open(args.model) as handle:
@@ -164,7 +172,7 @@ def main(argv=None):
         if args.blocked:
             with open(args.blocked) as handle:
                 blocked = json.load(handle)
-        result = solve(text, args.rlimit, blocked=blocked)
+        result = solve(text, args.rlimit, blocked=blocked, min_sites=args.min_sites)
     except (OSError, ValueError, Undecided, z3.Z3Exception) as error:
         print(f"{args.cell}: solve: {error}", file=sys.stderr)
         return 1

@@ -2,10 +2,6 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
-use lef21::{
-    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
-    LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
-};
 
 use crate::problem::Problem;
 use crate::route::{Layer, Placement, Rect, Routed};
@@ -128,10 +124,9 @@ impl Layout {
         library.save(path).map_err(|e| format!("{}: {:?}", path.display(), e))
     }
 
+    /// Writes the abstract as LEF 5.8 text. lef21 (0.2.0, and 3.0.0-pre.2 alike) puts a semicolon
+    /// after the MACRO name, which LEF does not allow and OpenROAD refuses, so we write it ourselves.
     pub fn write_lef(&self, template: &Template, path: &Path) -> Result<(), String> {
-        let um = |nm: i64| LefDecimal::new(nm, 3).normalize();
-        let rect = |r: &Rect| LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))));
-
         let mut by_net: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
         let mut metal2 = Vec::new();
         for (layer, r, net) in &self.shapes {
@@ -145,70 +140,140 @@ impl Layout {
             rects.sort();
             rects.dedup();
         }
+        metal2.sort();
+        metal2.dedup();
 
-        let mut cell = LefMacro::new(&self.cell);
-        cell.class = Some(LefMacroClass::Core { tp: None });
-        cell.foreign = Some(LefForeign { cell_name: self.cell.clone(), pt: Some(LefPoint::new(0, 0)), orient: Default::default() });
-        cell.origin = Some(LefPoint::new(0, 0));
-        cell.size = Some((um(self.width), um(self.height)));
-        cell.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
-        cell.site = Some(template.site.clone());
+        let mut text = String::new();
+        let mut line = |indent: usize, content: String| {
+            text.push_str(&" ".repeat(2 * indent));
+            text.push_str(&content);
+            text.push('\n');
+        };
+        let rect = |r: &Rect| format!("RECT {} {} {} {} ;", um(r.x0), um(r.y0), um(r.x1), um(r.y1));
+
+        line(0, "VERSION 5.8 ;".into());
+        line(0, "BUSBITCHARS \"[]\" ;".into());
+        line(0, "DIVIDERCHAR \"/\" ;".into());
+        line(0, String::new());
+        line(0, format!("MACRO {}", self.cell));
+        line(1, "CLASS CORE ;".into());
+        line(1, "ORIGIN 0 0 ;".into());
+        line(1, format!("FOREIGN {} 0 0 ;", self.cell));
+        line(1, format!("SIZE {} BY {} ;", um(self.width), um(self.height)));
+        line(1, "SYMMETRY X Y ;".into());
+        line(1, format!("SITE {} ;", template.site));
 
         // Pins in the schematic's port order, then every other net's metal as an obstruction.
-        let mut internal = Vec::new();
-        for (net, rects) in &by_net {
-            if !self.ports.iter().any(|(p, _)| p == net) {
-                internal.extend(rects.iter().map(rect));
-            }
-        }
         for (net, direction) in &self.ports {
             let net = net.as_str();
             let Some(rects) = by_net.get(net) else {
                 return Err(format!("port {net} has no Metal1"));
             };
-            let mut pin = LefPin { name: net.to_string(), ..Default::default() };
-            pin.direction = Some(match direction {
-                'I' => LefPinDirection::Input,
-                'O' => LefPinDirection::Output { tristate: false },
-                _ => LefPinDirection::Inout,
-            });
-            pin.use_ = Some(if net == self.power {
-                LefPinUse::Power
+            let direction = match direction {
+                'I' => "INPUT",
+                'O' => "OUTPUT",
+                _ => "INOUT",
+            };
+            let usage = if net == self.power {
+                "POWER"
             } else if net == self.ground {
-                LefPinUse::Ground
+                "GROUND"
             } else if net == "CLK" {
-                LefPinUse::Clock
+                "CLOCK"
             } else {
-                LefPinUse::Signal
-            });
+                "SIGNAL"
+            };
+            line(1, format!("PIN {net}"));
+            line(2, format!("DIRECTION {direction} ;"));
+            line(2, format!("USE {usage} ;"));
             if net == self.power || net == self.ground {
-                pin.shape = Some(LefPinShape::Abutment);
+                line(2, "SHAPE ABUTMENT ;".into());
             }
-            pin.ports.push(LefPort {
-                class: None,
-                layers: vec![LefLayerGeometries { layer_name: "Metal1".into(), geometries: rects.iter().map(rect).collect(), ..Default::default() }],
-            });
-            cell.pins.push(pin);
+            line(2, "PORT".into());
+            line(3, "LAYER Metal1 ;".into());
+            for r in rects {
+                line(4, rect(r));
+            }
+            line(2, "END".into());
+            line(1, format!("END {net}"));
         }
-        if !internal.is_empty() {
-            cell.obs.push(LefLayerGeometries { layer_name: "Metal1".into(), geometries: internal, ..Default::default() });
+        let internal: Vec<Rect> = by_net
+            .iter()
+            .filter(|(net, _)| !self.ports.iter().any(|(p, _)| p == *net))
+            .flat_map(|(_, rects)| rects.iter().copied())
+            .collect();
+        if !internal.is_empty() || !metal2.is_empty() {
+            line(1, "OBS".into());
+            for (layer, rects) in [("Metal1", &internal), ("Metal2", &metal2)] {
+                if rects.is_empty() {
+                    continue;
+                }
+                line(2, format!("LAYER {layer} ;"));
+                for r in rects {
+                    line(3, rect(r));
+                }
+            }
+            line(1, "END".into());
         }
-        if !metal2.is_empty() {
-            metal2.sort();
-            metal2.dedup();
-            cell.obs.push(LefLayerGeometries { layer_name: "Metal2".into(), geometries: metal2.iter().map(rect).collect(), ..Default::default() });
-        }
+        line(0, format!("END {}", self.cell));
+        line(0, String::new());
+        line(0, "END LIBRARY".into());
+        std::fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
+    }
+}
 
-        let mut library = LefLibrary::new();
-        library.version = Some(LefDecimal::new(58, 1));
-        library.bus_bit_chars = Some(('[', ']'));
-        library.divider_char = Some('/');
-        library.macros.push(cell);
-        library.save(path).map_err(|e| format!("{}: {:?}", path.display(), e))
+/// A length in nanometres as micrometres, without trailing zeros.
+fn um(nm: i64) -> String {
+    let sign = if nm < 0 { "-" } else { "" };
+    let (whole, part) = (nm.abs() / 1000, nm.abs() % 1000);
+    if part == 0 {
+        format!("{sign}{whole}")
+    } else {
+        format!("{sign}{whole}.{}", format!("{part:03}").trim_end_matches('0'))
     }
 }
 
 fn fixed_dates() -> gds21::GdsDateTimes {
     let epoch = chrono::NaiveDate::from_ymd_opt(2000, 1, 1).and_then(|d| d.and_hms_opt(0, 0, 0)).expect("fixed date");
     gds21::GdsDateTimes { modified: epoch, accessed: epoch }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn macro_line_has_no_semicolon() {
+        let template = Template::load(Path::new("template/sg13g2.toml")).unwrap();
+        let pin = Rect::new(100, 1575, 530, 1785);
+        let layout = Layout {
+            cell: "probe".into(),
+            width: 960,
+            height: template.height,
+            shapes: vec![("Metal1.pin", pin, "A".into()), ("Metal2.drawing", Rect::new(100, 500, 300, 900), String::new())],
+            texts: Vec::new(),
+            ports: vec![("A".into(), 'I')],
+            power: "VDD".into(),
+            ground: "VSS".into(),
+        };
+        let path = std::env::temp_dir().join(format!("domino-probe-{}.lef", std::process::id()));
+        layout.write_lef(&template, &path).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::remove_file(&path).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert!(lines.contains(&"MACRO probe"), "{text}");
+        assert!(lines.contains(&"        RECT 0.1 1.575 0.53 1.785 ;"), "{text}");
+        assert!(lines.contains(&"      RECT 0.1 0.5 0.3 0.9 ;"), "{text}");
+        assert_eq!(lines[lines.len() - 3..], ["END probe", "", "END LIBRARY"]);
+    }
+
+    #[test]
+    fn lengths_print_as_micrometres() {
+        assert_eq!(um(0), "0");
+        assert_eq!(um(4320), "4.32");
+        assert_eq!(um(3780), "3.78");
+        assert_eq!(um(-220), "-0.22");
+        assert_eq!(um(5), "0.005");
+        assert_eq!(um(2000), "2");
+    }
 }

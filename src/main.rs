@@ -10,16 +10,18 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 const USAGE: &str = "\
-usage: domino STAGE CELL... [--kit KIT] [--rlimit N] [--cells DIR] [--build DIR]
+usage: domino STAGE CELL... [--kit KIT] [--rlimit N] [--min-sites N] [--cells DIR] [--build DIR]
   STAGE is parse, model, solve, draw or build (all four in turn).
   CELL is a folder name under cells/, or 'all'.
   CELL is read from DIR/CELL (default cells/) and its stages go to build/CELL.
-  The kit is read from $PDK_ROOT (default /opt/pdk); the kit name defaults to ihp-sg13g2.";
+  The kit is read from $PDK_ROOT, which must be set; the kit name defaults to ihp-sg13g2.";
 
+#[derive(Clone)]
 struct Options {
     kit: String,
     pdk_root: PathBuf,
     rlimit: Option<u64>,
+    min_sites: Option<u64>,
     cells: PathBuf,
     build: PathBuf,
 }
@@ -39,8 +41,9 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut positional = Vec::new();
     let mut options = Options {
         kit: "ihp-sg13g2".into(),
-        pdk_root: PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())),
+        pdk_root: PathBuf::new(),
         rlimit: None,
+        min_sites: None,
         cells: PathBuf::from("cells"),
         build: PathBuf::from("build"),
     };
@@ -51,6 +54,10 @@ fn run(args: &[String]) -> Result<(), String> {
             "--rlimit" => {
                 let value = iter.next().ok_or("--rlimit needs a value")?;
                 options.rlimit = Some(value.parse().map_err(|_| format!("--rlimit {value} is not a count"))?);
+            }
+            "--min-sites" => {
+                let value = iter.next().ok_or("--min-sites needs a value")?;
+                options.min_sites = Some(value.parse().map_err(|_| format!("--min-sites {value} is not a count"))?);
             }
             "--cells" => options.cells = PathBuf::from(iter.next().ok_or("--cells needs a value")?),
             "--build" => options.build = PathBuf::from(iter.next().ok_or("--build needs a value")?),
@@ -64,6 +71,7 @@ fn run(args: &[String]) -> Result<(), String> {
     if positional.len() < 2 {
         return Err(USAGE.into());
     }
+    options.pdk_root = pdk_root(std::env::var_os("PDK_ROOT"))?;
     let stage = positional[0].as_str();
     let mut cells: Vec<String> = positional[1..].to_vec();
     if cells == ["all"] {
@@ -79,10 +87,20 @@ fn run(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn pdk_root(value: Option<std::ffi::OsString>) -> Result<PathBuf, String> {
+    match value {
+        Some(path) if !path.is_empty() => Ok(PathBuf::from(path)),
+        _ => Err("PDK_ROOT is not set; it must name the folder that holds the kit".into()),
+    }
+}
+
 /// Placements tried per cell before the build fails. A placement that the router cannot
 /// complete is excluded and the model solved again, so the proven optimum holds among the
 /// placements that route.
 const PLACEMENT_TRIES: usize = 24;
+
+/// Placements tried at one width before the build asks the solver for a cell one site wider.
+const WIDTH_TRIES: usize = 4;
 
 fn build(cell: &str, options: &Options) -> Result<(), String> {
     for step in ["parse", "model"] {
@@ -91,15 +109,23 @@ fn build(cell: &str, options: &Options) -> Result<(), String> {
     let blocked_path = options.build.join(cell).join("blocked.json");
     let mut blocked: Vec<serde_json::Value> = Vec::new();
     write_json(&blocked_path, &blocked)?;
+    let mut options = Options { min_sites: options.min_sites, ..options.clone() };
+    let mut failed_at_width = 0;
     let mut last = String::new();
     for _ in 0..PLACEMENT_TRIES {
-        run_stage("solve", cell, options).map_err(|e| format!("{cell}: solve: {e}"))?;
-        match run_stage("draw", cell, options) {
+        run_stage("solve", cell, &options).map_err(|e| format!("{cell}: solve: {e}"))?;
+        match run_stage("draw", cell, &options) {
             Ok(()) => return Ok(()),
             Err(e) if e.starts_with("routing: ") => {
                 let solution: serde_json::Value = read_json(&options.build.join(cell).join("solution.json"))?;
                 blocked.push(solution["values"].clone());
                 write_json(&blocked_path, &blocked)?;
+                failed_at_width += 1;
+                if failed_at_width == WIDTH_TRIES {
+                    let sites = solution["values"]["sites"].as_u64().ok_or("solution has no sites")?;
+                    options.min_sites = Some(sites + 1);
+                    failed_at_width = 0;
+                }
                 last = e;
             }
             Err(e) => return Err(format!("{cell}: draw: {e}")),
@@ -158,6 +184,9 @@ fn run_stage(stage: &str, cell: &str, options: &Options) -> Result<(), String> {
             if let Some(rlimit) = options.rlimit {
                 command.arg("--rlimit").arg(rlimit.to_string());
             }
+            if let Some(sites) = options.min_sites {
+                command.arg("--min-sites").arg(sites.to_string());
+            }
             let _ = std::fs::remove_file(&solution_path);
             let status = command.status().map_err(|e| format!("cannot run {python}: {e}"))?;
             if !status.success() {
@@ -172,6 +201,18 @@ fn run_stage(stage: &str, cell: &str, options: &Options) -> Result<(), String> {
             let solution: serde_json::Value = read_json(&solution_path)?;
             let placement = route::Placement::from_solution(&problem, &solution)?;
             let routed = route::route(&problem, &placement).map_err(|e| format!("routing: {e}"))?;
+            let mut metal2: std::collections::BTreeMap<&str, Vec<route::Rect>> = std::collections::BTreeMap::new();
+            for shape in routed.shapes.iter().filter(|s| s.layer == route::Layer::Metal2) {
+                metal2.entry(shape.net.as_str()).or_default().push(shape.rect);
+            }
+            let metal2_nm2: std::collections::BTreeMap<&str, i64> = metal2.iter().map(|(net, rects)| (*net, route::union_area(rects))).collect();
+            let report = serde_json::json!({
+                "layers": if routed.metal2 { "Metal1 and Metal2" } else { "Metal1" },
+                "passes": routed.passes,
+                "access": routed.access,
+                "metal2_nm2": metal2_nm2,
+            });
+            write_json(&dir.join("route.json"), &report)?;
             let layout = draw::Layout::build(&problem, &template, &placement, &routed)?;
             let (gds, lef) = (options.build.join("gds"), options.build.join("lef"));
             for dir in [&gds, &lef] {
@@ -192,4 +233,18 @@ fn write_json<T: serde::Serialize>(path: &Path, value: &T) -> Result<(), String>
 fn read_json<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
     serde_json::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn unset_or_empty_pdk_root_is_refused() {
+        for value in [None, Some(std::ffi::OsString::new())] {
+            let err = pdk_root(value).unwrap_err();
+            assert!(err.starts_with("PDK_ROOT is not set"), "{err}");
+        }
+        assert_eq!(pdk_root(Some("kits".into())).unwrap(), PathBuf::from("kits"));
+    }
 }

@@ -362,7 +362,7 @@ pub fn lower_bound(fingers: &[Finger]) -> i64 {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     fn finger(drain: &str, source: &str) -> Finger {

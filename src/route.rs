@@ -106,8 +106,17 @@ pub struct Routed {
     pub shapes: Vec<Shape>,
     pub pins: BTreeMap<String, Rect>,
     pub labels: BTreeMap<String, (i64, i64)>,
+    pub access: BTreeMap<String, usize>,
+    pub metal2: bool,
     pub passes: usize,
 }
+
+/// Via1 positions that every signal pin keeps clear of the cell's Metal2. One position can be
+/// taken by a neighbour's route, so the block router needs a second.
+pub const MIN_ACCESS: usize = 2;
+
+/// The manufacturing grid of the kit, on which every shape and via lies.
+const GRID: i64 = 5;
 
 /// A diffusion contact column of one row: its net and the height its fingers share.
 #[derive(Debug, Clone)]
@@ -139,6 +148,7 @@ struct Grid<'a> {
     gates: BTreeMap<(Polarity, i64), (String, i64)>,
     power: String,
     ground: String,
+    metal2: bool,
 }
 
 #[derive(Clone)]
@@ -150,10 +160,20 @@ struct State {
 
 type Options = Vec<(usize, i64, Vec<(Layer, Rect)>)>;
 
-const ITERATIONS: usize = 1000;
+/// Passes of negotiation per placement and layer set. The OR4's routed placement settles in 8
+/// passes, and the placements that it excludes did not settle in 1000 either.
+const ITERATIONS: usize = 200;
 const CONFLICT_COST: i64 = 60;
 
+/// Routes on Metal1 alone where the placement allows it, and otherwise with Metal2 as well.
 pub fn route(problem: &Problem, placement: &Placement) -> Result<Routed, String> {
+    match route_on(problem, placement, false) {
+        Ok(routed) => Ok(routed),
+        Err(metal1) => route_on(problem, placement, true).map_err(|metal2| format!("on Metal1 alone, {metal1}; with Metal2, {metal2}")),
+    }
+}
+
+fn route_on(problem: &Problem, placement: &Placement, metal2: bool) -> Result<Routed, String> {
     let g = &problem.geometry;
     let mut grid = Grid {
         g,
@@ -165,6 +185,7 @@ pub fn route(problem: &Problem, placement: &Placement) -> Result<Routed, String>
         gates: BTreeMap::new(),
         power: problem.power.clone(),
         ground: problem.ground.clone(),
+        metal2,
     };
 
     // Row levels sit where a via fits on a full-height strap.
@@ -393,6 +414,16 @@ impl<'a> Grid<'a> {
             if rect.x0 < margin || rect.x1 > width - margin {
                 return None;
             }
+            if *layer == Layer::Metal2 {
+                for (pin_net, pin) in &state.pins {
+                    if self.keepout(pin).distance(rect) < g.m2_space as f64 {
+                        nets.insert(pin_net.clone());
+                    }
+                }
+            }
+            if *layer == Layer::Metal1 && state.pins.get(net) == Some(rect) {
+                nets.extend(self.keepout_clashes(state, rect));
+            }
             for shape in &state.shapes {
                 if shape.layer != *layer {
                     continue;
@@ -420,6 +451,26 @@ impl<'a> Grid<'a> {
             }
         }
         Some(nets)
+    }
+
+    /// The Metal2 that a pin keeps clear: the pads of two Via1 positions, one at the track
+    /// crossing that the window is centred on and one a grid step beside it.
+    fn keepout(&self, pin: &Rect) -> Rect {
+        let pad = self.g.via / 2 + self.g.m2_via_endcap;
+        let (x, y) = ((pin.x0 + pin.x1) / 2, (pin.y0 + pin.y1) / 2);
+        Rect::new(x - pad, y - pad, x + pad + GRID, y + pad)
+    }
+
+    /// Nets whose Metal2 comes into a pin window's keep-out. The pin's own net counts as well,
+    /// since its Metal2 is an obstruction in the LEF like any other.
+    fn keepout_clashes(&self, state: &State, pin: &Rect) -> BTreeSet<String> {
+        let keepout = self.keepout(pin);
+        state
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Metal2 && keepout.distance(&s.rect) < self.g.m2_space as f64)
+            .map(|s| s.net.clone())
+            .collect()
     }
 
     fn spacing(&self, layer: Layer) -> (i64, i64) {
@@ -477,7 +528,7 @@ impl<'a> Grid<'a> {
 
     /// The cheapest pin window at a channel node: a Metal1 bar centred on a Metal2 track, long
     /// enough for the Metal1 area rule, on a level that lies on a Metal1 track.
-    fn pin_window(&self, state: &State, net: &str, column: i64, level: usize, present: i64) -> Option<(Rect, i64)> {
+    fn pin_window(&self, state: &State, net: &str, column: i64, level: usize, present: i64) -> Option<(Rect, Rect, i64)> {
         let g = self.g;
         let y = self.level_y[level];
         if y % g.metal1_pitch != 0 {
@@ -489,7 +540,7 @@ impl<'a> Grid<'a> {
         let x = self.x(column);
         let node = self.node_rect((Layer::Metal1, column, level));
         let reach = 2 * g.metal2_pitch;
-        let mut best: Option<(Rect, i64)> = None;
+        let mut best: Option<(Rect, Rect, i64)> = None;
         for k in (x - reach).div_euclid(g.metal2_pitch)..=(x + reach).div_euclid(g.metal2_pitch) + 1 {
             let centre = k * g.metal2_pitch;
             let window = Rect::around(centre, y, half_width, half_height);
@@ -497,10 +548,11 @@ impl<'a> Grid<'a> {
                 continue;
             }
             let hull = Rect::new(window.x0.min(node.x0), window.y0, window.x1.max(node.x1), window.y1);
+            let covering = self.keepout_clashes(state, &window);
             if let Some(price) = self.price(state, net, &[(Layer::Metal1, hull)], present) {
-                let cost = price + (centre - x).abs() / 100;
-                if best.map_or(true, |(_, c)| cost < c) {
-                    best = Some((hull, cost));
+                let cost = price + covering.len() as i64 * CONFLICT_COST * present + (centre - x).abs() / 100;
+                if best.map_or(true, |(_, _, c)| cost < c) {
+                    best = Some((window, hull, cost));
                 }
             }
         }
@@ -566,9 +618,8 @@ impl<'a> Grid<'a> {
                         strap.y0 <= y - g.via / 2 - g.m1_via_endcap && strap.y1 >= y + g.via / 2 + g.m1_via_endcap
                     })
                 };
-                let allowed = self.channel(level)
-                    || (level == 0 && row_ok(Polarity::Nmos))
-                    || (level == top && row_ok(Polarity::Pmos));
+                let allowed = self.metal2
+                    && (self.channel(level) || (level == 0 && row_ok(Polarity::Nmos)) || (level == top && row_ok(Polarity::Pmos)));
                 if allowed {
                     let to = (Layer::Metal2, column, level);
                     out.push((to, 40, vec![(Layer::Via1, via), (Layer::Metal2, self.node_rect(to))]));
@@ -698,8 +749,8 @@ impl<'a> Grid<'a> {
             Terminal::Pin => {
                 for level in 1..=self.g.levels.len() {
                     for column in 0..=self.columns {
-                        if let Some((window, cost)) = self.pin_window(state, net, column, level, 1) {
-                            out.push(((Layer::Metal1, column, level), 2 + cost, vec![(Layer::Metal1, window)]));
+                        if let Some((window, hull, cost)) = self.pin_window(state, net, column, level, 1) {
+                            out.push(((Layer::Metal1, column, level), 2 + cost, vec![(Layer::Metal1, window), (Layer::Metal1, hull)]));
                         }
                     }
                 }
@@ -851,6 +902,18 @@ impl<'a> Grid<'a> {
             }
         }
 
+        // Via1 positions of every signal pin, clear of the cell's Metal2.
+        let metal2: Vec<Rect> = state.shapes.iter().filter(|s| s.layer == Layer::Metal2).map(|s| s.rect).collect();
+        let mut access = BTreeMap::new();
+        for port in problem.ports.iter().filter(|p| **p != problem.power && **p != problem.ground) {
+            let metal1: Vec<Rect> = state.shapes.iter().filter(|s| s.layer == Layer::Metal1 && &s.net == port).map(|s| s.rect).collect();
+            let count = access_points(g, &metal1, &metal2);
+            if count < MIN_ACCESS {
+                return Err(format!("pin {port} keeps {count} Via1 positions clear of Metal2, fewer than {MIN_ACCESS}"));
+            }
+            access.insert(port.clone(), count);
+        }
+
         state.shapes.extend(self.device_shapes(problem));
 
         let mut labels = BTreeMap::new();
@@ -866,7 +929,7 @@ impl<'a> Grid<'a> {
             let strap = self.strap(row, column);
             labels.insert(label.clone(), ((strap.x0 + strap.x1) / 2, (strap.y0 + strap.y1) / 2));
         }
-        Ok(Routed { shapes: state.shapes, pins: state.pins, labels, passes: 0 })
+        Ok(Routed { shapes: state.shapes, pins: state.pins, labels, access, metal2: self.metal2, passes: 0 })
     }
 }
 
@@ -930,6 +993,58 @@ impl<'a> Grid<'a> {
         }
         shapes
     }
+}
+
+/// Via1 positions on the 5 nm grid that a pin's Metal1 encloses and whose Metal2 pad keeps its
+/// spacing to the given Metal2. Both enclosures take the wide side either way, as the kit's
+/// Via1 definitions do.
+pub fn access_points(g: &Geometry, metal1: &[Rect], metal2: &[Rect]) -> usize {
+    let Some(first) = metal1.first() else { return 0 };
+    let bounds = metal1.iter().fold(*first, |b, r| Rect::new(b.x0.min(r.x0), b.y0.min(r.y0), b.x1.max(r.x1), b.y1.max(r.y1)));
+    let x0 = bounds.x0.div_euclid(GRID) * GRID;
+    let y0 = bounds.y0.div_euclid(GRID) * GRID;
+    let nx = ((bounds.x1 - x0 + GRID - 1) / GRID) as usize;
+    let ny = ((bounds.y1 - y0 + GRID - 1) / GRID) as usize;
+
+    // Grid squares wholly inside the pin's metal, summed for box queries.
+    let mut sum = vec![0i64; (nx + 1) * (ny + 1)];
+    for i in 0..nx {
+        for j in 0..ny {
+            let cell = Rect::new(x0 + i as i64 * GRID, y0 + j as i64 * GRID, x0 + (i as i64 + 1) * GRID, y0 + (j as i64 + 1) * GRID);
+            let inside = metal1.iter().any(|r| r.x0 <= cell.x0 && r.x1 >= cell.x1 && r.y0 <= cell.y0 && r.y1 >= cell.y1);
+            sum[(i + 1) * (ny + 1) + j + 1] = inside as i64 + sum[i * (ny + 1) + j + 1] + sum[(i + 1) * (ny + 1) + j] - sum[i * (ny + 1) + j];
+        }
+    }
+    let full = |r: &Rect| -> bool {
+        if r.x0 < x0 || r.y0 < y0 || (r.x0 - x0) % GRID != 0 || (r.y0 - y0) % GRID != 0 || (r.x1 - x0) % GRID != 0 || (r.y1 - y0) % GRID != 0 {
+            return false;
+        }
+        let (i0, j0, i1, j1) = (((r.x0 - x0) / GRID) as usize, ((r.y0 - y0) / GRID) as usize, ((r.x1 - x0) / GRID) as usize, ((r.y1 - y0) / GRID) as usize);
+        if i1 > nx || j1 > ny {
+            return false;
+        }
+        let total = sum[i1 * (ny + 1) + j1] - sum[i0 * (ny + 1) + j1] - sum[i1 * (ny + 1) + j0] + sum[i0 * (ny + 1) + j0];
+        total == ((i1 - i0) * (j1 - j0)) as i64
+    };
+
+    let half = g.via / 2;
+    let (m1_narrow, m1_wide) = (half + g.m1_via_enclosure, half + g.m1_via_endcap);
+    let (m2_narrow, m2_wide) = (half + g.m2_via_enclosure, half + g.m2_via_endcap);
+    let clear = |pad: &Rect| metal2.iter().all(|r| r.distance(pad) >= g.m2_space as f64);
+    let mut count = 0;
+    let mut x = x0;
+    while x <= bounds.x1 {
+        let mut y = y0;
+        while y <= bounds.y1 {
+            let enclosed = full(&Rect::around(x, y, m1_wide, m1_narrow)) || full(&Rect::around(x, y, m1_narrow, m1_wide));
+            if enclosed && (clear(&Rect::around(x, y, m2_wide, m2_narrow)) || clear(&Rect::around(x, y, m2_narrow, m2_wide))) {
+                count += 1;
+            }
+            y += GRID;
+        }
+        x += GRID;
+    }
+    count
 }
 
 /// Groups the shapes of one layer into touching pieces.
@@ -1017,6 +1132,35 @@ mod tests {
         assert!(covered(&target, &[Rect::new(0, 0, 60, 100), Rect::new(50, 0, 100, 100)]));
         assert!(!covered(&target, &[Rect::new(0, 0, 60, 100), Rect::new(65, 0, 100, 100)]));
         assert!(!covered(&target, &[]));
+    }
+
+    fn geometry() -> Geometry {
+        crate::problem::tests::test_geometry()
+    }
+
+    // A bar 210 nm high holds a Via1 only with the wide enclosure along it: 290 nm gives one
+    // position, 295 nm two.
+    #[test]
+    fn access_counts_positions_along_a_bar() {
+        let g = geometry();
+        assert_eq!(access_points(&g, &[Rect::new(0, 0, 290, 210)], &[]), 1);
+        assert_eq!(access_points(&g, &[Rect::new(0, 0, 295, 210)], &[]), 2);
+        assert_eq!(access_points(&g, &[Rect::new(0, 0, 285, 210)], &[]), 0);
+        assert_eq!(access_points(&g, &[Rect::new(0, 0, 145, 210), Rect::new(145, 0, 295, 210)], &[]), 2);
+        assert_eq!(access_points(&g, &[], &[]), 0);
+    }
+
+    // The narrow side of the pad of a via at x = 150 reaches x = 250, so Metal2 from x = 460
+    // clears both positions and Metal2 from x = 455 only the one at x = 145.
+    #[test]
+    fn access_needs_metal2_spacing_from_the_pad() {
+        let g = geometry();
+        let bar = [Rect::new(0, 0, 295, 210)];
+        assert_eq!(access_points(&g, &bar, &[Rect::new(460, -500, 700, 700)]), 2);
+        assert_eq!(access_points(&g, &bar, &[Rect::new(455, -500, 700, 700)]), 1);
+        assert_eq!(access_points(&g, &bar, &[Rect::new(-700, -500, -160, 700), Rect::new(460, -500, 700, 700)]), 1);
+        assert_eq!(access_points(&g, &bar, &[Rect::new(460, -500, 700, 700), Rect::new(-700, -500, -160, 700)]), 1);
+        assert_eq!(access_points(&g, &bar, &[Rect::new(0, 0, 295, 210)]), 0);
     }
 
     #[test]

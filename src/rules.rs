@@ -110,7 +110,7 @@ mod tests {
 
     #[test]
     fn unknown_kit_is_refused() {
-        let err = Rules::load(Path::new("/opt/pdk"), "nokit").unwrap_err();
+        let err = Rules::load(Path::new("kits"), "nokit").unwrap_err();
         assert!(err.contains("kit 'nokit' is not supported"), "{err}");
     }
 

@@ -105,6 +105,22 @@ def test_or4_fails_just_below_its_largest_check(tmp_path):
     assert not solution.exists()
 
 
+@pytest.mark.parametrize("min_sites, sites", [(None, 9), (9, 9), (10, 10), (11, 11)])
+def test_min_sites_widens_the_or4(tmp_path, min_sites, sites):
+    build_model(OR4, tmp_path)
+    options = ["--min-sites", min_sites] if min_sites else []
+    result = domino("solve", OR4, "--build", tmp_path, *options)
+    assert result.returncode == 0, result.stderr
+    solution = json.loads((tmp_path / OR4 / "solution.json").read_text())
+    assert (solution["values"]["sites"], solution["optimum"]["sites"], solution["min_sites"]) == (sites, sites, min_sites)
+
+
+def test_min_sites_needs_a_count(tmp_path):
+    result = domino("solve", OR4, "--build", tmp_path, "--min-sites", "wide")
+    assert result.returncode != 0
+    assert "--min-sites wide is not a count" in result.stderr, result.stderr
+
+
 # Interchangeable devices
 
 @pytest.fixture(scope="module")
@@ -196,20 +212,29 @@ def test_empty_pdk_root_names_rule_file(tmp_path):
     assert str(rule_file) in result.stderr, result.stderr
 
 
+def test_unset_pdk_root_is_refused(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    result = domino("parse", OR4, "--build", tmp_path, env=env)
+    assert result.returncode != 0
+    assert "PDK_ROOT is not set" in result.stderr, result.stderr
+    assert not (tmp_path / OR4 / "problem.json").exists()
+
+
 # OR4 width by hand
 
-def test_or4_lef_width_is_nine_sites(tmp_path):
+def test_or4_lower_bound_is_nine_sites_and_lef_ten(tmp_path):
     # One NMOS diffusion chain of seven fingers has eight contact columns at the contacted
     # pitch of Gat.a 130 + 2 Cnt.f 110 + Cnt.a 160 nm, which rounds up to whole 480 nm sites.
     pitch = 130 + 2 * 110 + 160
     sites = math.ceil(8 * pitch / 480)
     assert (pitch, sites) == (510, 9)
 
+    _, model = build_model(OR4, tmp_path)
+    assert f"; lower-bound-sites {sites}\n" in model
+
+    # No 9-site placement that the build tries routes with every pin clear of Metal2, so the
+    # build asks for one site more after its tries at that width.
     lef = REPO / "lef" / f"{OR4}.lef"
-    if not lef.exists():
-        result = domino("build", OR4, "--build", tmp_path)
-        assert result.returncode == 0, result.stderr
-        lef = tmp_path / "lef" / f"{OR4}.lef"
     size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef.read_text(), re.M)
     assert size, f"{lef} has no SIZE"
-    assert (round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)) == (sites * 480, 3780)
+    assert (round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)) == ((sites + 1) * 480, 3780)

@@ -28,11 +28,14 @@ The project needs these tools.
 | signoff | judging the library |
 | IHP SG13G2 kit at $PDK_ROOT | rules, layer map, device models and the kit cells |
 | ngspice, KLayout, Magic, Netgen | called through signoff |
+| OpenROAD | reading every LEF and checking the access to every pin (`make access`) |
 | cargo | building the `domino` generator |
 | Python 3.11 | the venv in .venv (`make venv`), with z3-solver, klayout and pytest from requirements.txt |
 
 Other targets are `make cells`, which rebuilds every cell, and `make lef`, which copies build/lef/ to lef/
-after a deliberate rebuild. The rebuilt check compares the committed LEF with the one just built.
+after a deliberate rebuild. The rebuilt check compares the committed LEF with the one just built. `make access`
+reads every committed LEF into OpenROAD after the kit's tech and cell LEFs, places each domino cell among kit
+cells with every pin connected, and runs OpenROAD's pin access, as the tests also do.
 .ci/run installs what it uses and runs `make` and `make test` with the time of each stage.
 
 ## Repository
@@ -44,6 +47,7 @@ after a deliberate rebuild. The rebuilt check compares the committed LEF with th
 | template/ | the row frame measured from the kit, and its measuring script |
 | cells/CELL/ | hand-written CDL and cell.toml |
 | lef/, lib/ | committed abstracts and Liberty |
+| blocks/pin_access/ | the OpenROAD check that every LEF reads and every pin has an access point |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | unit tests, cases, fixtures and fault patches |
 | build/ | everything generated, never committed |
@@ -61,16 +65,30 @@ split gate columns, then the wire length. A split column holds an NMOS and a PMO
 its poly is cut in the channel and both contacts crowd it. Each split costs more for every diffusion beside it
 whose net must cross between the rows.
 
-The router works on a grid of half-slot columns and the Metal1 tracks of the channel, with Metal2 where
-Metal1 cannot pass, and checks every shape against the kit's spacing rules as it goes. Nets may overlap at a
-price that rises with each pass, and contested places grow dearer, until no two nets clash. If a placement
-does not route within the fixed number of passes, the build excludes it and solves again, up to a fixed count.
+The router works on a grid of half-slot columns and the Metal1 tracks of the channel, and checks every
+shape against the kit's spacing rules as it goes. Nets may overlap at a price that rises with each pass, and
+contested places grow dearer, until no two nets clash. It routes each placement on Metal1 alone first, and
+with Metal2 as well only where that fails.
+
+Metal2 must stay off the pins, because the LEF shows all of it as an obstruction and a block router reaches
+our pins only through Via1. Each pin is a Metal1 window centred where a Metal2 track crosses a Metal1 track,
+and the router keeps every net's Metal2 clear of the Via1 pads at that crossing. The finished cell must then
+leave each signal pin at least two Via1 positions on the 5 nm grid that its Metal1 encloses and whose Metal2
+pad keeps its spacing to all of the cell's Metal2. A pin with fewer fails the placement and names the pin.
+build/CELL/route.json gives these counts, the layers used and the Metal2 area of each net.
+
+If a placement does not route within the fixed number of passes, the build excludes it and solves again.
+After four such placements at one width it asks the solver for a cell one site wider, and it gives up after
+24 placements in all.
 
 ## Departures from the plan
 
 The plan puts the Metal1 and Metal2 track of each net into the SMT model and minimises Metal2 segments second.
 We route after the solve instead, and the split columns stand in for the Metal2 count. The optimum is
-therefore proved for the placement, not for the routing, and this stays open in signoff/pending.
+therefore proved for the placement, not for the routing, and this stays open in signoff/pending. The width
+shows it. The model proves 9 sites for domino_or4_fdl_1, but none of the four 9-site placements that the
+build tries routes with every pin clear of Metal2, so the cell is 10 sites wide. It uses Metal2 for
+N_FOOT, DYN and Z.
 
 The plan chooses the finger width and the channel together, either the kit's fingers with one shared row of
 gate pads or two channel levels with fingers of about 0.9 um, and never buys channel tracks with finger width.
@@ -81,6 +99,8 @@ resized. The re-sizing at the plan's row splits stays open in signoff/pending.
 
 ## Departures from the plan's packages
 
-The plan names gds21 and lef21 for writing GDS and LEF. Both are served on crates.io (0.2.0) and we use them
-as named. We reach z3 through the z3-solver package from PyPI, which carries its own z3 library, so no system z3
+The plan names gds21 and lef21 for writing GDS and LEF. We write GDS with gds21 0.2.0 as named. lef21 puts a
+semicolon after the MACRO name, both in 0.2.0 and in 3.0.0-pre.2, the newest version on crates.io. LEF allows
+none there, and OpenROAD discards the whole file. KLayout, the plan's fallback, reads LEF but does not write
+it, so draw writes the LEF text itself and lef21 is no longer a dependency. We reach z3 through the z3-solver package from PyPI, which carries its own z3 library, so no system z3
 is needed. OR-Tools joins requirements.txt with the CP-SAT bridge, when it is first imported.
