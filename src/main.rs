@@ -19,7 +19,7 @@ usage: domino STAGE CELL... [--kit KIT] [--rlimit N] [--min-sites N] [--cells DI
 #[derive(Clone)]
 struct Options {
     kit: String,
-    pdk_root: PathBuf,
+    pdk_root: Option<PathBuf>,
     rlimit: Option<u64>,
     min_sites: Option<u64>,
     cells: PathBuf,
@@ -41,7 +41,7 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut positional = Vec::new();
     let mut options = Options {
         kit: "ihp-sg13g2".into(),
-        pdk_root: PathBuf::new(),
+        pdk_root: std::env::var_os("PDK_ROOT").filter(|path| !path.is_empty()).map(PathBuf::from),
         rlimit: None,
         min_sites: None,
         cells: PathBuf::from("cells"),
@@ -71,7 +71,6 @@ fn run(args: &[String]) -> Result<(), String> {
     if positional.len() < 2 {
         return Err(USAGE.into());
     }
-    options.pdk_root = pdk_root(std::env::var_os("PDK_ROOT"))?;
     let stage = positional[0].as_str();
     let mut cells: Vec<String> = positional[1..].to_vec();
     if cells == ["all"] {
@@ -87,11 +86,9 @@ fn run(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
-fn pdk_root(value: Option<std::ffi::OsString>) -> Result<PathBuf, String> {
-    match value {
-        Some(path) if !path.is_empty() => Ok(PathBuf::from(path)),
-        _ => Err("PDK_ROOT is not set; it must name the folder that holds the kit".into()),
-    }
+/// The kit's folder, which parse and draw need and model and solve do not.
+fn pdk_root(options: &Options) -> Result<&Path, String> {
+    options.pdk_root.as_deref().ok_or_else(|| "PDK_ROOT is not set; it must name the folder that holds the kit".into())
 }
 
 /// Placements tried per cell before the build fails. A placement that the router cannot
@@ -109,7 +106,7 @@ fn build(cell: &str, options: &Options) -> Result<(), String> {
     let blocked_path = options.build.join(cell).join("blocked.json");
     let mut blocked: Vec<serde_json::Value> = Vec::new();
     write_json(&blocked_path, &blocked)?;
-    let mut options = Options { min_sites: options.min_sites, ..options.clone() };
+    let mut options = options.clone();
     let mut failed_at_width = 0;
     let mut last = String::new();
     for _ in 0..PLACEMENT_TRIES {
@@ -154,7 +151,7 @@ fn run_stage(stage: &str, cell: &str, options: &Options) -> Result<(), String> {
     let solution_path = dir.join("solution.json");
     match stage {
         "parse" => {
-            let rules = rules::Rules::load(&options.pdk_root, &options.kit)?;
+            let rules = rules::Rules::load(pdk_root(options)?, &options.kit)?;
             let template = template::Template::load(Path::new("template/sg13g2.toml"))?;
             let geometry = problem::Geometry::derive(&rules, &template)?;
             let cdl_path = options.cells.join(cell).join(format!("{cell}.cdl"));
@@ -195,22 +192,17 @@ fn run_stage(stage: &str, cell: &str, options: &Options) -> Result<(), String> {
             Ok(())
         }
         "draw" => {
-            let rules = rules::Rules::load(&options.pdk_root, &options.kit)?;
+            let rules = rules::Rules::load(pdk_root(options)?, &options.kit)?;
             let template = template::Template::load(Path::new("template/sg13g2.toml"))?;
             let problem: problem::Problem = read_json(&problem_path)?;
             let solution: serde_json::Value = read_json(&solution_path)?;
             let placement = route::Placement::from_solution(&problem, &solution)?;
             let routed = route::route(&problem, &placement).map_err(|e| format!("routing: {e}"))?;
-            let mut metal2: std::collections::BTreeMap<&str, Vec<route::Rect>> = std::collections::BTreeMap::new();
-            for shape in routed.shapes.iter().filter(|s| s.layer == route::Layer::Metal2) {
-                metal2.entry(shape.net.as_str()).or_default().push(shape.rect);
-            }
-            let metal2_nm2: std::collections::BTreeMap<&str, i64> = metal2.iter().map(|(net, rects)| (*net, route::union_area(rects))).collect();
             let report = serde_json::json!({
                 "layers": if routed.metal2 { "Metal1 and Metal2" } else { "Metal1" },
                 "passes": routed.passes,
                 "access": routed.access,
-                "metal2_nm2": metal2_nm2,
+                "metal2_nm2": routed.metal2_areas(),
             });
             write_json(&dir.join("route.json"), &report)?;
             let layout = draw::Layout::build(&problem, &template, &placement, &routed)?;
@@ -240,11 +232,18 @@ mod tests {
     use super::*;
 
     #[test]
-    fn unset_or_empty_pdk_root_is_refused() {
-        for value in [None, Some(std::ffi::OsString::new())] {
-            let err = pdk_root(value).unwrap_err();
-            assert!(err.starts_with("PDK_ROOT is not set"), "{err}");
-        }
-        assert_eq!(pdk_root(Some("kits".into())).unwrap(), PathBuf::from("kits"));
+    fn unset_pdk_root_is_refused() {
+        let mut options = Options {
+            kit: "ihp-sg13g2".into(),
+            pdk_root: None,
+            rlimit: None,
+            min_sites: None,
+            cells: PathBuf::from("cells"),
+            build: PathBuf::from("build"),
+        };
+        let err = pdk_root(&options).unwrap_err();
+        assert!(err.starts_with("PDK_ROOT is not set"), "{err}");
+        options.pdk_root = Some(PathBuf::from("kits"));
+        assert_eq!(pdk_root(&options).unwrap(), Path::new("kits"));
     }
 }

@@ -111,6 +111,17 @@ pub struct Routed {
     pub passes: usize,
 }
 
+impl Routed {
+    /// Metal2 area of each net that uses it, in square nanometres.
+    pub fn metal2_areas(&self) -> BTreeMap<String, i64> {
+        let mut by_net: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
+        for shape in self.shapes.iter().filter(|s| s.layer == Layer::Metal2) {
+            by_net.entry(shape.net.clone()).or_default().push(shape.rect);
+        }
+        by_net.into_iter().map(|(net, rects)| (net, union_area(&rects))).collect()
+    }
+}
+
 /// Via1 positions that every signal pin keeps clear of the cell's Metal2. One position can be
 /// taken by a neighbour's route, so the block router needs a second.
 pub const MIN_ACCESS: usize = 2;
