@@ -86,9 +86,9 @@ After four such placements at one width it asks the solver for a cell one site w
 The plan puts the Metal1 and Metal2 track of each net into the SMT model and minimises Metal2 segments second.
 We route after the solve instead, and the split columns stand in for the Metal2 count. The optimum is
 therefore proved for the placement, not for the routing, and this stays open in signoff/pending. The width
-shows it. The model proves 9 sites for domino_or4_fdl_1, but none of the four 9-site placements that the
-build tries routes with every pin clear of Metal2, so the cell is 10 sites wide. It uses Metal2 for
-N_FOOT, DYN and Z.
+shows it. In `make cells` the model proves 9 sites for domino_or4_fdl_1, but none of the four 9-site
+placements that the build tries routes with every pin clear of Metal2, so the cell is 10 sites wide, and
+its build/domino_or4_fdl_1/route.json lists Metal2 on N_FOOT, DYN and Z.
 
 The plan chooses the finger width and the channel together, either the kit's fingers with one shared row of
 gate pads or two channel levels with fingers of about 0.9 um, and never buys channel tracks with finger width.
