@@ -559,9 +559,9 @@ impl<'a> Grid<'a> {
                 continue;
             }
             let hull = Rect::new(window.x0.min(node.x0), window.y0, window.x1.max(node.x1), window.y1);
-            let covering = self.keepout_clashes(state, &window);
             if let Some(price) = self.price(state, net, &[(Layer::Metal1, hull)], present) {
-                let cost = price + covering.len() as i64 * CONFLICT_COST * present + (centre - x).abs() / 100;
+                let covering = self.keepout_clashes(state, &window).len() as i64;
+                let cost = price + covering * CONFLICT_COST * present + (centre - x).abs() / 100;
                 if best.map_or(true, |(_, _, c)| cost < c) {
                     best = Some((window, hull, cost));
                 }
@@ -1145,15 +1145,13 @@ mod tests {
         assert!(!covered(&target, &[]));
     }
 
-    fn geometry() -> Geometry {
-        crate::problem::tests::test_geometry()
-    }
+    use crate::problem::tests::test_geometry;
 
     // A bar 210 nm high holds a Via1 only with the wide enclosure along it: 290 nm gives one
     // position, 295 nm two.
     #[test]
     fn access_counts_positions_along_a_bar() {
-        let g = geometry();
+        let g = test_geometry();
         assert_eq!(access_points(&g, &[Rect::new(0, 0, 290, 210)], &[]), 1);
         assert_eq!(access_points(&g, &[Rect::new(0, 0, 295, 210)], &[]), 2);
         assert_eq!(access_points(&g, &[Rect::new(0, 0, 285, 210)], &[]), 0);
@@ -1165,7 +1163,7 @@ mod tests {
     // clears both positions and Metal2 from x = 455 only the one at x = 145.
     #[test]
     fn access_needs_metal2_spacing_from_the_pad() {
-        let g = geometry();
+        let g = test_geometry();
         let bar = [Rect::new(0, 0, 295, 210)];
         assert_eq!(access_points(&g, &bar, &[Rect::new(460, -500, 700, 700)]), 2);
         assert_eq!(access_points(&g, &bar, &[Rect::new(455, -500, 700, 700)]), 1);
