@@ -117,6 +117,7 @@ fn build(cell: &str, options: &Options) -> Result<(), String> {
                 let solution: serde_json::Value = read_json(&options.build.join(cell).join("solution.json"))?;
                 blocked.push(solution["values"].clone());
                 write_json(&blocked_path, &blocked)?;
+                eprintln!("{cell}: placement at {} sites did not route: {}", solution["values"]["sites"], &e["routing: ".len()..]);
                 failed_at_width += 1;
                 if failed_at_width == WIDTH_TRIES {
                     let sites = solution["values"]["sites"].as_u64().ok_or("solution has no sites")?;

@@ -26,6 +26,8 @@ pub struct Geometry {
     pub m1_space: i64,
     pub m1_endcap: i64,
     pub m1_area: i64,
+    pub m1_wide_space: i64,
+    pub m1_wire_half: i64,
     pub via: i64,
     pub via_space: i64,
     pub m1_via_enclosure: i64,
@@ -47,6 +49,25 @@ pub struct Geometry {
 
 fn round_down(value: i64, grid: i64) -> i64 {
     value.div_euclid(grid) * grid
+}
+
+/// Metal1 tracks between the rows. Every track bought for the channel costs both rows a
+/// track pitch of finger width, so the channel is chosen for the devices: two levels, placed
+/// where the narrower of the two rows' finger limits is widest. Two levels are the fewest that
+/// let an NMOS and a PMOS gate pad of different nets share a column (the Row template section of
+/// the plan, and R12 of its design review).
+pub const CHANNEL_LEVELS: usize = 2;
+
+fn channel(tracks: &[i64], n_room: &dyn Fn(i64) -> i64, p_room: &dyn Fn(i64) -> i64, smallest: i64) -> Result<Vec<i64>, String> {
+    let mut best: Option<(i64, &[i64])> = None;
+    for window in tracks.windows(CHANNEL_LEVELS) {
+        let limit = n_room(window[0]).min(p_room(window[CHANNEL_LEVELS - 1]));
+        if limit >= smallest && best.map_or(true, |(widest, _)| limit > widest) {
+            best = Some((limit, window));
+        }
+    }
+    best.map(|(_, window)| window.to_vec())
+        .ok_or_else(|| format!("no {CHANNEL_LEVELS} Metal1 tracks leave room for a contacted finger in both rows"))
 }
 
 impl Geometry {
@@ -88,13 +109,8 @@ impl Geometry {
             p_activ_top - metal.max(poly).max(contact_on_poly)
         };
         let pitch = template.metal1_pitch;
-        let levels: Vec<i64> = (1..template.height / pitch)
-            .map(|j| j * pitch)
-            .filter(|&y| n_room(y) >= smallest_finger && p_room(y) >= smallest_finger)
-            .collect();
-        if levels.len() < 2 {
-            return Err(format!("the row leaves {} channel levels; two are needed", levels.len()));
-        }
+        let tracks: Vec<i64> = (1..template.height / pitch).map(|j| j * pitch).collect();
+        let levels = channel(&tracks, &n_room, &p_room, smallest_finger)?;
         let n_max_finger = round_down(n_room(levels[0]), 5);
         let p_max_finger = round_down(p_room(*levels.last().unwrap()), 5);
 
@@ -115,6 +131,8 @@ impl Geometry {
             m1_space,
             m1_endcap,
             m1_area: rules.nm2("M1_d")?,
+            m1_wide_space: rules.nm("M1_e")?,
+            m1_wire_half: (rules.nm("M1_a")? + 9) / 10 * 5,
             via,
             via_space: rules.nm("V1_b")?,
             m1_via_enclosure,
@@ -413,6 +431,69 @@ pub(crate) mod tests {
         assert_eq!(g.sites_for(16), 19);
     }
 
+    #[test]
+    fn channel_takes_the_window_with_the_wider_narrow_row() {
+        let tracks = [420, 840, 1260, 1680];
+        // Room grows away from each row: the middle window balances the two rows.
+        let n_room = |y: i64| y - 400;
+        let p_room = |y: i64| 2000 - y;
+        assert_eq!(channel(&tracks, &n_room, &p_room, 300).unwrap(), vec![840, 1260]);
+
+        // Unequal limits in both orders: the window whose narrower row is wider wins.
+        let p_high = |y: i64| 2400 - y;
+        assert_eq!(channel(&tracks, &n_room, &p_high, 300).unwrap(), vec![1260, 1680]);
+        let n_high = |y: i64| y + 1000;
+        assert_eq!(channel(&tracks, &n_high, &p_room, 300).unwrap(), vec![420, 840]);
+    }
+
+    #[test]
+    fn channel_needs_a_contacted_finger_in_both_rows() {
+        let tracks = [420, 840, 1260];
+        let n_room = |y: i64| y - 400;
+        let p_room = |y: i64| 1700 - y;
+        // The best window leaves 440 nm in the narrower row: refused just past it.
+        assert_eq!(channel(&tracks, &n_room, &p_room, 440).unwrap(), vec![840, 1260]);
+        assert!(channel(&tracks, &n_room, &p_room, 445).is_err());
+    }
+
+    /// Clearances of a finger of width w to the nearest channel level, as drawn: the strap to
+    /// the level's Metal1, the gate pad's poly and its contact to the diffusion.
+    fn finger_clearances(rules: &Rules, g: &Geometry, row: Polarity, w: i64) -> [(i64, i64); 3] {
+        let strap_inset = g.activ_enclosure - g.m1_endcap;
+        let pad_half = g.contact / 2 + g.poly_enclosure;
+        let (edge, level) = match row {
+            Polarity::Nmos => (g.n_activ_bottom + w, g.levels[0]),
+            Polarity::Pmos => (g.p_activ_top - w, *g.levels.last().unwrap()),
+        };
+        let distance = |a: i64| (a - edge).abs();
+        let toward = |d: i64| match row {
+            Polarity::Nmos => level - d,
+            Polarity::Pmos => level + d,
+        };
+        let metal = distance(toward(g.node_half_height)) + strap_inset;
+        [
+            (metal, rules.nm("M1_b").unwrap()),
+            (distance(toward(pad_half)), rules.nm("Gat_d").unwrap()),
+            (distance(toward(g.contact / 2)), rules.nm("Cnt_e").unwrap()),
+        ]
+    }
+
+    #[test]
+    fn rows_hold_their_finger_limit_and_fail_just_past_it() {
+        let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set for this test");
+        let rules = Rules::load(Path::new(&root), "ihp-sg13g2").unwrap();
+        let template = Template::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/template/sg13g2.toml"))).unwrap();
+        let g = Geometry::derive(&rules, &template).unwrap();
+        assert_eq!(g.levels.len(), CHANNEL_LEVELS);
+        for (row, limit) in [(Polarity::Nmos, g.n_max_finger), (Polarity::Pmos, g.p_max_finger)] {
+            for (clearance, rule) in finger_clearances(&rules, &g, row, limit) {
+                assert!(clearance >= rule, "{row:?} at {limit} nm: {clearance} under {rule}");
+            }
+            let past = finger_clearances(&rules, &g, row, limit + 5);
+            assert!(past.iter().any(|(clearance, rule)| clearance < rule), "{row:?} still fits at {} nm", limit + 5);
+        }
+    }
+
     pub fn test_geometry() -> Geometry {
         Geometry {
             height: 3780,
@@ -431,6 +512,8 @@ pub(crate) mod tests {
             m1_space: 180,
             m1_endcap: 50,
             m1_area: 90000,
+            m1_wide_space: 220,
+            m1_wire_half: 80,
             via: 190,
             via_space: 220,
             m1_via_enclosure: 10,

@@ -184,6 +184,30 @@ pub fn route(problem: &Problem, placement: &Placement) -> Result<Routed, String>
     }
 }
 
+/// The centres of the Metal1 tracks over the diffusion. They run along the rails for more than
+/// a micrometre, so they keep the wide-line space (M1.e) from them, and they are drawn at the
+/// least Metal1 width so that the straps that stop short of them keep two contacts.
+fn inner_tracks(g: &Geometry) -> (i64, i64) {
+    let offset = g.rail_half + g.m1_wide_space + g.m1_wire_half;
+    (offset, g.height - offset)
+}
+
+/// The span in which a column's contacts keep their diffusion enclosure.
+fn contact_range(g: &Geometry, info: &Column) -> (i64, i64) {
+    (info.contact_bottom + g.activ_enclosure, info.contact_top - g.activ_enclosure)
+}
+
+/// Where a strap ends when it leaves the inner track at y = inner free, or None where the
+/// shortened strap would hold no contact in the span (low, high).
+fn short_strap_end(g: &Geometry, row: Polarity, (low, high): (i64, i64), inner: i64) -> Option<i64> {
+    let clear = g.m1_wire_half + g.m1_space;
+    let (end, room) = match row {
+        Polarity::Nmos => (inner + clear, high - low.max(inner + clear + g.m1_endcap)),
+        Polarity::Pmos => (inner - clear, high.min(inner - clear - g.m1_endcap) - low),
+    };
+    (room >= g.contact).then_some(end)
+}
+
 fn route_on(problem: &Problem, placement: &Placement, metal2: bool) -> Result<Routed, String> {
     let g = &problem.geometry;
     let mut grid = Grid {
@@ -199,13 +223,15 @@ fn route_on(problem: &Problem, placement: &Placement, metal2: bool) -> Result<Ro
         metal2,
     };
 
-    // Row levels sit where a via fits on a full-height strap.
+    // Each row has a Metal1 track over its diffusion, next to its rail, and a strap level where
+    // a via fits on a strap that stops short of that track.
     let via_reach = g.via / 2 + g.m1_via_endcap;
-    let n_row = g.n_activ_bottom + g.activ_enclosure - g.m1_endcap + via_reach;
-    let p_row = g.p_activ_top - g.activ_enclosure + g.m1_endcap - via_reach;
-    grid.level_y.push(n_row);
+    let (n_inner, p_inner) = inner_tracks(g);
+    grid.level_y.push(n_inner);
+    grid.level_y.push(n_inner + g.node_half_height + g.m1_space + via_reach);
     grid.level_y.extend(g.levels.iter().copied());
-    grid.level_y.push(p_row);
+    grid.level_y.push(p_inner - g.node_half_height - g.m1_space - via_reach);
+    grid.level_y.push(p_inner);
 
     // Diffusion columns and gates of both rows.
     for (i, finger) in problem.fingers.iter().enumerate() {
@@ -331,14 +357,35 @@ impl<'a> Grid<'a> {
     }
 
     fn channel(&self, level: usize) -> bool {
-        level >= 1 && level <= self.g.levels.len()
+        level >= 2 && level <= self.g.levels.len() + 1
     }
 
+    fn channel_levels(&self) -> std::ops::RangeInclusive<usize> {
+        2..=self.g.levels.len() + 1
+    }
+
+    /// The level of a row's straps.
     fn row_level(&self, row: Polarity) -> usize {
+        match row {
+            Polarity::Nmos => 1,
+            Polarity::Pmos => self.level_y.len() - 2,
+        }
+    }
+
+    /// The level of the track over a row's diffusion.
+    fn inner_level(&self, row: Polarity) -> usize {
         match row {
             Polarity::Nmos => 0,
             Polarity::Pmos => self.level_y.len() - 1,
         }
+    }
+
+    fn inner(&self, level: usize) -> bool {
+        level == 0 || level == self.level_y.len() - 1
+    }
+
+    fn strap_level(&self, level: usize) -> bool {
+        level == 1 || level == self.level_y.len() - 2
     }
 
     fn column(&self, row: Polarity, column: i64) -> Option<&Column> {
@@ -348,11 +395,28 @@ impl<'a> Grid<'a> {
         }
     }
 
+    /// A column's Metal1 strap. It stops short of the row's inner track where a contact still
+    /// fits, so that other nets can pass along that track; a rail's strap never does.
     fn strap(&self, row: Polarity, column: i64) -> Rect {
+        let g = self.g;
         let info = self.column(row, column).expect("strap on a diffusion column");
-        let half = self.g.via / 2 + self.g.m1_via_enclosure;
-        let inset = self.g.activ_enclosure - self.g.m1_endcap;
-        Rect::new(self.x(column) - half, info.bottom + inset, self.x(column) + half, info.top - inset)
+        let half = g.via / 2 + g.m1_via_enclosure;
+        let inset = g.activ_enclosure - g.m1_endcap;
+        let mut rect = Rect::new(self.x(column) - half, info.bottom + inset, self.x(column) + half, info.top - inset);
+        let rail = match row {
+            Polarity::Nmos => &self.ground,
+            Polarity::Pmos => &self.power,
+        };
+        if &info.net == rail {
+            return rect;
+        }
+        let inner = self.level_y[self.inner_level(row)];
+        match (row, short_strap_end(g, row, contact_range(g, info), inner)) {
+            (Polarity::Nmos, Some(end)) => rect.y0 = rect.y0.max(end),
+            (Polarity::Pmos, Some(end)) => rect.y1 = rect.y1.min(end),
+            (_, None) => {}
+        }
+        rect
     }
 
     /// Metal shapes of a node, drawn the same whether a via lands on it or not.
@@ -364,6 +428,17 @@ impl<'a> Grid<'a> {
         match layer {
             Layer::Metal1 => Rect::around(x, y, reach, self.g.node_half_height),
             _ => Rect::around(x, y, self.g.via / 2 + self.g.m2_via_endcap, self.g.via / 2 + self.g.m2_via_endcap),
+        }
+    }
+
+    /// The Metal1 at a node that a wire reaches: the full node, except on the inner tracks,
+    /// which stay at the least width until a via lands.
+    fn wire_end(&self, node: Node) -> Rect {
+        let (_, column, level) = node;
+        if self.inner(level) {
+            Rect::around(self.x(column), self.level_y[level], self.g.via / 2 + self.g.m1_via_endcap, self.g.m1_wire_half)
+        } else {
+            self.node_rect(node)
         }
     }
 
@@ -581,16 +656,17 @@ impl<'a> Grid<'a> {
         let half_m2 = g.m2_width / 2;
         match layer {
             Layer::Metal1 => {
-                if self.channel(level) {
+                if self.channel(level) || self.inner(level) {
                     for next in [column - 1, column + 1] {
                         if next >= 0 && next <= self.columns {
                             let to = (Layer::Metal1, next, level);
-                            let wire = Rect::new(x, y - g.node_half_height, self.x(next), y + g.node_half_height);
-                            out.push((to, 10, vec![(Layer::Metal1, wire), (Layer::Metal1, self.node_rect(to))]));
+                            let half = if self.inner(level) { g.m1_wire_half } else { g.node_half_height };
+                            let wire = Rect::new(x, y - half, self.x(next), y + half);
+                            out.push((to, 10, vec![(Layer::Metal1, wire), (Layer::Metal1, self.wire_end(to))]));
                         }
                     }
                     for next in [level - 1, level + 1] {
-                        if self.channel(next) {
+                        if self.channel(level) && self.channel(next) {
                             let to = (Layer::Metal1, column, next);
                             let wire = Rect::new(x - half_m1, y, x + half_m1, self.level_y[next]);
                             out.push((to, 12, vec![(Layer::Metal1, wire), (Layer::Metal1, self.node_rect(to))]));
@@ -598,8 +674,34 @@ impl<'a> Grid<'a> {
                     }
                 }
 
+                // A strap reaches down to its row's inner track, or the track up to the strap.
+                for row in [Polarity::Nmos, Polarity::Pmos] {
+                    if self.column(row, column).is_none() {
+                        continue;
+                    }
+                    let strap = self.strap(row, column);
+                    let (row_level, inner_level) = (self.row_level(row), self.inner_level(row));
+                    let inner_y = self.level_y[inner_level];
+                    let extension = match row {
+                        Polarity::Nmos => Rect::new(x - half_m1, inner_y, x + half_m1, strap.y0.max(inner_y)),
+                        Polarity::Pmos => Rect::new(x - half_m1, strap.y1.min(inner_y), x + half_m1, inner_y),
+                    };
+                    // A full-height strap already crosses the track and needs no extension.
+                    let extension: Vec<(Layer, Rect)> =
+                        if extension.y1 > extension.y0 { vec![(Layer::Metal1, extension)] } else { Vec::new() };
+                    if level == row_level {
+                        let to = (Layer::Metal1, column, inner_level);
+                        let mut shapes = extension;
+                        shapes.push((Layer::Metal1, self.wire_end(to)));
+                        out.push((to, 12, shapes));
+                    } else if level == inner_level {
+                        out.push(((Layer::Metal1, column, row_level), 12, extension));
+                    }
+                }
+
                 // A strap climbs into the channel, or a channel node drops onto a strap below.
-                for (row, row_level, channel_level) in [(Polarity::Nmos, 0, 1), (Polarity::Pmos, top, top - 1)] {
+                let (first, last) = (*self.channel_levels().start(), *self.channel_levels().end());
+                for (row, row_level, channel_level) in [(Polarity::Nmos, 1, first), (Polarity::Pmos, top - 1, last)] {
                     if self.column(row, column).is_none() {
                         continue;
                     }
@@ -630,10 +732,17 @@ impl<'a> Grid<'a> {
                     })
                 };
                 let allowed = self.metal2
-                    && (self.channel(level) || (level == 0 && row_ok(Polarity::Nmos)) || (level == top && row_ok(Polarity::Pmos)));
+                    && (self.channel(level)
+                        || self.inner(level)
+                        || (level == 1 && row_ok(Polarity::Nmos))
+                        || (level == top - 1 && row_ok(Polarity::Pmos)));
                 if allowed {
                     let to = (Layer::Metal2, column, level);
-                    out.push((to, 40, vec![(Layer::Via1, via), (Layer::Metal2, self.node_rect(to))]));
+                    let mut shapes = vec![(Layer::Via1, via), (Layer::Metal2, self.node_rect(to))];
+                    if self.inner(level) {
+                        shapes.push((Layer::Metal1, self.node_rect(node)));
+                    }
+                    out.push((to, 40, shapes));
                 }
             }
             Layer::Metal2 => {
@@ -652,9 +761,9 @@ impl<'a> Grid<'a> {
                     }
                 }
                 let m1 = (Layer::Metal1, column, level);
-                let strap_level = level == 0 || level == top;
+                let strap_level = self.strap_level(level);
                 if strap_level {
-                    let row = if level == 0 { Polarity::Nmos } else { Polarity::Pmos };
+                    let row = if level == 1 { Polarity::Nmos } else { Polarity::Pmos };
                     let holds = self.column(row, column).map_or(false, |_| {
                         let strap = self.strap(row, column);
                         strap.y0 <= y - g.via / 2 - g.m1_via_endcap && strap.y1 >= y + g.via / 2 + g.m1_via_endcap
@@ -748,17 +857,17 @@ impl<'a> Grid<'a> {
         match terminal {
             Terminal::Strap { row, column } => out.push(((Layer::Metal1, *column, self.row_level(*row)), 0, Vec::new())),
             Terminal::Gate { column, rows } => {
-                for level in 1..=self.g.levels.len() {
+                for level in self.channel_levels() {
                     let bias = match rows.as_slice() {
-                        [Polarity::Nmos] => level as i64 - 1,
-                        [Polarity::Pmos] => (self.g.levels.len() - level) as i64,
+                        [Polarity::Nmos] => (level - self.channel_levels().start()) as i64,
+                        [Polarity::Pmos] => (self.channel_levels().end() - level) as i64,
                         _ => 0,
                     };
                     out.push(((Layer::Metal1, *column, level), 3 * bias, self.gate_shapes(*column, rows, level)));
                 }
             }
             Terminal::Pin => {
-                for level in 1..=self.g.levels.len() {
+                for level in self.channel_levels() {
                     for column in 0..=self.columns {
                         if let Some((window, hull, cost)) = self.pin_window(state, net, column, level, 1) {
                             out.push(((Layer::Metal1, column, level), 2 + cost, vec![(Layer::Metal1, window), (Layer::Metal1, hull)]));
@@ -840,7 +949,7 @@ impl<'a> Grid<'a> {
                 if tree.contains(&next) {
                     continue;
                 }
-                let strap_node = next.0 == Layer::Metal1 && (next.2 == 0 || next.2 == self.level_y.len() - 1);
+                let strap_node = next.0 == Layer::Metal1 && self.strap_level(next.2);
                 if strap_node && !targets.contains_key(&next) {
                     continue;
                 }
@@ -987,12 +1096,14 @@ impl<'a> Grid<'a> {
             }
             shapes.push(Shape { layer: Layer::Activ, rect: Rect::new(left, bottom, right, top), net: finger.device.clone(), fixed: true });
         }
-        for columns in [&self.n_columns, &self.p_columns] {
+        for (row, columns) in [(Polarity::Nmos, &self.n_columns), (Polarity::Pmos, &self.p_columns)] {
             for (&column, info) in columns {
-                let room = info.contact_top - info.contact_bottom - 2 * g.activ_enclosure;
-                let count = (room - g.contact) / (g.contact + g.contact_space) + 1;
+                let strap = self.strap(row, column);
+                let (low, high) = contact_range(g, info);
+                let (low, high) = (low.max(strap.y0 + g.m1_endcap), high.min(strap.y1 - g.m1_endcap));
+                let count = (high - low - g.contact) / (g.contact + g.contact_space) + 1;
                 let used = count * g.contact + (count - 1) * g.contact_space;
-                let start = info.contact_bottom + (info.contact_top - info.contact_bottom - used) / 2;
+                let start = low + (high - low - used) / 2;
                 let start = start.div_euclid(5) * 5;
                 for k in 0..count {
                     let y = start + k * (g.contact + g.contact_space);
@@ -1170,6 +1281,17 @@ mod tests {
         assert_eq!(access_points(&g, &bar, &[Rect::new(-700, -500, -160, 700), Rect::new(460, -500, 700, 700)]), 1);
         assert_eq!(access_points(&g, &bar, &[Rect::new(460, -500, 700, 700), Rect::new(-700, -500, -160, 700)]), 1);
         assert_eq!(access_points(&g, &bar, &[Rect::new(0, 0, 295, 210)]), 0);
+    }
+
+    // With the inner track at 520 nm the NMOS strap ends at 780 nm and its contacts start at
+    // 830 nm, so a contact span up to 990 nm holds one and up to 985 nm none.
+    #[test]
+    fn strap_stops_short_only_where_a_contact_stays() {
+        let g = test_geometry();
+        assert_eq!(short_strap_end(&g, Polarity::Nmos, (550, 990), 520), Some(780));
+        assert_eq!(short_strap_end(&g, Polarity::Nmos, (550, 985), 520), None);
+        assert_eq!(short_strap_end(&g, Polarity::Pmos, (2790, 3260), 3260), Some(3000));
+        assert_eq!(short_strap_end(&g, Polarity::Pmos, (2795, 3260), 3260), None);
     }
 
     #[test]
