@@ -5,6 +5,8 @@ SIGNOFF ?= signoff
 SIGNOFF_FLAGS ?=
 CONFIG := signoff/domino.toml
 DOMINO := target/release/domino
+# Kit gates that the kit benches and their tests simulate beside our cells
+KIT_CELLS := sg13g2_or4_1
 
 # The solve stage runs the z3 bridge with this interpreter.
 export DOMINO_PYTHON := $(PYTHON)
@@ -31,6 +33,7 @@ cells: build
 
 extract:
 	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
@@ -50,3 +53,9 @@ lef:
 .PHONY: access
 access: venv
 	$(PYTHON) blocks/pin_access/pin_access.py lef/*.lef
+
+# Generates, extracts and measures every variant under doc/studies/or4_sizing/cells, beside the
+# extracted sg13g2_or4_1, and rewrites the study's results.md. It takes a few minutes on three cores.
+.PHONY: study-or4
+study-or4: venv
+	$(BASE_PYTHON) doc/studies/or4_sizing/study.py --domino $(DOMINO) --signoff $(SIGNOFF)

@@ -98,9 +98,10 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
        and the dual-rail mapping costs more logic area than the static one.
      - serious
      - The XOR mapping of R8, and an area line in the budget.
-     - tests/test_solve.py, test_or4_lower_bound_is_nine_sites_and_lef_ten checks the model's bound of 9
-       sites against the hand calculation, and the LEF width of 10 sites that the router reaches with every
-       pin clear of Metal2. Not built yet: the routed cell-area reports of both tag-compare flows, and the
+     - tests/test_solve.py, test_or4_lower_bound_is_nine_sites_and_lef_twelve checks the model's bound of 9
+       sites against the hand calculation, and the LEF width of 12 sites that the router reaches at two
+       channel levels with every pin clear of Metal2. The miss against the OR4's 10-site target is on
+       signoff/pending. Not built yet: the routed cell-area reports of both tag-compare flows, and the
        widths of the AO22 and OR8, which are not drawn.
    * - R10
      - With combinational CLK arcs the domino CLK pins are not clock-tree sinks, so their insertion delay is
@@ -129,15 +130,23 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
      - The finger widths and the channel are chosen together. With the kit's widths the model carries one
        shared pad row and a bound from pad slots, and with two channel levels both rows hold wider fingers.
        The OR4 is re-sized on extracted netlists at both splits and the faster one is kept at no more area.
-     - Not built yet: the OR4 at the chosen split, its kit bench, and the unit test that feeds the model a
-       device list whose pads cannot fit and expects a refusal.
+     - The rows keep two channel levels chosen in src/problem.rs, and the cargo tests
+       channel_takes_the_window_with_the_wider_narrow_row, channel_needs_a_contacted_finger_in_both_rows and
+       rows_hold_their_finger_limit_and_fail_just_past_it check the choice and the 0.935 um limit of both
+       rows against the kit's rules. domino_or4_fdl_1 is drawn at that split with the sizing picked in
+       doc/studies/or4_sizing, passes drc, lvs, pex, lef, original, abutment and rebuilt, and its kit bench
+       kit_or4_fdl_1 runs in ``signoff run`` at both corners. Not built yet, in the track-model work: the
+       kit's split with one shared pad row, its bound from pad slots, and the unit test that feeds the model
+       a device list whose pads cannot fit and expects a refusal.
    * - R13
      - The N-FOOT sweep from 400 nm to 1 um crosses the row's finger limit, where each evaluation device folds
        into two fingers and N_FOOT and delay jump with the layout rather than with width.
      - serious
      - Single-finger and folded widths are reported as separate series with the fold point stated, and
        nothing is fitted across it.
-     - Not built yet: ``make study-nfoot`` and its table in doc/studies/nfoot.md.
+     - The fold point is now 0.935 um in both rows, so the sweep's 1.0 um step is the one folded width.
+       Not built yet, in the N-FOOT study of the benches work: ``make study-nfoot`` and its table in
+       doc/studies/nfoot.md.
    * - R14
      - In every CMFDL reading the UNG with M9 tied off stays far above the locked 0.45 V row, so the M9 fault
        cannot fail that row.

@@ -6,7 +6,7 @@ MACRO domino_or4_fdl_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN domino_or4_fdl_1 0 0 ;
-  SIZE 4.8 BY 3.78 ;
+  SIZE 5.76 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Z
@@ -14,22 +14,22 @@ MACRO domino_or4_fdl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.02 1.995 3.31 2.205 ;
-        RECT 3.165 1.995 3.42 2.205 ;
-        RECT 3.275 1.995 3.565 2.205 ;
-        RECT 3.42 1.995 3.675 2.205 ;
-        RECT 3.53 1.995 3.82 2.205 ;
-        RECT 3.625 1.155 4.055 1.365 ;
-        RECT 3.625 1.155 4.075 1.365 ;
-        RECT 3.675 1.995 3.93 2.205 ;
-        RECT 3.785 1.155 4.075 1.365 ;
-        RECT 3.785 1.575 4.075 1.785 ;
-        RECT 3.785 1.995 4.075 2.205 ;
-        RECT 3.825 0.5 4.035 0.96 ;
-        RECT 3.825 0.96 4.035 1.26 ;
-        RECT 3.825 1.26 4.035 1.68 ;
-        RECT 3.825 1.68 4.035 2.1 ;
-        RECT 3.825 2.82 4.035 3.28 ;
+        RECT 4.01 1.575 4.3 1.785 ;
+        RECT 4.155 1.575 4.41 1.785 ;
+        RECT 4.265 1.575 4.555 1.785 ;
+        RECT 4.41 1.575 4.665 1.785 ;
+        RECT 4.52 1.575 4.81 1.785 ;
+        RECT 4.585 1.575 5.015 1.785 ;
+        RECT 4.585 1.575 5.065 1.785 ;
+        RECT 4.665 1.575 4.92 1.785 ;
+        RECT 4.775 0.415 5.065 0.625 ;
+        RECT 4.775 0.44 5.065 0.6 ;
+        RECT 4.775 1.575 5.065 1.785 ;
+        RECT 4.775 3.155 5.065 3.365 ;
+        RECT 4.815 0.5 5.025 0.96 ;
+        RECT 4.815 0.96 5.025 1.68 ;
+        RECT 4.815 2.39 5.025 3 ;
+        RECT 4.815 3 5.025 3.26 ;
     END
   END Z
   PIN A
@@ -37,9 +37,9 @@ MACRO domino_or4_fdl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.265 2.415 0.695 2.625 ;
-        RECT 0.265 2.415 0.76 2.625 ;
-        RECT 0.47 2.415 0.76 2.625 ;
+        RECT 0.745 1.575 1.175 1.785 ;
+        RECT 0.745 1.575 1.24 1.785 ;
+        RECT 0.95 1.575 1.24 1.785 ;
     END
   END A
   PIN B
@@ -47,9 +47,9 @@ MACRO domino_or4_fdl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.745 1.575 1.175 1.785 ;
-        RECT 0.745 1.575 1.27 1.785 ;
-        RECT 0.98 1.575 1.27 1.785 ;
+        RECT 1.225 1.995 1.655 2.205 ;
+        RECT 1.225 1.995 1.75 2.205 ;
+        RECT 1.46 1.995 1.75 2.205 ;
     END
   END B
   PIN C
@@ -57,9 +57,9 @@ MACRO domino_or4_fdl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.225 2.415 1.655 2.625 ;
-        RECT 1.225 2.415 1.78 2.625 ;
-        RECT 1.49 2.415 1.78 2.625 ;
+        RECT 1.705 1.575 2.135 1.785 ;
+        RECT 1.705 1.575 2.26 1.785 ;
+        RECT 1.97 1.575 2.26 1.785 ;
     END
   END C
   PIN D
@@ -67,9 +67,9 @@ MACRO domino_or4_fdl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.705 1.575 2.135 1.785 ;
-        RECT 1.705 1.575 2.29 1.785 ;
-        RECT 2 1.575 2.29 1.785 ;
+        RECT 2.48 1.575 2.77 1.785 ;
+        RECT 2.48 1.575 3.095 1.785 ;
+        RECT 2.665 1.575 3.095 1.785 ;
     END
   END D
   PIN CLK
@@ -77,17 +77,13 @@ MACRO domino_or4_fdl_1
     USE CLOCK ;
     PORT
       LAYER Metal1 ;
-        RECT 2.185 1.995 2.615 2.205 ;
-        RECT 2.185 1.995 2.8 2.205 ;
-        RECT 2.51 1.575 2.8 1.785 ;
-        RECT 2.51 1.995 2.8 2.205 ;
-        RECT 2.55 1.68 2.76 2.1 ;
-        RECT 2.655 1.575 2.91 1.785 ;
-        RECT 2.765 1.155 3.055 1.365 ;
-        RECT 2.765 1.575 3.055 1.785 ;
-        RECT 2.805 1.26 3.015 1.68 ;
-        RECT 2.91 1.155 3.165 1.365 ;
-        RECT 3.02 1.155 3.31 1.365 ;
+        RECT 2.665 1.995 3.095 2.205 ;
+        RECT 2.665 1.995 3.28 2.205 ;
+        RECT 2.99 1.995 3.28 2.205 ;
+        RECT 3.135 1.995 3.39 2.205 ;
+        RECT 3.245 1.995 3.535 2.205 ;
+        RECT 3.39 1.995 3.645 2.205 ;
+        RECT 3.5 1.995 3.79 2.205 ;
     END
   END CLK
   PIN VDD
@@ -96,10 +92,10 @@ MACRO domino_or4_fdl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.8 4 ;
-        RECT 2.295 2.82 2.505 3.78 ;
-        RECT 3.315 2.82 3.525 3.78 ;
-        RECT 4.335 2.82 4.545 3.78 ;
+        RECT 0 3.56 5.76 4 ;
+        RECT 3.285 2.82 3.495 3.78 ;
+        RECT 4.305 2.39 4.515 3.78 ;
+        RECT 5.325 2.39 5.535 3.78 ;
     END
   END VDD
   PIN VSS
@@ -108,94 +104,157 @@ MACRO domino_or4_fdl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
-        RECT 2.805 0 3.015 0.96 ;
-        RECT 4.335 0 4.545 0.96 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 3.285 0 3.495 1.39 ;
+        RECT 5.325 0 5.535 0.96 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.725 1.155 1.015 1.365 ;
-      RECT 0.765 0.5 0.975 0.96 ;
-      RECT 0.765 0.96 0.975 1.26 ;
-      RECT 0.87 1.155 1.125 1.365 ;
-      RECT 0.98 1.155 1.27 1.365 ;
-      RECT 1.125 1.155 1.38 1.365 ;
-      RECT 1.235 1.155 1.525 1.365 ;
-      RECT 1.38 1.155 1.635 1.365 ;
-      RECT 1.49 1.155 1.78 1.365 ;
-      RECT 1.635 1.155 1.89 1.365 ;
-      RECT 1.745 1.155 2.035 1.365 ;
-      RECT 1.785 0.5 1.995 0.96 ;
-      RECT 1.785 0.96 1.995 1.26 ;
-      RECT 1.89 1.155 2.145 1.365 ;
-      RECT 2 1.155 2.29 1.365 ;
-      RECT 2.145 1.155 2.4 1.365 ;
-      RECT 2.255 1.155 2.545 1.365 ;
-      RECT 2.765 2.415 3.055 2.625 ;
-      RECT 2.805 2.52 3.015 2.82 ;
-      RECT 2.805 2.82 3.015 3.28 ;
-      RECT 2.91 2.415 3.165 2.625 ;
-      RECT 3.02 2.415 3.31 2.625 ;
-      RECT 3.165 2.415 3.42 2.625 ;
-      RECT 3.275 2.415 3.565 2.625 ;
-      RECT 3.42 2.415 3.675 2.625 ;
-      RECT 3.53 2.415 3.82 2.625 ;
-      RECT 3.675 2.415 3.93 2.625 ;
-      RECT 3.785 2.415 4.075 2.625 ;
-      RECT 3.93 2.415 4.185 2.625 ;
-      RECT 4.04 2.415 4.33 2.625 ;
-      RECT 0.255 0.5 0.465 0.96 ;
-      RECT 1.275 0.5 1.485 0.96 ;
-      RECT 2.295 0.5 2.505 0.96 ;
-      RECT 3.315 0.5 3.525 0.96 ;
+      RECT 0.185 0.415 0.475 0.625 ;
+      RECT 0.185 0.44 0.475 0.6 ;
+      RECT 0.185 3.155 0.475 3.365 ;
+      RECT 0.33 0.44 0.585 0.6 ;
+      RECT 0.33 3.18 0.585 3.34 ;
+      RECT 0.44 0.44 0.73 0.6 ;
+      RECT 0.44 3.18 0.73 3.34 ;
+      RECT 0.585 0.44 0.84 0.6 ;
+      RECT 0.585 3.18 0.84 3.34 ;
+      RECT 0.695 0.44 0.985 0.6 ;
+      RECT 0.695 3.18 0.985 3.34 ;
+      RECT 0.84 0.44 1.095 0.6 ;
+      RECT 0.84 3.18 1.095 3.34 ;
+      RECT 0.95 0.44 1.24 0.6 ;
+      RECT 0.95 3.18 1.24 3.34 ;
+      RECT 1.095 0.44 1.35 0.6 ;
+      RECT 1.095 3.18 1.35 3.34 ;
+      RECT 1.205 0.44 1.495 0.6 ;
+      RECT 1.205 3.18 1.495 3.34 ;
+      RECT 1.245 0.52 1.455 0.78 ;
+      RECT 1.245 0.78 1.455 1.39 ;
+      RECT 1.35 0.44 1.605 0.6 ;
+      RECT 1.35 3.18 1.605 3.34 ;
+      RECT 1.46 0.44 1.75 0.6 ;
+      RECT 1.46 3.18 1.75 3.34 ;
+      RECT 1.605 0.44 1.86 0.6 ;
+      RECT 1.605 3.18 1.86 3.34 ;
+      RECT 1.715 0.44 2.005 0.6 ;
+      RECT 1.715 3.18 2.005 3.34 ;
+      RECT 1.86 0.44 2.115 0.6 ;
+      RECT 1.86 3.18 2.115 3.34 ;
+      RECT 1.97 0.44 2.26 0.6 ;
+      RECT 1.97 3.18 2.26 3.34 ;
+      RECT 2.115 0.44 2.37 0.6 ;
+      RECT 2.115 3.18 2.37 3.34 ;
+      RECT 2.225 0.44 2.515 0.6 ;
+      RECT 2.225 3.18 2.515 3.34 ;
+      RECT 2.265 0.52 2.475 0.78 ;
+      RECT 2.265 0.78 2.475 1.39 ;
+      RECT 2.37 3.18 2.625 3.34 ;
+      RECT 2.48 3.18 2.77 3.34 ;
+      RECT 2.625 3.18 2.88 3.34 ;
+      RECT 2.735 3.155 3.025 3.365 ;
+      RECT 2.735 3.18 3.025 3.34 ;
+      RECT 3.755 3.155 4.045 3.365 ;
+      RECT 3.795 2.82 4.005 3.28 ;
+      RECT 4.01 1.995 4.3 2.205 ;
+      RECT 4.155 1.995 4.41 2.205 ;
+      RECT 4.265 1.995 4.555 2.205 ;
+      RECT 4.41 1.995 4.665 2.205 ;
+      RECT 4.52 1.995 4.81 2.205 ;
+      RECT 4.665 1.995 4.92 2.205 ;
+      RECT 4.775 1.995 5.065 2.205 ;
+      RECT 4.92 1.995 5.175 2.205 ;
+      RECT 5.03 1.995 5.32 2.205 ;
+      RECT 0.735 0.78 0.945 1.39 ;
+      RECT 1.755 0.78 1.965 1.39 ;
+      RECT 2.775 0.78 2.985 1.39 ;
+      RECT 3.795 0.78 4.005 1.39 ;
     LAYER Metal2 ;
-      RECT 0.215 0.5 0.505 0.79 ;
-      RECT 0.36 0.545 0.615 0.745 ;
-      RECT 0.47 0.5 0.76 0.79 ;
-      RECT 0.615 0.545 0.87 0.745 ;
-      RECT 0.725 0.5 1.015 0.79 ;
-      RECT 0.87 0.545 1.125 0.745 ;
-      RECT 0.98 0.5 1.27 0.79 ;
-      RECT 1.125 0.545 1.38 0.745 ;
-      RECT 1.235 0.5 1.525 0.79 ;
-      RECT 1.38 0.545 1.635 0.745 ;
-      RECT 1.49 0.5 1.78 0.79 ;
-      RECT 1.635 0.545 1.89 0.745 ;
-      RECT 1.745 0.5 2.035 0.79 ;
-      RECT 1.89 0.545 2.145 0.745 ;
-      RECT 2 0.5 2.29 0.79 ;
-      RECT 2.145 0.545 2.4 0.745 ;
-      RECT 2.255 0.5 2.545 0.79 ;
-      RECT 2.255 1.115 2.545 1.405 ;
-      RECT 2.4 0.545 2.655 0.745 ;
-      RECT 2.4 1.16 2.655 1.36 ;
-      RECT 2.51 0.5 2.8 0.79 ;
-      RECT 2.51 1.115 2.8 1.405 ;
-      RECT 2.55 1.255 2.87 1.64 ;
-      RECT 2.655 0.545 2.91 0.745 ;
-      RECT 2.655 1.16 2.91 1.36 ;
-      RECT 2.765 0.5 3.055 0.79 ;
-      RECT 2.765 1.115 3.055 1.405 ;
-      RECT 2.765 1.405 3.055 1.535 ;
-      RECT 2.765 1.535 3.055 1.825 ;
-      RECT 2.765 1.825 3.055 1.955 ;
-      RECT 2.765 1.955 3.055 2.245 ;
-      RECT 2.765 2.245 3.055 2.375 ;
-      RECT 2.765 2.375 3.055 2.665 ;
-      RECT 2.81 1.26 3.01 1.68 ;
-      RECT 2.81 1.68 3.01 2.1 ;
-      RECT 2.81 2.1 3.01 2.52 ;
-      RECT 2.91 0.545 3.165 0.745 ;
-      RECT 3.02 0.5 3.31 0.79 ;
-      RECT 3.165 0.545 3.42 0.745 ;
-      RECT 3.275 0.5 3.565 0.79 ;
-      RECT 3.785 1.955 4.075 2.245 ;
-      RECT 3.785 2.245 4.075 2.375 ;
-      RECT 3.785 2.375 4.075 2.665 ;
-      RECT 3.785 2.99 4.075 3.28 ;
-      RECT 3.83 2.1 4.03 2.52 ;
-      RECT 3.83 2.52 4.03 3.135 ;
+      RECT 0.185 0.375 0.475 0.665 ;
+      RECT 0.185 0.665 0.475 0.805 ;
+      RECT 0.185 0.805 0.475 1.095 ;
+      RECT 0.185 1.535 0.475 1.825 ;
+      RECT 0.185 1.825 0.475 1.955 ;
+      RECT 0.185 1.955 0.475 2.245 ;
+      RECT 0.185 2.685 0.475 2.975 ;
+      RECT 0.185 2.975 0.475 3.115 ;
+      RECT 0.185 3.115 0.475 3.405 ;
+      RECT 0.23 0.52 0.43 0.95 ;
+      RECT 0.23 0.95 0.43 1.68 ;
+      RECT 0.23 1.68 0.43 2.1 ;
+      RECT 0.23 2.1 0.43 2.83 ;
+      RECT 0.23 2.83 0.43 3.26 ;
+      RECT 0.695 0.805 0.985 1.095 ;
+      RECT 0.84 0.85 1.095 1.05 ;
+      RECT 0.95 0.805 1.24 1.095 ;
+      RECT 1.095 0.85 1.35 1.05 ;
+      RECT 1.205 0.805 1.495 1.095 ;
+      RECT 1.35 0.85 1.605 1.05 ;
+      RECT 1.46 0.805 1.75 1.095 ;
+      RECT 1.605 0.85 1.86 1.05 ;
+      RECT 1.715 0.805 2.005 1.095 ;
+      RECT 1.86 0.85 2.115 1.05 ;
+      RECT 1.97 0.805 2.26 1.095 ;
+      RECT 2.115 0.85 2.37 1.05 ;
+      RECT 2.225 0.805 2.515 1.095 ;
+      RECT 2.37 0.85 2.625 1.05 ;
+      RECT 2.48 0.805 2.77 1.095 ;
+      RECT 2.625 0.85 2.88 1.05 ;
+      RECT 2.735 0.805 3.025 1.095 ;
+      RECT 2.735 3.115 3.025 3.405 ;
+      RECT 2.88 0.85 3.135 1.05 ;
+      RECT 2.88 3.16 3.135 3.36 ;
+      RECT 2.99 0.805 3.28 1.095 ;
+      RECT 2.99 3.115 3.28 3.405 ;
+      RECT 3.135 0.85 3.39 1.05 ;
+      RECT 3.135 3.16 3.39 3.36 ;
+      RECT 3.245 0.805 3.535 1.095 ;
+      RECT 3.245 3.115 3.535 3.405 ;
+      RECT 3.39 0.85 3.645 1.05 ;
+      RECT 3.39 3.16 3.645 3.36 ;
+      RECT 3.43 2.975 3.79 3.22 ;
+      RECT 3.5 0.805 3.79 1.095 ;
+      RECT 3.5 3.115 3.79 3.405 ;
+      RECT 3.54 3.01 3.86 3.265 ;
+      RECT 3.645 0.85 3.9 1.05 ;
+      RECT 3.645 3.16 3.9 3.36 ;
+      RECT 3.685 2.725 3.905 3.08 ;
+      RECT 3.755 0.805 4.045 1.095 ;
+      RECT 3.755 1.955 4.045 2.245 ;
+      RECT 3.755 2.685 4.045 2.975 ;
+      RECT 3.755 2.975 3.79 3.115 ;
+      RECT 3.755 2.975 3.9 3.16 ;
+      RECT 3.755 2.975 4.045 3.115 ;
+      RECT 3.755 3.115 4.045 3.405 ;
+      RECT 3.8 2.1 4 2.83 ;
+      RECT 3.8 2.83 4 3.26 ;
+      RECT 3.9 2 4.155 2.2 ;
+      RECT 4.01 1.955 4.3 2.245 ;
+      RECT 4.775 0.375 5.065 0.665 ;
+      RECT 4.775 0.665 5.065 0.805 ;
+      RECT 4.775 0.805 5.065 1.095 ;
+      RECT 4.775 3.115 5.065 3.405 ;
+      RECT 4.82 0.52 5.02 0.95 ;
+      RECT 4.92 0.85 5.175 1.05 ;
+      RECT 4.92 3.16 5.175 3.36 ;
+      RECT 4.96 0.7 5.28 0.955 ;
+      RECT 5.03 0.805 5.32 1.095 ;
+      RECT 5.03 3.115 5.32 3.405 ;
+      RECT 5.07 3.01 5.39 3.265 ;
+      RECT 5.175 0.85 5.43 1.05 ;
+      RECT 5.175 3.16 5.43 3.36 ;
+      RECT 5.285 0.805 5.575 1.095 ;
+      RECT 5.285 1.535 5.575 1.825 ;
+      RECT 5.285 1.825 5.575 1.955 ;
+      RECT 5.285 1.955 5.575 2.245 ;
+      RECT 5.285 2.685 5.575 2.975 ;
+      RECT 5.285 2.975 5.575 3.115 ;
+      RECT 5.285 3.115 5.575 3.405 ;
+      RECT 5.33 0.95 5.53 1.68 ;
+      RECT 5.33 1.68 5.53 2.1 ;
+      RECT 5.33 2.1 5.53 2.83 ;
+      RECT 5.33 2.83 5.53 3.26 ;
   END
 END domino_or4_fdl_1
 

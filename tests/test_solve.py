@@ -222,9 +222,10 @@ def test_unset_pdk_root_is_refused(tmp_path):
 
 # OR4 width by hand
 
-def test_or4_lower_bound_is_nine_sites_and_lef_ten(tmp_path):
-    # One NMOS diffusion chain of seven fingers has eight contact columns at the contacted
-    # pitch of Gat.a 130 + 2 Cnt.f 110 + Cnt.a 160 nm, which rounds up to whole 480 nm sites.
+def test_or4_lower_bound_is_nine_sites_and_lef_twelve(tmp_path):
+    # The NMOS row holds each 0.93 um evaluation device as one finger, the footer as two and the
+    # inverter NMOS as one: one diffusion chain of seven fingers, so eight contact columns at the
+    # contacted pitch of Gat.a 130 + 2 Cnt.f 110 + Cnt.a 160 nm, rounded up to whole 480 nm sites.
     pitch = 130 + 2 * 110 + 160
     sites = math.ceil(8 * pitch / 480)
     assert (pitch, sites) == (510, 9)
@@ -232,9 +233,9 @@ def test_or4_lower_bound_is_nine_sites_and_lef_ten(tmp_path):
     _, model = build_model(OR4, tmp_path)
     assert f"; lower-bound-sites {sites}\n" in model
 
-    # No 9-site placement that the build tries routes with every pin clear of Metal2, so the
-    # build asks for one site more after its tries at that width.
+    # With two channel levels no placement that the build tries at 9, 10 or 11 sites routes, so
+    # the build widens the cell three times.
     lef = REPO / "lef" / f"{OR4}.lef"
     size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef.read_text(), re.M)
     assert size, f"{lef} has no SIZE"
-    assert (round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)) == ((sites + 1) * 480, 3780)
+    assert (round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)) == ((sites + 3) * 480, 3780)

@@ -1,25 +1,28 @@
 * domino_or4_fdl_1: footed domino OR4 with a PMOS keeper, Z = CLK & (A | B | C | D)
 *
-* KR = Wkeeper / Weval = 0.30u / 0.50u = 0.60
+* KR = Wkeeper / Weval = 0.30u / 0.93u = 0.32
 *
-* Sizing starts from the schematic calibration FDL OR4: precharge 0.6u, keeper 0.3u, evaluation
-* 0.6u, footer 1.0u, inverter 1.2u and 0.5u, all at 0.13u. Our row template holds fingers of at
-* most 0.515u, because the tap pSD must stay 0.30u from an NMOS gate, the PMOS pSD must enclose a
-* PMOS gate by 0.30u, and the channel between the rows keeps four Metal1 tracks. We therefore use
-* 0.5u for the evaluation devices and the precharge, and draw the footer and the inverter PMOS as
-* two fingers of 0.5u each. The keeper stays at 0.3u, the narrowest finger that takes a contact,
-* so KR rises from 0.50 to 0.60. In schematic runs of both sizings (doc/studies/or4_sizing) this
-* slows the evaluate edge by about a tenth and raises the unity noise gain.
+* The rows keep two Metal1 levels in the channel and hold fingers of up to 0.935u in both rows, so
+* each evaluation device is one finger of 0.93u, and the footer (1.86u) and the inverter PMOS (1.86u)
+* are two fingers each. The inverter is skewed high, with a 0.50u NMOS, because Z only has to rise
+* fast in evaluate, while its fall comes in precharge. The precharge stays at 0.50u and the keeper at 0.30u,
+* the narrowest contacted finger.
+*
+* The sizing is variant or4_size_b of the study in doc/studies/or4_sizing, picked there on extracted
+* netlists at both corners. Only it and or4_size_d, which has a 0.74u inverter NMOS, beat the rising
+* edge of sg13g2_or4_1 at both corners, and or4_size_b does so by the wider margin. A single-finger
+* footer fits 10 sites but slows the evaluate edge by 14 %, and a 0.50u keeper slows it by 7 to 9 %
+* for about 0.05 V of noise gain that the cell does not need.
 *
 .SUBCKT domino_or4_fdl_1 Z A B C D CLK VDD VSS
 *.PININFO A:I B:I C:I D:I CLK:I Z:O VDD:B VSS:B
 MPPRE DYN CLK VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MPKEEP DYN Z VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MNA DYN A N_FOOT VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MNB DYN B N_FOOT VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MNC DYN C N_FOOT VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MND DYN D N_FOOT VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MNFOOT N_FOOT CLK VSS VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=2
-MPOUT Z DYN VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=2
+MNA DYN A N_FOOT VSS sg13_lv_nmos m=1 w=0.93u l=0.13u ng=1
+MNB DYN B N_FOOT VSS sg13_lv_nmos m=1 w=0.93u l=0.13u ng=1
+MNC DYN C N_FOOT VSS sg13_lv_nmos m=1 w=0.93u l=0.13u ng=1
+MND DYN D N_FOOT VSS sg13_lv_nmos m=1 w=0.93u l=0.13u ng=1
+MNFOOT N_FOOT CLK VSS VSS sg13_lv_nmos m=1 w=1.86u l=0.13u ng=2
+MPOUT Z DYN VDD VDD sg13_lv_pmos m=1 w=1.86u l=0.13u ng=2
 MNOUT Z DYN VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 .ENDS

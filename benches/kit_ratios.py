@@ -1,0 +1,112 @@
+"""Ratios of a domino cell to its nearest kit gate, from the log of a kit bench.
+
+Run by signoff after each run of a kit deck (post = "python3 benches/kit_ratios.py"), it reads
+$SIGNOFF_DIR/run.log. A log given as the only argument is read instead.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+DELAYS = ("clk_z_rise", "clk_z_fall", "a_z_rise", "kit_rise", "kit_fall")
+ENERGIES = ("domino_energy", "kit_energy")
+DOMINO_LEAKAGE = ("leak_precharge", "leak_evaluate_low", "leak_evaluate_high")
+KIT_LEAKAGE = ("leak_kit_low", "leak_kit_high")
+LOW_LEVELS = ("level_precharge", "level_evaluate_low", "level_kit_low")
+HIGH_LEVELS = ("level_evaluate_high", "level_kit_high")
+FIGURES = DELAYS + ENERGIES + DOMINO_LEAKAGE + KIT_LEAKAGE + LOW_LEVELS + HIGH_LEVELS
+
+# A leakage state counts only with its output within this share of VDD of the intended rail.
+LEVEL_MARGIN = 0.1
+
+NAMED_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_figures(text, names=FIGURES):
+    """Reads each name from its one 'name = number' line; ngspice's text after the number is ignored."""
+    found = {}
+    for line in text.splitlines():
+        match = NAMED_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise BenchError(f"{name} is printed more than once")
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"{name} has no number: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{name} is not finite: {line.strip()!r}")
+        found[name] = number
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("no value for " + ", ".join(missing) + " (a failed measure prints none)")
+    return found
+
+
+def slower_edge(rise, fall):
+    return max(rise, fall)
+
+
+def check_figures(figures):
+    for name in DELAYS + ENERGIES + DOMINO_LEAKAGE + KIT_LEAKAGE:
+        if figures[name] <= 0:
+            raise BenchError(f"{name} = {figures[name]:g} is not positive")
+    for name in LOW_LEVELS:
+        if figures[name] > LEVEL_MARGIN:
+            raise BenchError(f"{name} = {figures[name]:g}: the output should be low in this state")
+    for name in HIGH_LEVELS:
+        if figures[name] < 1 - LEVEL_MARGIN:
+            raise BenchError(f"{name} = {figures[name]:g}: the output should be high in this state")
+
+
+def ratios(figures):
+    check_figures(figures)
+    domino_leakage = sum(figures[name] for name in DOMINO_LEAKAGE) / len(DOMINO_LEAKAGE)
+    kit_leakage = sum(figures[name] for name in KIT_LEAKAGE) / len(KIT_LEAKAGE)
+    return {
+        "delay_ratio": figures["clk_z_rise"] / slower_edge(figures["kit_rise"], figures["kit_fall"]),
+        "rise_ratio": figures["clk_z_rise"] / figures["kit_rise"],
+        "energy_ratio": figures["domino_energy"] / figures["kit_energy"],
+        "leakage_ratio": domino_leakage / kit_leakage,
+    }
+
+
+def log_path(argv):
+    if len(argv) > 2:
+        raise BenchError("usage: kit_ratios.py [LOG]")
+    if len(argv) == 2:
+        return Path(argv[1])
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR is not set and no log was given")
+    return Path(folder) / "run.log"
+
+
+def main(argv):
+    try:
+        path = log_path(argv)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read {path}: {error.strerror}") from None
+        results = ratios(parse_figures(text))
+    except BenchError as error:
+        print(f"kit_ratios: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,342 @@
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+POST = REPO / "benches" / "kit_ratios.py"
+DECK = REPO / "benches" / "domino_or4_fdl_1" / "kit.sp"
+CASE = REPO / "tests" / "cases" / "kit_or4_fdl_1"
+EXTRACTED = REPO / "build" / "extracted"
+CELLS = ("domino_or4_fdl_1", "sg13g2_or4_1")
+VDD = 1.2
+
+# Hand deck and bench must agree this closely; a factor of 2 or a swapped edge is far outside.
+TOLERANCE = 0.03
+
+spec = importlib.util.spec_from_file_location("kit_ratios", POST)
+kit_ratios = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(kit_ratios)
+
+# The measure lines of a typical-corner run of kit.sp, as ngspice prints them.
+LOG = """\
+  Measurements for Transient Analysis
+
+clk_z_rise          =  1.432213e-10 targ=  2.168221e-09 trig=  2.025000e-09
+clk_z_fall          =  1.488435e-10 targ=  4.173843e-09 trig=  4.025000e-09
+a_z_rise            =  1.372482e-10 targ=  7.162248e-09 trig=  7.025000e-09
+kit_rise            =  9.694982e-11 targ=  2.121950e-09 trig=  2.025000e-09
+kit_fall            =  2.126688e-10 targ=  4.237669e-09 trig=  4.025000e-09
+domino_energy       =   3.70281e-14 from=  1.90000e-09 to=  5.00000e-09
+kit_energy          =   3.24060e-14 from=  1.90000e-09 to=  5.00000e-09
+leak_precharge      =  7.359000e-11
+leak_evaluate_low   =  1.000763e-10
+leak_evaluate_high  =  5.799970e-11
+leak_kit_low        =  1.628512e-10
+leak_kit_high       =  6.459551e-11
+level_precharge     =  6.830200e-08
+level_evaluate_low  =  6.830200e-08
+level_evaluate_high =  1.000000e+00
+level_kit_low       =  4.475700e-08
+level_kit_high      =  1.000000e+00
+"""
+
+
+def replace_line(text, name, line):
+    return "\n".join(line if row.startswith(name + " ") else row for row in text.splitlines()) + "\n"
+
+
+def run_post(log_text, tmp_path):
+    (tmp_path / "run.log").write_text(log_text)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, str(POST)], cwd=REPO, env=env, capture_output=True, text=True)
+
+
+def printed(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+# Slower kit edge
+
+def test_slower_edge_takes_the_larger_in_either_order():
+    assert kit_ratios.slower_edge(97e-12, 213e-12) == 213e-12
+    assert kit_ratios.slower_edge(213e-12, 97e-12) == 213e-12
+
+
+def test_slower_edge_of_equal_edges():
+    assert kit_ratios.slower_edge(150e-12, 150e-12) == 150e-12
+
+
+def test_delay_ratio_divides_by_the_slower_kit_edge_in_either_order():
+    figures = kit_ratios.parse_figures(LOG)
+    assert kit_ratios.ratios(figures)["delay_ratio"] == pytest.approx(1.432213e-10 / 2.126688e-10)
+
+    swapped = dict(figures, kit_rise=figures["kit_fall"], kit_fall=figures["kit_rise"])
+    result = kit_ratios.ratios(swapped)
+    assert result["delay_ratio"] == pytest.approx(1.432213e-10 / 2.126688e-10)
+    assert result["rise_ratio"] == pytest.approx(1.432213e-10 / 2.126688e-10)
+
+
+# Ratios from a whole log
+
+def test_log_gives_the_four_ratios(tmp_path):
+    result = run_post(LOG, tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    assert list(figures) == ["delay_ratio", "rise_ratio", "energy_ratio", "leakage_ratio"]
+    assert figures["delay_ratio"] == pytest.approx(1.432213e-10 / 2.126688e-10, rel=1e-5)
+    assert figures["rise_ratio"] == pytest.approx(1.432213e-10 / 9.694982e-11, rel=1e-5)
+    assert figures["energy_ratio"] == pytest.approx(3.70281e-14 / 3.24060e-14, rel=1e-5)
+    domino = (7.359000e-11 + 1.000763e-10 + 5.799970e-11) / 3
+    kit = (1.628512e-10 + 6.459551e-11) / 2
+    assert figures["leakage_ratio"] == pytest.approx(domino / kit, rel=1e-5)
+
+
+# Logs that must fail
+
+def test_missing_measure_fails_and_prints_no_ratio(tmp_path):
+    log = "\n".join(row for row in LOG.splitlines() if not row.startswith("kit_fall")) + "\n"
+    result = run_post(log, tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "kit_fall" in result.stderr
+
+
+def test_failed_measure_line_fails(tmp_path):
+    log = replace_line(LOG, "domino_energy", "domino_energy       =   failed")
+    result = run_post(log, tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "domino_energy has no number" in result.stderr
+
+
+def test_garbled_number_fails(tmp_path):
+    log = replace_line(LOG, "clk_z_rise", "clk_z_rise          =  1.432213e-1O targ=  2.168221e-09")
+    result = run_post(log, tmp_path)
+    assert result.returncode == 1
+    assert "clk_z_rise has no number" in result.stderr
+
+
+def test_measure_printed_twice_fails(tmp_path):
+    result = run_post(LOG + "kit_rise            =  9.8e-11\n", tmp_path)
+    assert result.returncode == 1
+    assert "kit_rise is printed more than once" in result.stderr
+
+
+def test_delay_of_zero_fails_and_the_least_positive_passes():
+    figures = kit_ratios.parse_figures(LOG)
+    with pytest.raises(kit_ratios.BenchError, match="a_z_rise"):
+        kit_ratios.ratios(dict(figures, a_z_rise=0.0))
+    kit_ratios.ratios(dict(figures, a_z_rise=1e-15))
+
+
+def test_negative_leakage_fails():
+    figures = kit_ratios.parse_figures(LOG)
+    with pytest.raises(kit_ratios.BenchError, match="leak_kit_high"):
+        kit_ratios.ratios(dict(figures, leak_kit_high=-6.4e-11))
+
+
+def test_leakage_state_levels_at_and_past_the_margin():
+    figures = kit_ratios.parse_figures(LOG)
+    kit_ratios.ratios(dict(figures, level_evaluate_low=0.1, level_kit_high=0.9))
+    with pytest.raises(kit_ratios.BenchError, match="level_evaluate_low"):
+        kit_ratios.ratios(dict(figures, level_evaluate_low=0.1001))
+    with pytest.raises(kit_ratios.BenchError, match="level_kit_high"):
+        kit_ratios.ratios(dict(figures, level_kit_high=0.8999))
+
+
+def test_missing_log_fails(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(POST)], cwd=REPO, env=env, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr and "run.log" in result.stderr
+
+
+def test_unset_signoff_dir_fails():
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(POST)], cwd=REPO, env=env, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+# Simulations at the typical corner
+
+def simulation_folder(folder, netlists):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set; it must name the kit root")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir()
+    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    for netlist in netlists:
+        shutil.copy(netlist, folder)
+    return folder
+
+
+def extracted_netlists():
+    missing = [str(EXTRACTED / f"{cell}.spice") for cell in CELLS if not (EXTRACTED / f"{cell}.spice").is_file()]
+    if missing:
+        pytest.fail("missing " + ", ".join(missing) + "; run `make extract` first")
+    return [EXTRACTED / f"{cell}.spice" for cell in CELLS]
+
+
+def bench_deck(folder, netlists):
+    # The header that signoff writes for the typical corner, then the deck without its title.
+    body = DECK.read_text().split("\n", 1)[1]
+    header = [
+        "kit bench of domino_or4_fdl_1, typical corner",
+        ".lib cornerMOSlv.lib mos_tt",
+        ".temp 25",
+        f".param vdd={VDD}",
+    ] + [f".include {Path(netlist).name}" for netlist in netlists]
+    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
+
+
+def start_ngspice(folder, deck):
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    log = open(folder / f"{Path(deck).stem}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process, folder, name):
+    code = process.wait()
+    assert code == 0, f"ngspice failed on {name}; see {folder}"
+
+
+def read_waves(path):
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for line in lines[1:]:
+        for name, value in zip(names, line.split()):
+            columns[name].append(float(value))
+    return columns
+
+
+def crossing(time, signal, level, rising, after):
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        before, now = signal[index - 1], signal[index]
+        if (rising and before < level <= now) or (not rising and before > level >= now):
+            return time[index - 1] + (level - before) / (now - before) * (time[index] - time[index - 1])
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+
+
+def source_energy(time, voltage, current, start, stop):
+    # Trapezoids over the samples inside the window; the time step is 1 ps, far below its width.
+    energy = 0.0
+    for index in range(1, len(time)):
+        if start <= time[index - 1] and time[index] <= stop:
+            power = voltage[index - 1] * current[index - 1] + voltage[index] * current[index]
+            energy += 0.5 * power * (time[index] - time[index - 1])
+    return -energy
+
+
+def read_operating_point(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        name, value = line.split(" = ")
+        values[name.strip()] = float(value)
+    return values
+
+
+def hand_figures(folder):
+    waves = read_waves(folder / "waves.txt")
+    time = waves["time"]
+    half = VDD / 2
+
+    def delay(trigger, trigger_rising, target, target_rising, after):
+        start = crossing(time, waves[trigger], half, trigger_rising, after)
+        return crossing(time, waves[target], half, target_rising, start) - start
+
+    supply = [VDD] * len(time)
+
+    def energy(*sources, start, stop):
+        return sum(source_energy(time, waves[node] if node else supply, waves[f"i({name})"], start, stop)
+                   for name, node in sources)
+
+    figures = {
+        "clk_z_rise": delay("v(clk)", True, "v(z)", True, 2.9e-9),
+        "clk_z_fall": delay("v(clk)", False, "v(z)", False, 5.9e-9),
+        "a_z_rise": delay("v(a)", True, "v(z)", True, 10.4e-9),
+        "kit_rise": delay("v(ka)", True, "v(x)", True, 3.9e-9),
+        "kit_fall": delay("v(ka)", False, "v(x)", False, 6.9e-9),
+        "domino_energy": energy(("vdomino", None), ("vclk", "v(clk)"), ("va", "v(a)"), start=0.4e-9, stop=8.9e-9),
+        "kit_energy": energy(("vkit", None), ("vka", "v(ka)"), start=3.9e-9, stop=7.9e-9),
+    }
+
+    # The kit gate sees A low in the first two operating points and A high in the third.
+    points = {state: read_operating_point(folder / f"op_{state}.txt")
+              for state in ("precharge", "evaluate_low", "evaluate_high")}
+    for state, high in (("precharge", False), ("evaluate_low", False), ("evaluate_high", True)):
+        assert (points[state]["v(zquiet)"] > half) == high, f"Z is in the wrong state in {state}"
+        assert (points[state]["v(xquiet)"] > half) == high, f"X is in the wrong state in {state}"
+        figures[f"leak_{state}"] = -points[state]["i(vquiet)"]
+    figures["leak_kit_low"] = -points["precharge"]["i(vquiet_kit)"]
+    figures["leak_kit_high"] = -points["evaluate_high"]["i(vquiet_kit)"]
+    return figures
+
+
+@pytest.fixture(scope="module")
+def typical_runs(tmp_path_factory):
+    netlists = extracted_netlists()
+    root = tmp_path_factory.mktemp("kit_bench")
+    bench = simulation_folder(root / "bench", netlists)
+    bench_deck(bench, netlists)
+    hand = simulation_folder(root / "hand", netlists)
+    shutil.copy(CASE / "hand.sp", hand)
+
+    # The two decks run side by side, one thread each.
+    runs = [(start_ngspice(bench, "run.sp"), bench, "the bench deck"),
+            (start_ngspice(hand, "hand.sp"), hand, "the hand deck")]
+    for process, folder, name in runs:
+        finish(process, folder, name)
+
+    post = subprocess.run([sys.executable, str(POST), str(bench / "run.log")], cwd=REPO,
+                          capture_output=True, text=True)
+    assert post.returncode == 0, post.stderr
+    bench_figures = kit_ratios.parse_figures((bench / "run.log").read_text())
+    return bench_figures, printed(post.stdout), hand_figures(hand)
+
+
+def test_bench_figures_match_the_hand_deck(typical_runs):
+    bench, _, hand = typical_runs
+    for name in kit_ratios.DELAYS + kit_ratios.ENERGIES + kit_ratios.DOMINO_LEAKAGE + kit_ratios.KIT_LEAKAGE:
+        assert bench[name] == pytest.approx(hand[name], rel=TOLERANCE), name
+
+
+def test_bench_ratios_match_the_hand_deck(typical_runs):
+    _, ratios, hand = typical_runs
+    domino_leakage = (hand["leak_precharge"] + hand["leak_evaluate_low"] + hand["leak_evaluate_high"]) / 3
+    kit_leakage = (hand["leak_kit_low"] + hand["leak_kit_high"]) / 2
+    expected = {
+        "delay_ratio": hand["clk_z_rise"] / max(hand["kit_rise"], hand["kit_fall"]),
+        "rise_ratio": hand["clk_z_rise"] / hand["kit_rise"],
+        "energy_ratio": hand["domino_energy"] / hand["kit_energy"],
+        "leakage_ratio": domino_leakage / kit_leakage,
+    }
+    for name, value in expected.items():
+        assert ratios[name] == pytest.approx(value, rel=TOLERANCE), name
+
+
+def test_bench_fails_on_a_cell_whose_output_never_rises(tmp_path):
+    netlists = [CASE / "stuck_low.spice", extracted_netlists()[1]]
+    folder = simulation_folder(tmp_path / "stuck", netlists)
+    bench_deck(folder, netlists)
+    finish(start_ngspice(folder, "run.sp"), folder, "the bench deck on the stuck cell")
+
+    post = subprocess.run([sys.executable, str(POST), str(folder / "run.log")], cwd=REPO,
+                          capture_output=True, text=True)
+    assert post.returncode == 1
+    assert post.stdout == ""
+    assert "clk_z_rise" in post.stderr

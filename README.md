@@ -6,9 +6,13 @@ domino gate evaluates such a function in one stage with an NMOS network, a clock
 it is faster and smaller at wide fan-in, at the cost of a clock and of inputs that only rise during
 evaluation. The cells abut sg13g2_stdcell and share its row frame.
 
-| cell | function of Z | style | nearest kit gate |
-|---|---|---|---|
-| domino_or4_fdl_1 | CLK & (A \| B \| C \| D) | footed domino, PMOS keeper | sg13g2_or4_1 |
+| cell | function of Z | style | nearest kit gate | width |
+|---|---|---|---|---|
+| domino_or4_fdl_1 | CLK & (A \| B \| C \| D) | footed domino, PMOS keeper | sg13g2_or4_1 | 12 sites |
+
+The kit bench of domino_or4_fdl_1 (benches/domino_or4_fdl_1/README.md) compares it with sg13g2_or4_1 on
+extracted netlists at the same load and input edge. In `signoff run signoff/domino.toml` its evaluate edge
+takes 0.94 times the kit gate's rising edge at both corners, and 0.42 to 0.43 times its slower falling edge.
 
 CLK low precharges the dynamic node and holds Z low. CLK high evaluates. The cells, benches, blocks and
 studies still to come are listed in signoff/pending.
@@ -35,7 +39,8 @@ The project needs these tools.
 Other targets are `make cells`, which rebuilds every cell, and `make lef`, which copies build/lef/ to lef/
 after a deliberate rebuild. The rebuilt check compares the committed LEF with the one just built. `make access`
 reads every committed LEF into OpenROAD after the kit's tech and cell LEFs, places each domino cell among kit
-cells with every pin connected, and runs OpenROAD's pin access, as the tests also do.
+cells with every pin connected, and runs OpenROAD's pin access, as the tests also do. `make study-or4` runs
+the OR4 sizing study, which takes a few minutes and stays out of CI.
 .ci/run installs what it uses and runs `make` and `make test` with the time of each stage.
 
 ## Repository
@@ -47,6 +52,8 @@ cells with every pin connected, and runs OpenROAD's pin access, as the tests als
 | template/ | the row frame measured from the kit, and its measuring script |
 | cells/CELL/ | hand-written CDL and cell.toml |
 | lef/, lib/ | committed abstracts and Liberty |
+| benches/CELL/ | the cell's signoff benches, with benches/kit_ratios.py for the kit bench's ratios |
+| doc/studies/ | the sizing studies and the second review's schematic cases |
 | blocks/pin_access/ | the OpenROAD check that every LEF reads and every pin has an access point |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | unit tests, cases, fixtures and fault patches |
@@ -65,8 +72,16 @@ split gate columns, then the wire length. A split column holds an NMOS and a PMO
 its poly is cut in the channel and both contacts crowd it. Each split costs more for every diffusion beside it
 whose net must cross between the rows.
 
-The router works on a grid of half-slot columns and the Metal1 tracks of the channel, and checks every
-shape against the kit's spacing rules as it goes. Nets may overlap at a price that rises with each pass, and
+The rows are laid out for the devices. The channel between them keeps two Metal1 levels, the fewest that let
+an NMOS and a PMOS gate pad of different nets share a column, and it sits where the narrower of the two rows'
+finger limits is widest (src/problem.rs). With the kit's rules and our template both rows then hold fingers of
+up to 0.935 um. Each row also has a Metal1 track over its diffusion, next to its rail, and a strap stops short
+of that track wherever it still holds a contact, so that a net such as N_FOOT can run along the row under the
+other nets' straps. That track keeps the wide-line space (M1.e) from the rail, which it runs beside for more
+than a micrometre.
+
+The router works on a grid of half-slot columns, the two channel levels and the track over each row, and
+checks every shape against the kit's spacing rules as it goes. Nets may overlap at a price that rises with each pass, and
 contested places grow dearer, until no two nets clash. It routes each placement on Metal1 alone first, and
 with Metal2 as well only where that fails.
 
@@ -86,16 +101,14 @@ After four such placements at one width it asks the solver for a cell one site w
 The plan puts the Metal1 and Metal2 track of each net into the SMT model and minimises Metal2 segments second.
 We route after the solve instead, and the split columns stand in for the Metal2 count. The optimum is
 therefore proved for the placement, not for the routing, and this stays open in signoff/pending. The width
-shows it. In `make cells` the model proves 9 sites for domino_or4_fdl_1, but none of the four 9-site
-placements that the build tries routes with every pin clear of Metal2, so the cell is 10 sites wide, and
-its build/domino_or4_fdl_1/route.json lists Metal2 on N_FOOT, DYN and Z.
+shows it. In `make cells` the model proves 9 sites for domino_or4_fdl_1, but no placement that the build tries
+at 9, 10 or 11 sites routes, so the cell is 12 sites wide, against the 9 to 10 sites that the plan expects.
+Its build/domino_or4_fdl_1/route.json lists Metal2 on N_FOOT, DYN and Z.
 
-The plan chooses the finger width and the channel together, either the kit's fingers with one shared row of
-gate pads or two channel levels with fingers of about 0.9 um, and never buys channel tracks with finger width.
-Our rows still keep four Metal1 tracks in the channel, which holds fingers to 0.515 um, because the tap pSD keeps
-0.30 um from an NMOS gate (pSD.j) and the PMOS pSD encloses a PMOS gate by 0.30 um (pSD.i). The generator
-derives this limit from the rule file and the template, and the cell's CDL header says how the OR4 was
-resized. The re-sizing at the plan's row splits stays open in signoff/pending.
+The plan has the OR4 drawn both with the kit's row split, one shared row of gate pads, and with two channel
+levels, and the faster kept. Our model has no shared pad row yet, so the OR4 is drawn at two channel levels
+only. Its sizing comes from the study in doc/studies/or4_sizing on extracted netlists, and the cell's CDL header
+says why.
 
 ## Departures from the plan's packages
 

@@ -1,65 +1,98 @@
 # OR4 sizing study
 
-The cell domino_or4_fdl_1 is narrower than the calibration FDL OR4, because our rows hold fingers of at most
-0.515 um. The precharge and the four evaluation devices go from 0.6 um to 0.5 um, and the footer and the
-inverter PMOS (now 1.0 um) are drawn as two fingers of 0.5 um, while the keeper stays at 0.3 um and KR rises
-from 0.50 to 0.60. The header of cells/domino_or4_fdl_1/domino_or4_fdl_1.cdl gives the reasons.
+This study picks the sizing of domino_or4_fdl_1 on extracted netlists. Each sizing is a variant cell under
+cells/, with the circuit of the OR4's CDL and its own device widths. We generate every variant with the row
+geometry of the current generator, extract it with `signoff extract`, and simulate it beside the extracted
+sg13g2_or4_1 at the typical and slow corners. The figures land in one table per corner in results.md.
 
-We ran the calibration benches on both sizings so that the sizing note can quote measured numbers. These are
-schematic runs on the kit's models without layout parasitics. The cell's own benches on the extracted netlist
-replace them once the layout exists.
+The variants start from or4_size_b and change one thing each, except or4_size_a and or4_size_c, which
+change the evaluation devices and the footer together. Widths not named keep or4_size_b's: precharge 0.50 um,
+keeper 0.30 um, inverter NMOS 0.50 um.
+
+| variant | evaluation devices | footer | inverter PMOS | other change |
+|---|---|---|---|---|
+| or4_size_a | 0.74 um | 1.48 um in 2 fingers | 1.86 um in 2 fingers | |
+| or4_size_b | 0.93 um | 1.86 um in 2 fingers | 1.86 um in 2 fingers | |
+| or4_size_c | 0.93 um | 2.79 um in 3 fingers | 2.79 um in 3 fingers | |
+| or4_size_d | 0.93 um | 1.86 um in 2 fingers | 1.86 um in 2 fingers | inverter NMOS 0.74 um |
+| or4_size_e | 0.93 um | 1.86 um in 2 fingers | 1.86 um in 2 fingers | keeper 0.50 um |
+| or4_size_f | 0.93 um | 0.93 um | 1.86 um in 2 fingers | |
+| or4_size_g | 0.93 um | 0.93 um | 1.86 um in 2 fingers | inverter NMOS 0.30 um |
+| or4_size_h | 0.93 um | 0.93 um | 2.79 um in 3 fingers | |
+| or4_size_i | 0.93 um | 0.93 um | 1.86 um in 2 fingers | inverter NMOS and precharge 0.30 um |
+
+A new variant is a folder cells/NAME with NAME.cdl (`.SUBCKT NAME`, ports as in the OR4) and a copy of the
+OR4's cell.toml. The study takes every folder it finds. A variant may not share its name with a library cell
+under cells/ at the repository root, since its extraction would then replace that cell's netlist.
+
+## Running it
+
+    make study-or4
+
+The target runs study.py, which needs PDK_ROOT, ngspice, `signoff` and target/release/domino. It goes through
+four steps. Any error other than a variant that does not generate stops it with a message.
+
+| step | what it runs | output |
+|---|---|---|
+| generate | `domino build NAME --cells doc/studies/or4_sizing/cells --build build/study` | build/study/gds, build/study/lef, build/study/NAME |
+| extract | `signoff extract build/study/cells.toml NAME... sg13g2_or4_1` | build/extracted/NAME.spice, build/extracted/sg13g2_or4_1.spice |
+| simulate | one ngspice process per cell and corner, three at a time | build/study/runs/CELL_CORNER |
+| report | reads the measure lines, the LEFs and the CDLs | results.md |
+
+build/study/cells.toml is written on each run. It includes study.toml, which sets the layout, schematic and LEF
+paths of the variants and takes the kind, kit and corners from signoff/domino.limits.toml, and it lists the
+variants found. Before extracting, the script records the extracted netlist of every library cell, and it fails
+if `signoff extract` changed one of them. The build and extraction logs are in build/study/logs.
+
+A variant that does not generate is listed in results.md with the generator's error, the others are still
+measured, and the command exits with an error. `study.py --measure-only` skips the first two steps and measures
+the netlists already in build/extracted, and `--jobs` sets how many processes run at a time (one to three).
 
 ## Decks
 
-or4_sizing.inc holds `or4_sized`, with the devices of the CDL, and `or4_calibration`, a copy of `fdl_or4` in
-the calibration fdl.inc. Every deck instantiates both, each with its own load, so each run compares the two
-sizings under the same stimulus. The UNG decks give each instance its own noise source, so the two searches
-run side by side. The stimulus, loads and measurements follow the calibration decks.
+study.py fills two templates for each corner, with the models, temperature and VDD of the corners in
+signoff/domino.limits.toml. Every deck runs with one thread, includes the netlist from build/extracted, drives
+the inputs with ideal sources whose edges take 50 ps from 0 to 100 %, loads the output with 10 fF and measures
+delays at half VDD.
 
-| deck | corner | what it measures |
+| deck | cell | what it measures |
 |---|---|---|
-| delay_tt.sp, delay_ss.sp | typical, slow | CLK to Z rise and fall at 10 fF, as delay.sp |
-| ung_tt.sp, ung_ss.sp | typical, slow | unity noise gain, bisected in 14 steps as ung.sp |
-| hold_ss.sp | slow | CLK high for 100 us with all inputs low and the keeper in place |
+| variant.sp | each variant | CLK to Z rise with A high before CLK rises and B, C, D low. CLK to Z fall. A to Z rise, with A rising 1 ns after CLK. The unity noise gain. |
+| kit.sp | sg13g2_or4_1 | A to X rise and fall, with B, C, D low |
 
-The typical corner is mos_tt at 1.2 V and 25 C, and the slow corner is mos_ss at 1.08 V and 125 C. Each deck
-sets one OpenMP thread, since ngspice otherwise starts two for the OSDI models. Run them from a scratch folder
-that holds the kit's `.spiceinit`.
+variant.sp holds two instances of the variant with separate inputs. The delay instance sees two clock cycles.
+In the first, A is already high when CLK rises, and Z rises and then falls with CLK. A falls during the
+precharge that follows, and in the second cycle A rises 1 ns after CLK, so the A to Z measure starts after
+6.5 ns. The second instance serves the noise search.
 
-    study=$PWD/doc/studies/or4_sizing
-    cd $(mktemp -d)
-    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
-    for deck in delay_tt delay_ss ung_tt ung_ss hold_ss; do
-        PDK=ihp-sg13g2 ngspice -b $study/$deck.sp > $deck.log
-    done
+The report divides CLK to Z rise by the kit gate's A to X rise (rise_ratio) and by the slower of its two edges
+(delay_ratio). The width in sites and the area come from the SIZE of each LEF, the kit gate's from the kit's
+sg13g2_stdcell.lef. KR is the keeper width, from the devices that cell.toml names as keeper, over the width of
+the widest NMOS that has an input gate and a terminal on DYN.
 
-The hold deck takes about 16 s and each UNG deck about 6 s on one core. Near its limit Z can climb slowly to a
-full swing once the keeper lets go, so the UNG decks rerun at the low end of each bracket and print the slope
-of Z just before CLK falls. It was negative for both sizings at both corners, so the 4 ns window hides no
-failure.
+## Unity noise gain
+
+We use the method of the schematic calibration. The cycle is 4 ns long, CLK is high from 2 to 4 ns, and all four
+inputs take one pulse of 0.8 ns (20 % of the cycle, 50 ps edges) from 2.4 ns. The pulse amplitude is bisected
+in 14 steps between 0 and VDD, and a step counts as a failure when the highest Z between 2 and 4 ns exceeds the
+amplitude. The figure is the last amplitude tried, so it sits within VDD / 2^14 of the point where the peak of Z
+equals the amplitude.
+
+Near that point Z can climb slowly and reach a full swing after the window ends, because the keeper has let go.
+The deck therefore reruns the low end of the final bracket and takes the slope of Z between 3.9 and 3.99 ns,
+just before CLK falls. study.py fails the run when that slope is positive or when the search ends at either
+edge of its bracket. The noise instance has the same 10 fF load as the delay instance, where the calibration
+decks used 5 fF.
 
 ## Results
 
-All figures come from one run of each deck with ngspice 45.
+The figures of the last run are in results.md, which study.py writes and which names its command. We picked
+or4_size_b for domino_or4_fdl_1, and the cell's CDL header gives the reasons.
 
-| figure and corner | calibration sizing | cell sizing |
-|---|---|---|
-| CLK to Z rise, typical (delay_tt.sp) | 121.4 ps | 132.5 ps |
-| CLK to Z fall, typical (delay_tt.sp) | 142.5 ps | 140.5 ps |
-| CLK to Z rise, slow (delay_ss.sp) | 192.6 ps | 213.9 ps |
-| CLK to Z fall, slow (delay_ss.sp) | 222.2 ps | 219.0 ps |
-| unity noise gain, typical (ung_tt.sp) | 0.654 V | 0.680 V |
-| unity noise gain, slow (ung_ss.sp) | 0.613 V | 0.640 V |
-| highest Z as a share of VDD, slow (hold_ss.sp) | 0.19 % | 0.16 % |
-| lowest DYN below VDD from 10 ns after the CLK edge, slow (hold_ss.sp) | 0.0022 % | 0.0019 % |
+Four variants did not generate, and results.md gives each error. The router found no placement of or4_size_a
+in 24 tries, and z3 did not decide the model of or4_size_c, or4_size_g or or4_size_i within the committed
+resource count. These are limits of the generator, not of the sizings, and they stay in as listed misses on
+signoff/pending.
 
-The narrower evaluation devices and inverter PMOS slow the evaluate edge by 9 % at the typical corner and by
-11 % at the slow one. The precharge edge gets slightly faster, which we put down to the smaller capacitance
-on DYN and Z. The higher KR buys 26 to 27 mV of noise gain, and both sizings stay well clear of the 0.45 V
-limit in signoff/domino.limits.toml. Hold is far inside its limits for both. The Z peaks fall on the CLK
-edge itself, and from 12 ns on Z stays below 3 uV (z_settled in the hold_ss.sp output), so leakage plays no
-part in them.
-
-The calibration column matches the calibration README to within half a picosecond, and its typical UNG is
-1.5 mV above the README's 0.652 V. The calibration decks have no `.temp` line, so they ran at ngspice's default
-of 27 C. A scratch rerun of the calibration ung.sp printed 0.652 V at 27 C, which accounts for the difference.
+Only or4_size_b and or4_size_d beat the kit gate's rising edge at both corners, and both are 12 sites wide.
+The one variant that fits 10 sites, or4_size_f with a single-finger footer, misses that edge by 7 to 8 %.
