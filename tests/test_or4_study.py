@@ -94,7 +94,7 @@ def test_noise_search_just_inside_its_limits_passes():
 
 @pytest.mark.parametrize("rise, fall", [(96.9e-12, 212.7e-12), (212.7e-12, 96.9e-12)])
 def test_slower_kit_edge_in_both_orders(rise, fall):
-    assert study.slower_kit_edge(rise, fall) == 212.7e-12
+    assert study.slower_edge(rise, fall) == 212.7e-12
 
 
 # Keeper ratio

@@ -15,6 +15,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
+
+# The kit bench's choice of the slower kit edge, so that delay_ratio has one definition.
+sys.path.insert(0, str(ROOT / "benches"))
+from kit_ratios import slower_edge  # noqa: E402
 STUDY = Path("doc/studies/or4_sizing")
 CELLS = STUDY / "cells"
 BUILD = Path("build/study")
@@ -189,10 +193,6 @@ def check_noise_search(figures, vdd, deck):
         raise StudyError(f"{deck}: the noise gain sits at the edge of the bracket 0 to {vdd} V")
     if figures["z_slope"] > 0:
         raise StudyError(f"{deck}: Z is still rising when CLK falls ({figures['z_slope']:.3g} V/ns)")
-
-
-def slower_kit_edge(rise, fall):
-    return max(rise, fall)
 
 
 def fill(template, values):
@@ -398,7 +398,7 @@ def report(corners, variants, results, facts, failed, version):
                "| A to X fall (ps) | rise_ratio | delay_ratio | UNG (V) | KR | width (sites) | area (um²) |")
     for corner in corners:
         kit = results[KIT_GATE, corner.name]
-        slower = slower_kit_edge(kit["a_x_rise"], kit["a_x_fall"])
+        slower = slower_edge(kit["a_x_rise"], kit["a_x_fall"])
         lines += ["", f"## {corner.name} ({corner.models}, {corner.vdd:g} V, {corner.temp:g} C)", "",
                   heading, "|---" * 12 + "|"]
         for name in variants:
