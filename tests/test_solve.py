@@ -186,7 +186,7 @@ def copy_or4(tmp_path, device, line):
 
 
 @pytest.mark.parametrize("device, line, reason", [
-    ("MNB", "MNB DYN B N_FOOT", "needs drain, gate, source, body and a model"),
+    ("MNB", "MNB DYN B N_FOOT", "2 too few for drain, gate, source, body and a model"),
     ("MNC", "MNC DYN C N_FOOT VSS sg13_hv_nmos m=1 w=0.50u l=0.13u ng=1", "unknown model 'sg13_hv_nmos'"),
 ], ids=["garbled", "unknown_model"])
 def test_bad_device_line_names_file_and_line(tmp_path, device, line, reason):
