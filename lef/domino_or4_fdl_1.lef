@@ -12,6 +12,7 @@ MACRO domino_or4_fdl_1
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5234 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.01 1.575 4.3 1.785 ;
@@ -19,12 +20,8 @@ MACRO domino_or4_fdl_1
         RECT 4.265 1.575 4.555 1.785 ;
         RECT 4.41 1.575 4.665 1.785 ;
         RECT 4.52 1.575 4.81 1.785 ;
-        RECT 4.585 1.575 5.015 1.785 ;
         RECT 4.585 1.575 5.065 1.785 ;
-        RECT 4.665 1.575 4.92 1.785 ;
         RECT 4.775 0.415 5.065 0.625 ;
-        RECT 4.775 0.44 5.065 0.6 ;
-        RECT 4.775 1.575 5.065 1.785 ;
         RECT 4.775 3.155 5.065 3.365 ;
         RECT 4.815 0.5 5.025 0.96 ;
         RECT 4.815 0.96 5.025 1.68 ;
@@ -35,51 +32,51 @@ MACRO domino_or4_fdl_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.745 1.575 1.175 1.785 ;
         RECT 0.745 1.575 1.24 1.785 ;
-        RECT 0.95 1.575 1.24 1.785 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.225 1.995 1.655 2.205 ;
         RECT 1.225 1.995 1.75 2.205 ;
-        RECT 1.46 1.995 1.75 2.205 ;
     END
   END B
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.705 1.575 2.135 1.785 ;
         RECT 1.705 1.575 2.26 1.785 ;
-        RECT 1.97 1.575 2.26 1.785 ;
     END
   END C
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.48 1.575 2.77 1.785 ;
         RECT 2.48 1.575 3.095 1.785 ;
-        RECT 2.665 1.575 3.095 1.785 ;
     END
   END D
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.665 1.995 3.095 2.205 ;
         RECT 2.665 1.995 3.28 2.205 ;
-        RECT 2.99 1.995 3.28 2.205 ;
         RECT 3.135 1.995 3.39 2.205 ;
         RECT 3.245 1.995 3.535 2.205 ;
         RECT 3.39 1.995 3.645 2.205 ;
@@ -112,7 +109,6 @@ MACRO domino_or4_fdl_1
   OBS
     LAYER Metal1 ;
       RECT 0.185 0.415 0.475 0.625 ;
-      RECT 0.185 0.44 0.475 0.6 ;
       RECT 0.185 3.155 0.475 3.365 ;
       RECT 0.33 0.44 0.585 0.6 ;
       RECT 0.33 3.18 0.585 3.34 ;
@@ -122,6 +118,7 @@ MACRO domino_or4_fdl_1
       RECT 0.585 3.18 0.84 3.34 ;
       RECT 0.695 0.44 0.985 0.6 ;
       RECT 0.695 3.18 0.985 3.34 ;
+      RECT 0.735 0.78 0.945 1.39 ;
       RECT 0.84 0.44 1.095 0.6 ;
       RECT 0.84 3.18 1.095 3.34 ;
       RECT 0.95 0.44 1.24 0.6 ;
@@ -140,6 +137,7 @@ MACRO domino_or4_fdl_1
       RECT 1.605 3.18 1.86 3.34 ;
       RECT 1.715 0.44 2.005 0.6 ;
       RECT 1.715 3.18 2.005 3.34 ;
+      RECT 1.755 0.78 1.965 1.39 ;
       RECT 1.86 0.44 2.115 0.6 ;
       RECT 1.86 3.18 2.115 3.34 ;
       RECT 1.97 0.44 2.26 0.6 ;
@@ -154,8 +152,9 @@ MACRO domino_or4_fdl_1
       RECT 2.48 3.18 2.77 3.34 ;
       RECT 2.625 3.18 2.88 3.34 ;
       RECT 2.735 3.155 3.025 3.365 ;
-      RECT 2.735 3.18 3.025 3.34 ;
+      RECT 2.775 0.78 2.985 1.39 ;
       RECT 3.755 3.155 4.045 3.365 ;
+      RECT 3.795 0.78 4.005 1.39 ;
       RECT 3.795 2.82 4.005 3.28 ;
       RECT 4.01 1.995 4.3 2.205 ;
       RECT 4.155 1.995 4.41 2.205 ;
@@ -166,10 +165,6 @@ MACRO domino_or4_fdl_1
       RECT 4.775 1.995 5.065 2.205 ;
       RECT 4.92 1.995 5.175 2.205 ;
       RECT 5.03 1.995 5.32 2.205 ;
-      RECT 0.735 0.78 0.945 1.39 ;
-      RECT 1.755 0.78 1.965 1.39 ;
-      RECT 2.775 0.78 2.985 1.39 ;
-      RECT 3.795 0.78 4.005 1.39 ;
     LAYER Metal2 ;
       RECT 0.185 0.375 0.475 0.665 ;
       RECT 0.185 0.665 0.475 0.805 ;
@@ -223,7 +218,6 @@ MACRO domino_or4_fdl_1
       RECT 3.755 0.805 4.045 1.095 ;
       RECT 3.755 1.955 4.045 2.245 ;
       RECT 3.755 2.685 4.045 2.975 ;
-      RECT 3.755 2.975 3.79 3.115 ;
       RECT 3.755 2.975 3.9 3.16 ;
       RECT 3.755 2.975 4.045 3.115 ;
       RECT 3.755 3.115 4.045 3.405 ;

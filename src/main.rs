@@ -10,11 +10,19 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 const USAGE: &str = "\
-usage: domino STAGE CELL... [--kit KIT] [--rlimit N] [--min-sites N] [--cells DIR] [--build DIR]
+usage: domino STAGE CELL... [--kit KIT] [--rlimit N] [--min-sites N] [--root DIR] [--cells DIR] [--build DIR]
   STAGE is parse, model, solve, draw or build (all four in turn).
   CELL is a folder name under cells/, or 'all'.
-  CELL is read from DIR/CELL (default cells/) and its stages go to build/CELL.
+  The project root holds template/ and solve/; by default it is the nearest folder above the
+  executable that holds template/sg13g2.toml. CELL is read from DIR/CELL (default ROOT/cells)
+  and its stages go to DIR/CELL (default ROOT/build).
   The kit is read from $PDK_ROOT, which must be set; the kit name defaults to ihp-sg13g2.";
+
+/// The stages in order. Each one's output is the next one's input.
+const STAGES: [&str; 4] = ["parse", "model", "solve", "draw"];
+
+/// The file by which the project root is recognised.
+const TEMPLATE: &str = "template/sg13g2.toml";
 
 #[derive(Clone)]
 struct Options {
@@ -22,6 +30,7 @@ struct Options {
     pdk_root: Option<PathBuf>,
     rlimit: Option<u64>,
     min_sites: Option<u64>,
+    root: PathBuf,
     cells: PathBuf,
     build: PathBuf,
 }
@@ -39,13 +48,17 @@ fn main() {
 
 fn run(args: &[String]) -> Result<(), String> {
     let mut positional = Vec::new();
+    let mut root = None;
+    let mut cells = None;
+    let mut build_folder = None;
     let mut options = Options {
         kit: "ihp-sg13g2".into(),
         pdk_root: std::env::var_os("PDK_ROOT").filter(|path| !path.is_empty()).map(PathBuf::from),
         rlimit: None,
         min_sites: None,
-        cells: PathBuf::from("cells"),
-        build: PathBuf::from("build"),
+        root: PathBuf::new(),
+        cells: PathBuf::new(),
+        build: PathBuf::new(),
     };
     let mut iter = args.iter();
     while let Some(arg) = iter.next() {
@@ -59,8 +72,9 @@ fn run(args: &[String]) -> Result<(), String> {
                 let value = iter.next().ok_or("--min-sites needs a value")?;
                 options.min_sites = Some(value.parse().map_err(|_| format!("--min-sites {value} is not a count"))?);
             }
-            "--cells" => options.cells = PathBuf::from(iter.next().ok_or("--cells needs a value")?),
-            "--build" => options.build = PathBuf::from(iter.next().ok_or("--build needs a value")?),
+            "--root" => root = Some(PathBuf::from(iter.next().ok_or("--root needs a value")?)),
+            "--cells" => cells = Some(PathBuf::from(iter.next().ok_or("--cells needs a value")?)),
+            "--build" => build_folder = Some(PathBuf::from(iter.next().ok_or("--build needs a value")?)),
             "-h" | "--help" => {
                 println!("{USAGE}");
                 return Ok(());
@@ -71,6 +85,16 @@ fn run(args: &[String]) -> Result<(), String> {
     if positional.len() < 2 {
         return Err(USAGE.into());
     }
+    options.root = match root {
+        Some(root) if root.join(TEMPLATE).is_file() => root,
+        Some(root) => return Err(format!("--root {} holds no {TEMPLATE}", root.display())),
+        None => {
+            let executable = std::env::current_exe().map_err(|e| format!("cannot locate the executable: {e}"))?;
+            project_root(&executable)?
+        }
+    };
+    options.cells = cells.unwrap_or_else(|| options.root.join("cells"));
+    options.build = build_folder.unwrap_or_else(|| options.root.join("build"));
     let stage = positional[0].as_str();
     let mut cells: Vec<String> = positional[1..].to_vec();
     if cells == ["all"] {
@@ -84,6 +108,16 @@ fn run(args: &[String]) -> Result<(), String> {
         }
     }
     Ok(())
+}
+
+/// The nearest folder above the executable that holds the row template.
+fn project_root(executable: &Path) -> Result<PathBuf, String> {
+    executable
+        .ancestors()
+        .skip(1)
+        .find(|folder| folder.join(TEMPLATE).is_file())
+        .map(Path::to_path_buf)
+        .ok_or_else(|| format!("no folder above {} holds {TEMPLATE}; name the project root with --root", executable.display()))
 }
 
 /// The kit's folder, which parse and draw need and model and solve do not.
@@ -103,7 +137,7 @@ fn build(cell: &str, options: &Options) -> Result<(), String> {
     for step in ["parse", "model"] {
         run_stage(step, cell, options).map_err(|e| format!("{cell}: {step}: {e}"))?;
     }
-    let blocked_path = options.build.join(cell).join("blocked.json");
+    let blocked_path = outputs("model", cell, options)[1].clone();
     let mut blocked: Vec<serde_json::Value> = Vec::new();
     write_json(&blocked_path, &blocked)?;
     let mut options = options.clone();
@@ -144,57 +178,101 @@ fn all_cells(dir: &Path) -> Result<Vec<String>, String> {
     Ok(cells)
 }
 
-fn run_stage(stage: &str, cell: &str, options: &Options) -> Result<(), String> {
+/// The files that a stage writes. Model also clears the placements that the build loop excluded.
+fn outputs(stage: &str, cell: &str, options: &Options) -> Vec<PathBuf> {
     let dir = options.build.join(cell);
-    std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+    match stage {
+        "parse" => vec![dir.join("problem.json")],
+        "model" => vec![dir.join("model.smt2"), dir.join("blocked.json")],
+        "solve" => vec![dir.join("solution.json")],
+        "draw" => vec![
+            dir.join("route.json"),
+            options.build.join("gds").join(format!("{cell}.gds")),
+            options.build.join("lef").join(format!("{cell}.lef")),
+        ],
+        _ => Vec::new(),
+    }
+}
+
+/// Removes the output of a stage and of every stage after it, so that no view outlives the
+/// inputs it was made from.
+fn clear_from(stage: &str, cell: &str, options: &Options) -> Result<(), String> {
+    let first = STAGES.iter().position(|s| *s == stage).ok_or_else(|| format!("unknown stage {stage}"))?;
+    for later in &STAGES[first..] {
+        for path in outputs(later, cell, options) {
+            match std::fs::remove_file(&path) {
+                Ok(()) => {}
+                Err(e) if e.kind() == std::io::ErrorKind::NotFound => {}
+                Err(e) => return Err(format!("{}: {e}", path.display())),
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Runs one stage on a clean slate. A stage that fails leaves none of its own or later output.
+fn run_stage(stage: &str, cell: &str, options: &Options) -> Result<(), String> {
+    clear_from(stage, cell, options)?;
+    let result = stage_work(stage, cell, options);
+    if result.is_err() {
+        clear_from(stage, cell, options)?;
+    }
+    result
+}
+
+fn stage_work(stage: &str, cell: &str, options: &Options) -> Result<(), String> {
+    let dir = options.build.join(cell);
     let problem_path = dir.join("problem.json");
     let model_path = dir.join("model.smt2");
     let solution_path = dir.join("solution.json");
+    let template_path = options.root.join(TEMPLATE);
     match stage {
         "parse" => {
-            let rules = rules::Rules::load(pdk_root(options)?, &options.kit)?;
-            let template = template::Template::load(Path::new("template/sg13g2.toml"))?;
-            let geometry = problem::Geometry::derive(&rules, &template)?;
             let cdl_path = options.cells.join(cell).join(format!("{cell}.cdl"));
             let subckt = cdl::read(&cdl_path).map_err(|e| e.to_string())?;
             if subckt.name != cell {
                 return Err(format!("{} holds subcircuit {}, not {}", cdl_path.display(), subckt.name, cell));
             }
             let description = problem::CellDescription::load(&options.cells.join(cell).join("cell.toml"))?;
+            let rules = rules::Rules::load(pdk_root(options)?, &options.kit)?;
+            let template = template::Template::load(&template_path)?;
+            let geometry = problem::Geometry::derive(&rules, &template)?;
             let problem = problem::build(&subckt, &description, &options.kit, geometry)?;
             write_json(&problem_path, &problem)
         }
         "model" => {
             let problem: problem::Problem = read_json(&problem_path)?;
-            let text = model::write(&problem);
-            std::fs::write(&model_path, text).map_err(|e| format!("{}: {e}", model_path.display()))
+            write_atomic(&model_path, |path| std::fs::write(path, model::write(&problem)).map_err(|e| e.to_string()))
         }
         "solve" => {
-            let python = std::env::var("DOMINO_PYTHON").unwrap_or_else(|_| {
-                if Path::new(".venv/bin/python").exists() { ".venv/bin/python".into() } else { "python3".into() }
-            });
-            let mut command = Command::new(&python);
-            command.arg("solve/z3_bridge.py").arg(&model_path).arg(&solution_path).arg("--cell").arg(cell);
+            let venv = options.root.join(".venv/bin/python");
+            let python = std::env::var_os("DOMINO_PYTHON")
+                .map(PathBuf::from)
+                .unwrap_or_else(|| if venv.exists() { venv } else { PathBuf::from("python3") });
+            let bridge = options.root.join("solve/z3_bridge.py");
             let blocked = dir.join("blocked.json");
-            if blocked.exists() {
-                command.arg("--blocked").arg(&blocked);
-            }
-            if let Some(rlimit) = options.rlimit {
-                command.arg("--rlimit").arg(rlimit.to_string());
-            }
-            if let Some(sites) = options.min_sites {
-                command.arg("--min-sites").arg(sites.to_string());
-            }
-            let _ = std::fs::remove_file(&solution_path);
-            let status = command.status().map_err(|e| format!("cannot run {python}: {e}"))?;
-            if !status.success() {
-                return Err("the solver did not decide the model".into());
-            }
-            Ok(())
+            write_atomic(&solution_path, |partial| {
+                let mut command = Command::new(&python);
+                command.arg(&bridge).arg(&model_path).arg(partial).arg("--cell").arg(cell);
+                if blocked.exists() {
+                    command.arg("--blocked").arg(&blocked);
+                }
+                if let Some(rlimit) = options.rlimit {
+                    command.arg("--rlimit").arg(rlimit.to_string());
+                }
+                if let Some(sites) = options.min_sites {
+                    command.arg("--min-sites").arg(sites.to_string());
+                }
+                let status = command.status().map_err(|e| format!("cannot run {}: {e}", python.display()))?;
+                if !status.success() {
+                    return Err("the solver did not decide the model".into());
+                }
+                Ok(())
+            })
         }
         "draw" => {
             let rules = rules::Rules::load(pdk_root(options)?, &options.kit)?;
-            let template = template::Template::load(Path::new("template/sg13g2.toml"))?;
+            let template = template::Template::load(&template_path)?;
             let problem: problem::Problem = read_json(&problem_path)?;
             let solution: serde_json::Value = read_json(&solution_path)?;
             let placement = route::Placement::from_solution(&problem, &solution)?;
@@ -207,20 +285,32 @@ fn run_stage(stage: &str, cell: &str, options: &Options) -> Result<(), String> {
             });
             write_json(&dir.join("route.json"), &report)?;
             let layout = draw::Layout::build(&problem, &template, &placement, &routed)?;
-            let (gds, lef) = (options.build.join("gds"), options.build.join("lef"));
-            for dir in [&gds, &lef] {
-                std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
-            }
-            layout.write_gds(&rules, &gds.join(format!("{cell}.gds")))?;
-            layout.write_lef(&template, &lef.join(format!("{cell}.lef")))
+            let views = outputs("draw", cell, options);
+            write_atomic(&views[1], |path| layout.write_gds(&rules, path))?;
+            write_atomic(&views[2], |path| layout.write_lef(&template, path))
         }
         _ => Err(format!("unknown stage {stage}")),
     }
 }
 
+/// Writes a file under a temporary name beside it and renames it once complete, so that a
+/// reader never sees half a file. The folder is made here, not before, so that a stage that
+/// fails early leaves no empty folder.
+fn write_atomic(path: &Path, write: impl FnOnce(&Path) -> Result<(), String>) -> Result<(), String> {
+    let folder = path.parent().ok_or_else(|| format!("{} has no folder", path.display()))?;
+    std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    let name = path.file_name().ok_or_else(|| format!("{} has no file name", path.display()))?;
+    let partial = folder.join(format!("{}.partial", name.to_string_lossy()));
+    let result = write(&partial).and_then(|()| std::fs::rename(&partial, path).map_err(|e| format!("{}: {e}", path.display())));
+    if result.is_err() {
+        let _ = std::fs::remove_file(&partial);
+    }
+    result
+}
+
 fn write_json<T: serde::Serialize>(path: &Path, value: &T) -> Result<(), String> {
     let text = serde_json::to_string_pretty(value).map_err(|e| e.to_string())?;
-    std::fs::write(path, text + "\n").map_err(|e| format!("{}: {e}", path.display()))
+    write_atomic(path, |partial| std::fs::write(partial, text + "\n").map_err(|e| format!("{}: {e}", partial.display())))
 }
 
 fn read_json<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T, String> {
@@ -232,19 +322,82 @@ fn read_json<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T, String> {
 mod tests {
     use super::*;
 
-    #[test]
-    fn unset_pdk_root_is_refused() {
-        let mut options = Options {
+    fn options(build: &Path) -> Options {
+        Options {
             kit: "ihp-sg13g2".into(),
             pdk_root: None,
             rlimit: None,
             min_sites: None,
+            root: PathBuf::from("."),
             cells: PathBuf::from("cells"),
-            build: PathBuf::from("build"),
-        };
+            build: build.to_path_buf(),
+        }
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("domino-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        folder
+    }
+
+    #[test]
+    fn unset_pdk_root_is_refused() {
+        let mut options = options(Path::new("build"));
         let err = pdk_root(&options).unwrap_err();
         assert!(err.starts_with("PDK_ROOT is not set"), "{err}");
         options.pdk_root = Some(PathBuf::from("kits"));
         assert_eq!(pdk_root(&options).unwrap(), Path::new("kits"));
+    }
+
+    #[test]
+    fn root_is_the_nearest_folder_with_the_template() {
+        let folder = scratch("root");
+        let executable = folder.join("target/release/domino");
+        std::fs::create_dir_all(executable.parent().unwrap()).unwrap();
+        let err = project_root(&executable).unwrap_err();
+        assert!(err.ends_with("name the project root with --root"), "{err}");
+
+        std::fs::create_dir_all(folder.join("template")).unwrap();
+        std::fs::write(folder.join(TEMPLATE), "").unwrap();
+        assert_eq!(project_root(&executable).unwrap(), folder);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_stage_clears_its_own_and_later_output_only() {
+        let build = scratch("clear");
+        let options = options(&build);
+        let all: Vec<PathBuf> = STAGES.iter().flat_map(|s| outputs(s, "cell", &options)).collect();
+        for path in &all {
+            std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+            std::fs::write(path, "old").unwrap();
+        }
+        clear_from("solve", "cell", &options).unwrap();
+        let kept: Vec<&PathBuf> = all.iter().filter(|p| p.exists()).collect();
+        assert_eq!(kept, [&build.join("cell/problem.json"), &build.join("cell/model.smt2"), &build.join("cell/blocked.json")]);
+
+        // A failing stage leaves the earlier output alone and nothing of its own.
+        let err = run_stage("model", "cell", &options).unwrap_err();
+        assert!(err.contains("problem.json"), "{err}");
+        assert!(build.join("cell/problem.json").exists());
+        assert!(!build.join("cell/model.smt2").exists());
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn a_failed_write_leaves_no_file() {
+        let folder = scratch("atomic");
+        let path = folder.join("out/view.lef");
+        let err = write_atomic(&path, |partial| {
+            std::fs::write(partial, "half").unwrap();
+            Err("stopped".into())
+        });
+        assert_eq!(err.unwrap_err(), "stopped");
+        assert_eq!(std::fs::read_dir(folder.join("out")).unwrap().count(), 0);
+
+        write_atomic(&path, |partial| std::fs::write(partial, "whole").map_err(|e| e.to_string())).unwrap();
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "whole");
+        assert_eq!(std::fs::read_dir(folder.join("out")).unwrap().count(), 1);
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

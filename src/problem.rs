@@ -191,14 +191,10 @@ pub struct Problem {
     pub geometry: Geometry,
 }
 
-/// The hand-written description of a cell.
+/// The parts of a cell's cell.toml that the generator reads. Its function, style, drive,
+/// nearest kit gate and release are there for the Verilog and datasheet writers.
 #[derive(Debug, Clone, Deserialize)]
 pub struct CellDescription {
-    pub function: String,
-    pub style: String,
-    pub drive: i64,
-    pub nearest_kit_gate: String,
-    pub release: String,
     pub keeper: Vec<String>,
     #[serde(default)]
     pub interchangeable: Vec<Vec<String>>,

@@ -35,6 +35,17 @@ impl Rect {
     pub fn area(&self) -> i64 {
         (self.x1 - self.x0) * (self.y1 - self.y0)
     }
+
+    pub fn contains(&self, other: &Rect) -> bool {
+        self.x0 <= other.x0 && other.x1 <= self.x1 && self.y0 <= other.y0 && other.y1 <= self.y1
+    }
+
+    /// The common part of two rectangles, where it has an area.
+    pub fn intersection(&self, other: &Rect) -> Option<Rect> {
+        let (x0, x1) = (self.x0.max(other.x0), self.x1.min(other.x1));
+        let (y0, y1) = (self.y0.max(other.y0), self.y1.min(other.y1));
+        (x0 < x1 && y0 < y1).then(|| Rect::new(x0, y0, x1, y1))
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
