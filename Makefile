@@ -8,24 +8,29 @@ DOMINO := target/release/domino
 # Kit gates that the kit benches and their tests simulate beside our cells
 KIT_CELLS := sg13g2_or4_1
 
-# The solve stage runs the z3 bridge with this interpreter.
-export DOMINO_PYTHON := $(PYTHON)
+# The solve stage runs the z3 bridge with this interpreter, named by a path that holds in any
+# working folder.
+export DOMINO_PYTHON := $(if $(findstring /,$(PYTHON)),$(abspath $(PYTHON)),$(PYTHON))
 
-.PHONY: all venv build cells extract signoff test lef
+.PHONY: all tools venv build cells extract signoff test lef
 
 # The steps of all run one after another, in the order given.
 .NOTPARALLEL:
 
-all: venv build cells extract signoff
+all: tools venv build cells extract signoff
 
-venv: .venv/installed
+# Stops at once, naming what is missing, when the user has not provided a tool that the README lists.
+tools:
+	@SIGNOFF='$(SIGNOFF)' CARGO='$(CARGO)' BASE_PYTHON='$(BASE_PYTHON)' sh setup/check-tools.sh
+
+venv: tools .venv/installed
 
 .venv/installed: requirements.txt
 	$(BASE_PYTHON) -m venv .venv
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-build:
+build: tools
 	$(CARGO) build --release
 
 cells: build
@@ -38,7 +43,7 @@ extract:
 signoff:
 	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 
-test: venv
+test: tools venv
 	$(CARGO) test --release
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"

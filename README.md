@@ -25,23 +25,41 @@ studies still to come are listed in signoff/pending.
 Only a last line of `SIGNOFF PASS` from signoff means the library is signed off. `SIGNOFF OPEN` means that
 every failing item is on signoff/pending, which `make test` prints.
 
-The project needs these tools.
+The project builds its own venv and generator, but it needs four things from you.
 
-| tool | used for |
-|---|---|
-| signoff | judging the library |
-| IHP SG13G2 kit at $PDK_ROOT | rules, layer map, device models and the kit cells |
-| ngspice, KLayout, Magic, Netgen | called through signoff |
-| OpenROAD | reading every LEF and checking the access to every pin (`make access`) |
-| cargo | building the `domino` generator |
-| Python 3.11 | the venv in .venv (`make venv`), with z3-solver, klayout and pytest from requirements.txt |
+| what you provide | used for | where `make` looks |
+|---|---|---|
+| signoff | judging the library | `signoff` on PATH, or `make SIGNOFF=command` |
+| IHP SG13G2 kit | rules, layer map, device models and the kit cells | $PDK_ROOT/ihp-sg13g2 |
+| Rust toolchain | building the `domino` generator | `cargo` on PATH, or `make CARGO=command` |
+| Python 3.11 or newer with its venv module | the venv in .venv (`make venv`), with z3-solver, klayout and pytest from requirements.txt | `python3` on PATH, or `make BASE_PYTHON=command` |
+
+Both commands first run `make tools` (setup/check-tools.sh), which checks these in the order of the table and
+prints the cargo and Python versions it found. The first one missing stops `make` at once with a line that
+names it and says how to provide it, for example
+
+    set-up: 'cargo' was not found. Install a Rust toolchain and put cargo on PATH, or name it with make CARGO=<command>.
+
+With rustup, cargo is a link to rustup, which keeps its toolchains in RUSTUP_HOME, or in ~/.rustup when that
+is unset. In a shell whose HOME does not hold rustup's home, set RUSTUP_HOME to it and put the cargo that it
+installed on PATH. rustup also needs a default toolchain, which `rustup default stable` sets. When rustup
+finds no home or no default toolchain, `cargo --version` fails and `make tools` says so.
+
+The Python scripts read TOML with tomllib, which sets the lower bound on the version. A Debian Python keeps
+the venv's ensurepip in the python3-venv package. CI builds the venv with Python 3.11.7, on which `make test`
+runs every test. With Debian's Python 3.13.5 as BASE_PYTHON, requirements.txt installs as well and
+tests/test_template.py passes, but the other tests have not yet run on that version.
+
+Beyond these, signoff calls ngspice, KLayout, Magic and Netgen, and `make access` and the pin access tests
+call OpenROAD (`openroad` on PATH, or $OPENROAD). `make tools` does not check them.
 
 Other targets are `make cells`, which rebuilds every cell, and `make lef`, which copies build/lef/ to lef/
 after a deliberate rebuild. The rebuilt check compares the committed LEF with the one just built. `make access`
 reads every committed LEF into OpenROAD after the kit's tech and cell LEFs, places each domino cell among kit
 cells with every pin connected, and runs OpenROAD's pin access, as the tests also do. `make study-or4` runs
 the OR4 sizing study, which takes a few minutes and stays out of CI.
-.ci/run installs what it uses and runs `make` and `make test` with the time of each stage.
+CI starts with an empty HOME, so .ci/run sets RUSTUP_HOME, CARGO_HOME and PATH before it runs `make` and
+`make test` with the time of each stage.
 
 ## Repository
 
@@ -51,9 +69,10 @@ the OR4 sizing study, which takes a few minutes and stays out of CI.
 | solve/ | the z3 bridge |
 | template/ | the row frame measured from the kit, and its measuring script |
 | cells/CELL/ | hand-written CDL and cell.toml |
-| lef/, lib/ | committed abstracts and Liberty |
+| lef/ | the committed LEF. The Liberty goes in lib/, which comes with the characteriser |
 | benches/CELL/ | the cell's signoff benches, with benches/kit_ratios.py for the kit bench's ratios |
 | doc/studies/ | the sizing studies and the second review's schematic cases |
+| setup/ | the tool check that `make` and `make test` run first |
 | blocks/pin_access/ | the OpenROAD check that every LEF reads and every pin has an access point |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | unit tests, cases, fixtures and fault patches |
@@ -65,6 +84,17 @@ the OR4 sizing study, which takes a few minutes and stays out of CI.
 reproduced from the file before it. Parse reads the CDL, folds each device into fingers that fit its row and
 writes problem.json. Model writes the placement as SMT-LIB2. Solve runs z3 under a fixed resource count and
 proves each optimum by refuting the next smaller value. Draw routes the placed cell and writes GDS and LEF.
+
+A stage first removes its own output and that of every later stage, and removes them again if it fails, so
+a failed build leaves no view behind for signoff to judge. Each file is written under a temporary name and
+renamed once complete. The generator finds template/ and solve/ in the nearest folder above its executable
+that holds template/sg13g2.toml, or in the folder named by --root, and reads cells/ and writes build/ there
+unless --cells or --build say otherwise. It therefore runs from any working folder.
+
+The LEF carries the kit's antenna data, so that a block router can protect our gates. Each input pin has
+ANTENNAGATEAREA, the poly over diffusion on its net, and Z has ANTENNADIFFAREA, the source and drain
+diffusion that its contacts reach, both measured on the drawn layout. For domino_or4_fdl_1 these are
+0.1209 um² on A to D, 0.3068 um² on CLK and 0.5234 um² on Z (`make cells`).
 
 The model fixes the order of interchangeable devices and of the fingers of one device, and states its own
 lower bound on the width, as the plan's design review asked. Its objectives are the width in sites, then the
