@@ -25,7 +25,7 @@ studies still to come are listed in signoff/pending.
 Only a last line of `SIGNOFF PASS` from signoff means the library is signed off. `SIGNOFF OPEN` means that
 every failing item is on signoff/pending, which `make test` prints.
 
-The project builds its own venv and generator, but it needs four things from you.
+You provide four things, and the project builds its venv and generator from them.
 
 | what you provide | used for | where `make` looks |
 |---|---|---|
@@ -41,14 +41,13 @@ names it and says how to provide it, for example
     set-up: 'cargo' was not found. Install a Rust toolchain and put cargo on PATH, or name it with make CARGO=<command>.
 
 With rustup, cargo is a link to rustup, which keeps its toolchains in RUSTUP_HOME, or in ~/.rustup when that
-is unset. In a shell whose HOME does not hold rustup's home, set RUSTUP_HOME to it and put the cargo that it
-installed on PATH. rustup also needs a default toolchain, which `rustup default stable` sets. When rustup
-finds no home or no default toolchain, `cargo --version` fails and `make tools` says so.
+is unset. In a shell whose HOME does not hold rustup's home, set RUSTUP_HOME and put rustup's cargo on PATH.
+rustup also needs a default toolchain, which `rustup default stable` sets.
 
-The Python scripts read TOML with tomllib, which sets the lower bound on the version. A Debian Python keeps
-the venv's ensurepip in the python3-venv package. CI builds the venv with Python 3.11.7, on which `make test`
-runs every test. With Debian's Python 3.13.5 as BASE_PYTHON, requirements.txt installs as well and
-tests/test_template.py passes, but the other tests have not yet run on that version.
+The Python scripts read TOML with tomllib, which sets the lower bound on the version, and a Debian Python
+needs the python3-venv package for the venv. CI builds the venv with Python 3.11.7. Both set-up commands
+also pass in a fresh shell with an empty HOME, only the system's bin folders and cargo's folder on PATH, and
+RUSTUP_HOME set, where python3 is Debian's 3.13.5 (the run of issue 14's repairs, 128 Python tests).
 
 Beyond these, signoff calls ngspice, KLayout, Magic and Netgen, and `make access` and the pin access tests
 call OpenROAD (`openroad` on PATH, or $OPENROAD). `make tools` does not check them.
