@@ -1144,7 +1144,7 @@ pub fn access_points(g: &Geometry, metal1: &[Rect], metal2: &[Rect]) -> usize {
     for i in 0..nx {
         for j in 0..ny {
             let cell = Rect::new(x0 + i as i64 * GRID, y0 + j as i64 * GRID, x0 + (i as i64 + 1) * GRID, y0 + (j as i64 + 1) * GRID);
-            let inside = metal1.iter().any(|r| r.x0 <= cell.x0 && r.x1 >= cell.x1 && r.y0 <= cell.y0 && r.y1 >= cell.y1);
+            let inside = metal1.iter().any(|r| r.contains(&cell));
             sum[(i + 1) * (ny + 1) + j + 1] = inside as i64 + sum[i * (ny + 1) + j + 1] + sum[(i + 1) * (ny + 1) + j] - sum[i * (ny + 1) + j];
         }
     }
@@ -1210,11 +1210,7 @@ fn pieces(shapes: &[Shape], layer: Layer) -> Vec<Vec<Rect>> {
 
 /// True if the rectangles together cover the whole of the target.
 fn covered(target: &Rect, rects: &[Rect]) -> bool {
-    let clipped: Vec<Rect> = rects
-        .iter()
-        .filter(|r| r.x0 < target.x1 && r.x1 > target.x0 && r.y0 < target.y1 && r.y1 > target.y0)
-        .map(|r| Rect::new(r.x0.max(target.x0), r.y0.max(target.y0), r.x1.min(target.x1), r.y1.min(target.y1)))
-        .collect();
+    let clipped: Vec<Rect> = rects.iter().filter_map(|r| r.intersection(target)).collect();
     union_area(&clipped) == target.area()
 }
 
@@ -1230,7 +1226,7 @@ pub fn union_area(rects: &[Rect]) -> i64 {
     for i in 0..xs.len().saturating_sub(1) {
         for j in 0..ys.len().saturating_sub(1) {
             let cell = Rect::new(xs[i], ys[j], xs[i + 1], ys[j + 1]);
-            if rects.iter().any(|r| r.x0 <= cell.x0 && r.x1 >= cell.x1 && r.y0 <= cell.y0 && r.y1 >= cell.y1) {
+            if rects.iter().any(|r| r.contains(&cell)) {
                 total += cell.area();
             }
         }
