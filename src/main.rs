@@ -1,5 +1,8 @@
 mod cdl;
+mod char;
 mod draw;
+mod liberty;
+mod logic;
 mod model;
 mod problem;
 mod route;
@@ -11,7 +14,10 @@ use std::process::Command;
 
 const USAGE: &str = "\
 usage: domino STAGE CELL... [--kit KIT] [--rlimit N] [--min-sites N] [--root DIR] [--cells DIR] [--build DIR]
+       domino char CELL... [--corner NAME]... [--jobs N] [--max-step-ps N] [--root DIR] [--cells DIR] [--build DIR]
   STAGE is parse, model, solve, draw or build (all four in turn).
+  char characterises the netlists in BUILD/extracted into BUILD/lib/domino_CORNER.lib, at every
+  corner unless --corner names some, with at most N ngspice processes (default: one a core).
   CELL is a folder name under cells/, or 'all'.
   The project root holds template/ and solve/; by default it is the nearest folder above the
   executable that holds template/sg13g2.toml. CELL is read from DIR/CELL (default ROOT/cells)
@@ -60,9 +66,22 @@ fn run(args: &[String]) -> Result<(), String> {
         cells: PathBuf::new(),
         build: PathBuf::new(),
     };
+    let mut corners = Vec::new();
+    let mut jobs = None;
+    let mut step_cap_ns = char::STEP_CAP_NS;
     let mut iter = args.iter();
     while let Some(arg) = iter.next() {
         match arg.as_str() {
+            "--corner" => corners.push(iter.next().ok_or("--corner needs a value")?.clone()),
+            "--jobs" => {
+                let value = iter.next().ok_or("--jobs needs a value")?;
+                jobs = Some(value.parse::<usize>().ok().filter(|n| *n > 0).ok_or_else(|| format!("--jobs {value} is not a count"))?);
+            }
+            "--max-step-ps" => {
+                let value = iter.next().ok_or("--max-step-ps needs a value")?;
+                let ps = value.parse::<f64>().ok().filter(|ps| *ps > 0.0).ok_or_else(|| format!("--max-step-ps {value} is not a time"))?;
+                step_cap_ns = ps / 1000.0;
+            }
             "--kit" => options.kit = iter.next().ok_or("--kit needs a value")?.clone(),
             "--rlimit" => {
                 let value = iter.next().ok_or("--rlimit needs a value")?;
@@ -99,6 +118,29 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut cells: Vec<String> = positional[1..].to_vec();
     if cells == ["all"] {
         cells = all_cells(&options.cells)?;
+    }
+    if stage == "char" {
+        let mut chosen = Vec::new();
+        for name in &corners {
+            chosen.push(char::CORNERS.iter().find(|c| c.name == name).ok_or_else(|| {
+                let known: Vec<&str> = char::CORNERS.iter().map(|c| c.name).collect();
+                format!("unknown corner '{name}'; the corners are {}", known.join(", "))
+            })?);
+        }
+        if chosen.is_empty() {
+            chosen = char::CORNERS.iter().collect();
+        }
+        let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+        let char_options = char::Options {
+            root: options.root.clone(),
+            cells: options.cells.clone(),
+            build: options.build.clone(),
+            pdk_root: pdk_root(&options)?.to_path_buf(),
+            corners: chosen,
+            jobs: jobs.unwrap_or(cores),
+            step_cap_ns,
+        };
+        return char::run(&cells, &char_options);
     }
     for cell in &cells {
         match stage {
