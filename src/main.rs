@@ -1,10 +1,12 @@
 mod cdl;
 mod draw;
+mod liberty_read;
 mod model;
 mod problem;
 mod route;
 mod rules;
 mod template;
+mod verilog;
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -12,6 +14,8 @@ use std::process::Command;
 const USAGE: &str = "\
 usage: domino STAGE CELL... [--kit KIT] [--rlimit N] [--min-sites N] [--root DIR] [--cells DIR] [--build DIR]
   STAGE is parse, model, solve, draw or build (all four in turn).
+  STAGE verilog [--lib FILE] writes DIR/CELL/CELL.v from cell.toml and the typical Liberty
+  (default ROOT/lib/domino_typ_1p20V_25C.lib).
   CELL is a folder name under cells/, or 'all'.
   The project root holds template/ and solve/; by default it is the nearest folder above the
   executable that holds template/sg13g2.toml. CELL is read from DIR/CELL (default ROOT/cells)
@@ -51,6 +55,7 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut root = None;
     let mut cells = None;
     let mut build_folder = None;
+    let mut lib = None;
     let mut options = Options {
         kit: "ihp-sg13g2".into(),
         pdk_root: std::env::var_os("PDK_ROOT").filter(|path| !path.is_empty()).map(PathBuf::from),
@@ -75,6 +80,7 @@ fn run(args: &[String]) -> Result<(), String> {
             "--root" => root = Some(PathBuf::from(iter.next().ok_or("--root needs a value")?)),
             "--cells" => cells = Some(PathBuf::from(iter.next().ok_or("--cells needs a value")?)),
             "--build" => build_folder = Some(PathBuf::from(iter.next().ok_or("--build needs a value")?)),
+            "--lib" => lib = Some(PathBuf::from(iter.next().ok_or("--lib needs a value")?)),
             "-h" | "--help" => {
                 println!("{USAGE}");
                 return Ok(());
@@ -95,6 +101,7 @@ fn run(args: &[String]) -> Result<(), String> {
     };
     options.cells = cells.unwrap_or_else(|| options.root.join("cells"));
     options.build = build_folder.unwrap_or_else(|| options.root.join("build"));
+    let lib = lib.unwrap_or_else(|| options.root.join("lib/domino_typ_1p20V_25C.lib"));
     let stage = positional[0].as_str();
     let mut cells: Vec<String> = positional[1..].to_vec();
     if cells == ["all"] {
@@ -104,6 +111,7 @@ fn run(args: &[String]) -> Result<(), String> {
         match stage {
             "build" => build(cell, &options)?,
             "parse" | "model" | "solve" | "draw" => run_stage(stage, cell, &options).map_err(|e| format!("{cell}: {stage}: {e}"))?,
+            "verilog" => verilog::run(cell, &options.cells, &lib).map_err(|e| format!("{cell}: verilog: {e}"))?,
             _ => return Err(format!("unknown stage '{stage}'\n{USAGE}")),
         }
     }
