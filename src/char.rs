@@ -460,7 +460,13 @@ pub fn fill(template: &str, cell: &Cell, corner: &Corner, pdk_root: &Path, pin_s
         })
         .collect();
     let instance = format!("XCELL {} {}", nets.join(" "), cell.name);
-    template.replace("@HEADER@", &header).replace("@INPUTS@", &inputs).replace("@CELL@", &instance).replace("@PIN_SOURCE@", pin_source)
+    let input_current: String = cell.inputs.iter().map(|pin| format!(" - {{high_{}}}*i(B{pin})", pin.to_ascii_lowercase())).collect();
+    template
+        .replace("@HEADER@", &header)
+        .replace("@INPUTS@", &inputs)
+        .replace("@CELL@", &instance)
+        .replace("@PIN_SOURCE@", pin_source)
+        .replace("@INPUT_CURRENT@", &input_current)
 }
 
 fn state_parameters(cell: &Cell, state: &[bool], moving: &[usize]) -> Vec<(String, f64)> {
@@ -927,6 +933,16 @@ pub fn run(cell_names: &[String], options: &Options) -> Result<(), String> {
             }
             tables.push((cell, parts));
         }
+        for (cell, parts) in &tables {
+            if let Some(clock) = &parts.clock {
+                let mut report = String::from("# CLK to Z delays (ns) at the middle of the table, in each candidate state\n");
+                for (state, rise, fall) in &clock.candidates {
+                    report.push_str(&format!("{state}  rise {rise:.4}  fall {fall:.4}\n"));
+                }
+                let path = options.build.join("char").join(&cell.name).join(corner.name).join("clock_states.txt");
+                std::fs::write(&path, report).map_err(|e| format!("{}: {e}", path.display()))?;
+            }
+        }
         let text = liberty::write(corner, &tables)?;
         let path = options.build.join("lib").join(format!("domino_{}.lib", corner.name));
         crate::write_atomic(&path, |partial| std::fs::write(partial, &text).map_err(|e| e.to_string()))?;
@@ -1095,11 +1111,12 @@ slew_rise           =  3.100000e-11 targ=  1.3e-09 trig=  1.2e-09
 
     #[test]
     fn the_deck_is_filled_with_the_cell_and_corner() {
-        let deck = fill("@HEADER@\n@INPUTS@\n@CELL@\n.meas tran q integ i(@PIN_SOURCE@)\n", &or4(), &CORNERS[1], Path::new("/kit"), "BA");
+        let deck = fill("@HEADER@\n@INPUTS@\n@CELL@\n.meas tran q integ i(@PIN_SOURCE@)\n.meas tran i find par('-i(VDD)@INPUT_CURRENT@')\n", &or4(), &CORNERS[1], Path::new("/kit"), "BA");
         assert!(deck.contains(".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss\n.temp 125\n.param vdd=1.08\n"));
         assert!(deck.contains("BA a 0 V={high_a*vdd} + {move_a}*v(drive)\n"));
         assert!(deck.contains("XCELL z a b c d clk vdd 0 domino_or4_fdl_1\n"));
         assert!(deck.contains("integ i(BA)"));
+        assert!(deck.contains("par('-i(VDD) - {high_a}*i(BA) - {high_b}*i(BB) - {high_c}*i(BC) - {high_d}*i(BD)')"));
     }
 
     #[test]

@@ -248,12 +248,14 @@ fn cell_group(out: &mut String, cell: &Cell, tables: &CellTables) -> Result<(), 
     let _ = writeln!(out, "      timing () {{");
     let _ = writeln!(out, "        related_pin : \"{}\";", cell.clock);
     let _ = writeln!(out, "        timing_type : rising_edge;");
+    let _ = writeln!(out, "        /* inputs {}, the slowest of {} states */", clock.rise_state, clock.candidates.len());
     grid(out, "        ", "cell_rise", "delay_5x5", &clock.delay_rise, TIME)?;
     grid(out, "        ", "rise_transition", "delay_5x5", &clock.slew_rise, TIME)?;
     let _ = writeln!(out, "      }}");
     let _ = writeln!(out, "      timing () {{");
     let _ = writeln!(out, "        related_pin : \"{}\";", cell.clock);
     let _ = writeln!(out, "        timing_type : falling_edge;");
+    let _ = writeln!(out, "        /* inputs {}, the slowest of {} states */", clock.fall_state, clock.candidates.len());
     grid(out, "        ", "cell_fall", "delay_5x5", &clock.delay_fall, TIME)?;
     grid(out, "        ", "fall_transition", "delay_5x5", &clock.slew_fall, TIME)?;
     let _ = writeln!(out, "      }}");
@@ -263,6 +265,7 @@ fn cell_group(out: &mut String, cell: &Cell, tables: &CellTables) -> Result<(), 
         let _ = writeln!(out, "        related_pin : \"{pin}\";");
         let _ = writeln!(out, "        timing_sense : positive_unate;");
         let _ = writeln!(out, "        timing_type : combinational_rise;");
+        let _ = writeln!(out, "        /* other inputs {} */", arc.state);
         grid(out, "        ", "cell_rise", "delay_5x5", &arc.delay, TIME)?;
         grid(out, "        ", "rise_transition", "delay_5x5", &arc.slew, TIME)?;
         let _ = writeln!(out, "      }}");

@@ -14,5 +14,6 @@ VDRIVE drive 0 0
 
 .tran {step} {stop}
 
-.meas tran current find par('-i(VDD)') at={stop-step}
+* Every source counts, since a high gate leaks into its driver as well.
+.meas tran current find par('-i(VDD) - {clock_level}*i(VCLK)@INPUT_CURRENT@') at={stop-step}
 .end
