@@ -12,12 +12,12 @@ KIT_CELLS := sg13g2_or4_1
 # working folder.
 export DOMINO_PYTHON := $(if $(findstring /,$(PYTHON)),$(abspath $(PYTHON)),$(PYTHON))
 
-.PHONY: all tools venv build cells extract signoff test lef
+.PHONY: all tools venv build cells extract char signoff test lef lib
 
 # The steps of all run one after another, in the order given.
 .NOTPARALLEL:
 
-all: tools venv build cells extract signoff
+all: tools venv build cells extract char signoff
 
 # Stops at once, naming what is missing, when the user has not provided a tool that the README lists.
 tools:
@@ -40,6 +40,10 @@ extract:
 	$(SIGNOFF) extract $(CONFIG)
 	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 
+# Characterises every cell at both corners into build/lib/, from the netlists that extract wrote.
+char: build
+	$(DOMINO) char all
+
 signoff:
 	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 
@@ -53,6 +57,13 @@ test: tools venv
 lef:
 	mkdir -p lef
 	cp build/lef/*.lef lef/
+
+# Run this only after a deliberate change, since the rebuilt check compares lib/ with build/lib/.
+# The Verilog models take their delays from the typical Liberty that it copies.
+lib: char
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	$(DOMINO) verilog all
 
 # Reads every committed LEF in OpenROAD and checks that each pin of each domino cell has an access point.
 .PHONY: access

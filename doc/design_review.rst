@@ -60,23 +60,26 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
      - serious
      - CLK to Z is typed rising_edge and falling_edge, and inputs get fall constraints only. If the liberty
        check refuses that form, the block SDC carries a commented false path on domino-to-domino rise setups.
-     - Not built yet: the characteriser and Liberty, the OpenSTA run of an AO22, OR8 and OR4 chain between
-       flip-flops, and ``signoff run --only liberty,arcs`` on domino_or4_fdl_1.
+     - tests/test_cascade.py times two OR4s between kit flip-flops in OpenSTA, and the second one's A is
+       timed through its A to Z arc with fall checks only. ``signoff run --only liberty,logic,arcs`` passes
+       on domino_or4_fdl_1 at both corners in this form (doc/cells.md). Not built yet: the chain of an AO22,
+       an OR8 and an OR4.
    * - R5
      - A late rising input only delays the output, so the rise setup is negative and a bisection bracket
        that starts at zero ends at its own edge.
      - serious
      - The rise constraint is dropped, as in R4. Every constraint search brackets both signs and fails at
        either edge.
-     - Not built yet: the characteriser's constraint search with its unit tests, then the arcs items of
-       domino_or4_fdl_1.
+     - The constraint search in src/char.rs, with unit tests of a crossing at −18 ps, a positive crossing,
+       one just inside each edge and one at each edge, which fails. The arcs check notes the OR4's setup and
+       hold as not simulated, so tests/test_constraints.py checks them with its own decks.
    * - R6
      - The AO22's A and CLK arcs are markedly slower with B1 high and B2 low than with B low, so measuring
        them in the all-low state misses the arcs check's 5 %.
      - serious
      - Every arc and constraint is measured in the slowest side state that its condition allows.
-     - Not built yet: the characteriser's unit test of the side-state choice, then the arcs items of
-       domino_ao22_fdl_1.
+     - The side-state choice in src/char.rs, with made-up delays in both orders and the AO22's candidate
+       states, which pick B1 = 1, B2 = 0. Not built yet: the arcs items of domino_ao22_fdl_1.
    * - R7
      - The ihp-sg13g2 platform never reads ADDITIONAL_LIBS, so a netlist with a domino cell stops at
        ``hierarchy -check``, and once the Liberty is read ABC maps ordinary logic onto domino cells with data
@@ -119,8 +122,8 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
      - Delay tables of 5 by 5, constraint tables of 2 by 2 bisected in 8 bracketed steps, and one ngspice
        process per cell and corner looping with alterparam. The N-FOOT study runs by make target outside CI,
        and every stage has a budget line.
-     - .ci/run prints the wall time of each stage. Not built yet: the OR16's deck count and time, which wait
-       for the characteriser, the fault runs, and a CI run pinned to two cores.
+     - .ci/run prints the wall time of each stage, characterisation among them. Not built yet: the OR16's
+       deck count and time, the fault runs, and a CI run pinned to two cores.
    * - R12
      - With the kit's fingers the channel between the rows holds one row of gate pads, so a model with a free
        channel track would put one net's pad above another's or route a wire between two pads, and draw could
@@ -174,8 +177,8 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
      - The fall setup of a wide OR must cover all inputs falling together. The characteriser measures that
        state, and the tag compare SDC takes its value.
      - setup_ss.sp in doc/studies/review2 gave a setup of −140.2 ps with one input falling and −64.6 ps with
-       all eight, and all eight falling at the one-input setup evaluated the stand-in fully. Not built yet:
-       the characteriser and the tag compare SDC.
+       all eight, and all eight falling at the one-input setup evaluated the stand-in fully. The
+       characteriser measures setup with every input falling together. Not built yet: the tag compare SDC.
    * - S3
      - The UNG bench pulses every input of a stacked cell at once, which is an easy state, and pulsing one
        stack position with the rest of the stack held on gives a lower UNG.

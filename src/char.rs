@@ -1109,6 +1109,20 @@ slew_rise           =  3.100000e-11 targ=  1.3e-09 trig=  1.2e-09
         assert_eq!(states, ["A1=0 A2=1 B1=0 B2=0", "A1=0 A2=1 B1=0 B2=1", "A1=0 A2=1 B1=1 B2=0"]);
     }
 
+    /// R6: the A1 arc of the AO22 is slowest with the other half partly on.
+    #[test]
+    fn ao22_side_state_is_the_half_on_one_in_either_order() {
+        let cell = ao22();
+        let delay = |state: &State| if state[2] && !state[3] { 0.158 } else if state[3] { 0.141 } else { 0.137 };
+        let mut states = cell.input_states(0).unwrap();
+        for _ in 0..2 {
+            let delays: Vec<f64> = states.iter().map(delay).collect();
+            let pick = &states[slowest(&delays).unwrap()];
+            assert_eq!(cell.describe(pick), "A1=0 A2=1 B1=1 B2=0");
+            states.reverse();
+        }
+    }
+
     #[test]
     fn the_deck_is_filled_with_the_cell_and_corner() {
         let deck = fill("@HEADER@\n@INPUTS@\n@CELL@\n.meas tran q integ i(@PIN_SOURCE@)\n.meas tran i find par('-i(VDD)@INPUT_CURRENT@')\n", &or4(), &CORNERS[1], Path::new("/kit"), "BA");
@@ -1121,9 +1135,9 @@ slew_rise           =  3.100000e-11 targ=  1.3e-09 trig=  1.2e-09
 
     #[test]
     fn the_pool_returns_results_in_order_and_the_first_error() {
-        let tasks: Vec<Box<dyn FnOnce() -> Result<usize, String> + Send>> = (0..6).map(|i| Box::new(move || Ok(i * i)) as Box<_>).collect();
+        let tasks: Vec<Box<dyn FnOnce() -> Result<usize, String> + Send>> = (0..6usize).map(|i| Box::new(move || Ok(i * i)) as Box<_>).collect();
         assert_eq!(run_pool(tasks, 3).unwrap(), [0, 1, 4, 9, 16, 25]);
-        let tasks: Vec<Box<dyn FnOnce() -> Result<usize, String> + Send>> = (0..4)
+        let tasks: Vec<Box<dyn FnOnce() -> Result<usize, String> + Send>> = (0..4usize)
             .map(|i| Box::new(move || if i == 2 { Err("deck hold (C) failed".to_string()) } else { Ok(i) }) as Box<_>)
             .collect();
         assert_eq!(run_pool(tasks, 1).unwrap_err(), "deck hold (C) failed");
