@@ -40,8 +40,7 @@ WORKERS = 2
 # to within this.
 PLACEMENT = 0.0001
 
-# The draft Liberty carries these constants in every constraint table.
-DRAFT = {"setup_rising": -0.05, "hold_rising": 0.05}
+CONSTRAINTS = ("setup_rising", "hold_rising")
 
 
 class SearchError(Exception):
@@ -328,7 +327,7 @@ def constraint_tables(library):
     for pin in children(cell, "pin"):
         for timing in children(pin, "timing"):
             timing_type = timing.attributes.get("timing_type")
-            if timing_type in DRAFT and timing.attributes.get("related_pin") == "CLK":
+            if timing_type in CONSTRAINTS and timing.attributes.get("related_pin") == "CLK":
                 if (pin.name, timing_type) in tables:
                     raise LibertyError(f"pin {pin.name} has two {timing_type} groups")
                 table = only(children(timing, "fall_constraint"), f"pin {pin.name} {timing_type} fall_constraint")
@@ -361,17 +360,6 @@ def liberty_entry(path, pin, timing_type):
     return first_entry(library, table, f"{path.name} pin {pin} {timing_type}")
 
 
-def holds_the_draft(path):
-    try:
-        library = read_liberty(path)
-        tables = constraint_tables(library)
-        entries = [(timing_type, numbers(row, "values")) for (_, timing_type), table in tables.items()
-                   for row in table.attributes.get("values", [])]
-    except (OSError, LibertyError):
-        return False
-    return bool(entries) and all(value == DRAFT[timing_type] for timing_type, row in entries for value in row)
-
-
 # Searches at both corners
 
 @pytest.fixture(scope="module")
@@ -395,14 +383,7 @@ def own_figures(tmp_path_factory):
     return found
 
 
-def comparison_case(corner):
-    marks = []
-    if holds_the_draft(LIBERTY / f"domino_{corner.name}.lib"):
-        marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason="lib holds the draft form")]
-    return pytest.param(corner, marks=marks, id=corner.name)
-
-
-@pytest.mark.parametrize("corner", [comparison_case(corner) for corner in CORNERS])
+@pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
 def test_liberty_matches_own_search(corner, own_figures):
     path = LIBERTY / f"domino_{corner.name}.lib"
     pairs = (("setup_rising", liberty_entry(path, "A", "setup_rising"), own_figures[corner.name, "setup_all_four"]),
@@ -572,12 +553,6 @@ def test_first_entries_are_read(tmp_path):
     assert liberty_entry(path, "A", "hold_rising") == 0.0871
 
 
-def test_draft_is_told_from_real_values(tmp_path):
-    assert holds_the_draft(library_file(tmp_path))
-    assert not holds_the_draft(library_file(tmp_path, setup="-0.0412"))
-    assert not holds_the_draft(library_file(tmp_path, hold="0.0871"))
-
-
 def test_missing_constraint_fails(tmp_path):
     path = library_file(tmp_path)
     with pytest.raises(LibertyError, match="pin B has no setup_rising"):
@@ -604,10 +579,3 @@ def test_attribute_without_semicolon_fails(tmp_path):
     path.write_text(path.read_text().replace('time_unit : "1ns";', 'time_unit : "1ns"'))
     with pytest.raises(LibertyError, match=r"time_unit in library \(test\) does not end with a semicolon"):
         read_liberty(path)
-
-
-def test_unreadable_library_is_not_taken_for_the_draft(tmp_path):
-    assert not holds_the_draft(tmp_path / "absent.lib")
-    path = library_file(tmp_path)
-    path.write_text(path.read_text()[:200])
-    assert not holds_the_draft(path)
