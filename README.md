@@ -14,12 +14,13 @@ The kit bench of domino_or4_fdl_1 (benches/domino_or4_fdl_1/README.md) compares 
 extracted netlists at the same load and input edge. In `signoff run signoff/domino.toml` its evaluate edge
 takes 0.94 times the kit gate's rising edge at both corners, and 0.42 to 0.43 times its slower falling edge.
 
-CLK low precharges the dynamic node and holds Z low. CLK high evaluates. The cells, benches, blocks and
-studies still to come are listed in signoff/pending.
+CLK low precharges the dynamic node and holds Z low. CLK high evaluates. doc/cells.md says how the cells
+are timed and what their Liberty and Verilog views hold. The cells, benches, blocks and studies still to come
+are listed in signoff/pending.
 
 ## Set-up
 
-    make        # builds and extracts every cell, then runs signoff run signoff/domino.toml
+    make        # builds, extracts and characterises every cell, then runs signoff run signoff/domino.toml
     make test   # the Rust and Python tests, then the list of open items
 
 Only a last line of `SIGNOFF PASS` from signoff means the library is signed off. `SIGNOFF OPEN` means that
@@ -53,7 +54,9 @@ Beyond these, signoff calls ngspice, KLayout, Magic and Netgen, and `make access
 call OpenROAD (`openroad` on PATH, or $OPENROAD). `make tools` does not check them.
 
 Other targets are `make cells`, which rebuilds every cell, and `make lef`, which copies build/lef/ to lef/
-after a deliberate rebuild. The rebuilt check compares the committed LEF with the one just built. `make access`
+after a deliberate rebuild. The rebuilt check compares the committed LEF with the one just built. In the same
+way `make char` writes the Liberty of both corners to build/lib/, and `make lib` copies it to lib/ and writes
+each cell's Verilog model from the typical Liberty. `make access`
 reads every committed LEF into OpenROAD after the kit's tech and cell LEFs, places each domino cell among kit
 cells with every pin connected, and runs OpenROAD's pin access, as the tests also do. `make study-or4` runs
 the OR4 sizing study, which takes a few minutes and stays out of CI.
@@ -64,13 +67,14 @@ CI starts with an empty HOME, so .ci/run sets RUSTUP_HOME, CARGO_HOME and PATH b
 
 | path | contents |
 |---|---|
-| src/ | the `domino` generator: parse, model, solve and draw |
+| src/ | the `domino` program: parse, model, solve and draw, the characteriser and the Verilog writer |
 | solve/ | the z3 bridge |
 | template/ | the row frame measured from the kit, and its measuring script |
-| cells/CELL/ | hand-written CDL and cell.toml |
-| lef/ | the committed LEF. The Liberty goes in lib/, which comes with the characteriser |
+| cells/CELL/ | hand-written CDL and cell.toml, and the generated Verilog model |
+| lef/, lib/ | the committed LEF and Liberty |
+| char/decks/ | the ngspice deck templates of the characteriser |
 | benches/CELL/ | the cell's signoff benches, with benches/kit_ratios.py for the kit bench's ratios |
-| doc/studies/ | the sizing studies and the second review's schematic cases |
+| doc/ | the user guide (cells.md), our design review table, and studies/ with the sizing studies and the second review's schematic cases |
 | setup/ | the tool check that `make` and `make test` run first |
 | blocks/pin_access/ | the OpenROAD check that every LEF reads and every pin has an access point |
 | signoff/ | the configuration, the locked limits and the open items |
@@ -138,6 +142,12 @@ The plan has the OR4 drawn both with the kit's row split, one shared row of gate
 levels, and the faster kept. Our model has no shared pad row yet, so the OR4 is drawn at two channel levels
 only. Its sizing comes from the study in doc/studies/or4_sizing on extracted netlists, and the cell's CDL header
 says why.
+
+The plan runs one ngspice process for each cell and corner. The characteriser runs one for each deck, pin,
+cell and corner, twelve for the OR4 at a corner, and each still loops over its points with alterparam, so
+the cores share the work of one cell. The plan measures the CLK arcs with one path conducting. We try every
+state that makes Z rise, because the arcs check takes the slowest state that an arc's condition allows, and
+the OR4's precharge is slowest with all four inputs high.
 
 ## Departures from the plan's packages
 
