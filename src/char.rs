@@ -106,8 +106,10 @@ impl Cell {
                 return Err(format!("{name}: the function names {pin}, which is not an input of the CDL"));
             }
         }
+        // ngspice runs in each deck's own folder, so the deck names the netlist by its whole path.
         let netlist = options.build.join("extracted").join(format!("{name}.spice"));
         let ports = netlist_ports(&netlist, name)?;
+        let netlist = std::path::absolute(&netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
         let area_um2 = lef_area(&options.build.join("lef").join(format!("{name}.lef")))?;
         Ok(Cell { name: name.into(), ports, inputs, clock, output, function, function_text, area_um2, netlist })
     }
@@ -286,6 +288,20 @@ pub fn parse_measures(text: &str, expected: &[String]) -> Result<BTreeMap<String
     Ok(values)
 }
 
+/// The first line of ngspice's output that reads as an error, with the line after it, which
+/// often names the parameter or file; else the last lines.
+fn first_error(text: &str) -> String {
+    let lines: Vec<&str> = text.lines().map(str::trim).filter(|l| !l.is_empty() && !is_prompt(l)).collect();
+    let found = lines.iter().position(|line| {
+        let lower = line.to_ascii_lowercase();
+        is_error(&lower) || lower.contains("undefined") || lower.contains("could not")
+    });
+    match found {
+        Some(index) => lines[index..(index + 2).min(lines.len())].join(" "),
+        None => lines[lines.len().saturating_sub(3)..].join(" "),
+    }
+}
+
 fn is_prompt(line: &str) -> bool {
     line.starts_with("ngspice ") && line.contains("->")
 }
@@ -377,8 +393,7 @@ impl Simulator {
             let mut line = String::new();
             let read = self.output.read_line(&mut line).map_err(|e| format!("reading ngspice: {e}"))?;
             if read == 0 {
-                let tail: Vec<&str> = text.lines().rev().take(3).collect();
-                return Err(format!("ngspice ended before the point finished; its last lines: {}", tail.join(" | ")));
+                return Err(format!("ngspice ended before the point finished: {}", first_error(&text)));
             }
             let _ = self.log.write_all(line.as_bytes());
             if line.trim() == marker {
@@ -388,7 +403,7 @@ impl Simulator {
             // commands as its answer.
             if line.contains("y/n") {
                 let _ = self.child.kill();
-                return Err(format!("ngspice: {}", text.lines().rev().map(str::trim).find(|l| !l.is_empty()).unwrap_or(line.trim())));
+                return Err(format!("ngspice: {}", first_error(&text)));
             }
             text.push_str(&line);
         }
@@ -1009,6 +1024,13 @@ slew_rise           =  3.100000e-11 targ=  1.3e-09 trig=  1.2e-09
     fn a_measure_printed_twice_fails() {
         let text = format!("{POINT}delay_rise = 1e-10\n");
         assert!(parse_measures(&text, &names(&["delay_rise", "slew_rise"])).is_err());
+    }
+
+    #[test]
+    fn the_first_error_is_reported_with_its_detail() {
+        let text = "Circuit: * hold\nNetlist line no. 24:\nUndefined parameter [clock_ramp2]\nCannot compute substitute\n";
+        assert_eq!(first_error(text), "Undefined parameter [clock_ramp2] Cannot compute substitute");
+        assert_eq!(first_error("a\nb\nc\nd\n"), "b c d");
     }
 
     #[test]

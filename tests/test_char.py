@@ -127,10 +127,6 @@ def test_a_failing_measure_stops_the_run_at_the_clock_deck(project):
     assert libraries(project) == []
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "fill() writes the .include of the netlist with the --build path as given, but ngspice runs in the "
-    "deck's own folder under BUILD/char, so with a relative --build every deck stops on 'Could not find "
-    "include file', and the message quotes only ngspice's last lines, not that one"))
 def test_relative_folders_reach_the_deck_error(project):
     require_simulator()
     edit_deck(project, "clock.sp", ".meas tran slew_rise", IMPOSSIBLE_MEASURE + ".meas tran slew_rise")
@@ -353,24 +349,21 @@ def test_z_rises_fully_at_max_capacitance(tmp_path):
 
 # Byte stability
 
-def test_two_runs_write_the_same_bytes(tmp_path, built):
+def test_a_fresh_run_writes_the_committed_bytes(tmp_path, built):
     require_simulator()
     build = tmp_path / "build"
     for source, folder in ((EXTRACTED, "extracted"), (LEF, "lef")):
         require(source, "run make cells and make extract first")
         (build / folder).mkdir(parents=True)
         shutil.copy(source, build / folder)
-    written = [build / "lib" / f"domino_{TYPICAL}.lib", build / "char" / OR4 / TYPICAL / "clock_states.txt"]
+    committed = REPO / "lib" / f"domino_{TYPICAL}.lib"
+    require(committed, "run make lib first")
 
-    runs = []
-    for _ in range(2):
-        started = time.monotonic()
-        code, messages = characterise("--corner", TYPICAL, "--build", build, "--jobs", "2")
-        assert code == 0, messages
-        runs.append([path.read_bytes() for path in written])
-        print(f"run {len(runs)}: {time.monotonic() - started:.1f} s")
-    for path, first, second in zip(written, *runs):
-        assert first == second, path.name
+    started = time.monotonic()
+    code, messages = characterise("--corner", TYPICAL, "--build", build, "--jobs", "4")
+    assert code == 0, messages
+    print(f"one corner in {time.monotonic() - started:.1f} s")
+    assert (build / "lib" / committed.name).read_bytes() == committed.read_bytes()
 
 
 # Leakage
