@@ -1,7 +1,3 @@
-//! A small Liberty reader for what the Verilog writer needs: the library's groups and
-//! attributes as a tree, and the cell, pin, timing and table groups found in it. It keeps the
-//! line of every statement, so that a fault can be named where it is.
-
 use rust_decimal::Decimal;
 use std::path::Path;
 use std::str::FromStr;

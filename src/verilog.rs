@@ -1,9 +1,3 @@
-//! `domino verilog CELL`: writes cells/CELL/CELL.v from cells/CELL/cell.toml, the cell's CDL
-//! and the typical Liberty. Z is 0 while CLK is low and the function of the inputs while CLK
-//! is high. Every delay, setup and hold of the specify block is a Liberty table entry: a
-//! delay is the middle entry of its table, a setup or hold the largest entry of its table,
-//! and a comment beside each value names the table and the index point it came from.
-
 use crate::cdl;
 use crate::liberty_read::{Group, Liberty, Table};
 use rust_decimal::Decimal;

@@ -1,6 +1,3 @@
-"""`domino verilog` on the OR4 with a Liberty whose table entries are all distinct: each value of
-the specify block must be the table entry that its comment names, at the point it names."""
-
 import re
 import shutil
 import subprocess
