@@ -245,30 +245,14 @@ fn cell_group(out: &mut String, cell: &Cell, tables: &CellTables) -> Result<(), 
     let _ = writeln!(out, "      direction : output;");
     let _ = writeln!(out, "      function : \"{}\";", cell.function_text);
     let _ = writeln!(out, "      max_capacitance : {};", LOADS[LOADS.len() - 1]);
-    let _ = writeln!(out, "      timing () {{");
-    let _ = writeln!(out, "        related_pin : \"{}\";", cell.clock);
-    let _ = writeln!(out, "        timing_type : rising_edge;");
-    let _ = writeln!(out, "        /* inputs {}, the slowest of {} states */", clock.rise_state, clock.candidates.len());
-    grid(out, "        ", "cell_rise", "delay_5x5", &clock.delay_rise, TIME)?;
-    grid(out, "        ", "rise_transition", "delay_5x5", &clock.slew_rise, TIME)?;
-    let _ = writeln!(out, "      }}");
-    let _ = writeln!(out, "      timing () {{");
-    let _ = writeln!(out, "        related_pin : \"{}\";", cell.clock);
-    let _ = writeln!(out, "        timing_type : falling_edge;");
-    let _ = writeln!(out, "        /* inputs {}, the slowest of {} states */", clock.fall_state, clock.candidates.len());
-    grid(out, "        ", "cell_fall", "delay_5x5", &clock.delay_fall, TIME)?;
-    grid(out, "        ", "fall_transition", "delay_5x5", &clock.slew_fall, TIME)?;
-    let _ = writeln!(out, "      }}");
+    let rise_note = format!("inputs {}, the slowest of {} states", clock.rise_state, clock.candidates.len());
+    let fall_note = format!("inputs {}, the slowest of {} states", clock.fall_state, clock.candidates.len());
+    arc(out, &cell.clock, "rising_edge", &rise_note, [("cell_rise", &clock.delay_rise), ("rise_transition", &clock.slew_rise)])?;
+    arc(out, &cell.clock, "falling_edge", &fall_note, [("cell_fall", &clock.delay_fall), ("fall_transition", &clock.slew_fall)])?;
     for (i, pin) in cell.inputs.iter().enumerate() {
-        let arc = tables.inputs[i].as_ref().ok_or_else(|| format!("no arc from {pin}"))?;
-        let _ = writeln!(out, "      timing () {{");
-        let _ = writeln!(out, "        related_pin : \"{pin}\";");
-        let _ = writeln!(out, "        timing_sense : positive_unate;");
-        let _ = writeln!(out, "        timing_type : combinational_rise;");
-        let _ = writeln!(out, "        /* other inputs {} */", arc.state);
-        grid(out, "        ", "cell_rise", "delay_5x5", &arc.delay, TIME)?;
-        grid(out, "        ", "rise_transition", "delay_5x5", &arc.slew, TIME)?;
-        let _ = writeln!(out, "      }}");
+        let input = tables.inputs[i].as_ref().ok_or_else(|| format!("no arc from {pin}"))?;
+        let note = format!("other inputs {}", input.state);
+        arc(out, pin, "combinational_rise", &note, [("cell_rise", &input.delay), ("rise_transition", &input.slew)])?;
     }
     let _ = writeln!(out, "      internal_power () {{");
     let _ = writeln!(out, "        related_pin : \"{}\";", cell.clock);
@@ -284,6 +268,22 @@ fn cell_group(out: &mut String, cell: &Cell, tables: &CellTables) -> Result<(), 
     }
     let _ = writeln!(out, "    }}");
     let _ = writeln!(out, "  }}");
+    Ok(())
+}
+
+/// A timing group of Z with its delay and transition tables, and a comment naming its side state.
+fn arc(out: &mut String, related: &str, kind: &str, note: &str, tables: [(&str, &Table); 2]) -> Result<(), String> {
+    let _ = writeln!(out, "      timing () {{");
+    let _ = writeln!(out, "        related_pin : \"{related}\";");
+    if kind == "combinational_rise" {
+        let _ = writeln!(out, "        timing_sense : positive_unate;");
+    }
+    let _ = writeln!(out, "        timing_type : {kind};");
+    let _ = writeln!(out, "        /* {note} */");
+    for (group, values) in tables {
+        grid(out, "        ", group, "delay_5x5", values, TIME)?;
+    }
+    let _ = writeln!(out, "      }}");
     Ok(())
 }
 
