@@ -732,7 +732,9 @@ fn hold_job(job: &Job, simulator: &mut Simulator, input: usize) -> Result<Outcom
 }
 
 /// Capacitance and energy of each pin, in the state where its edges move no output: CLK with
-/// every input low, and each input in precharge with the others low.
+/// every input low, and each input in precharge with the others low. The capacitance is the
+/// larger charge over swing of the rise and the fall at the middle slew, so that a driver is
+/// never timed against less load than the pin shows.
 fn pin_job(job: &Job, pin_decks: &mut [(String, Simulator)]) -> Result<Outcome, String> {
     let cell = job.cell;
     let vdd = job.corner.vdd;
@@ -766,7 +768,7 @@ fn pin_job(job: &Job, pin_decks: &mut [(String, Simulator)]) -> Result<Outcome, 
             rise.push((m["energy_rise"] - leak_rise) * 1e12);
             fall.push((m["energy_fall"] - leak_fall) * 1e12);
             if i == 2 {
-                capacitance = (m["charge_rise"] - m["charge_fall"]) / 2.0 / vdd * 1e12;
+                capacitance = m["charge_rise"].max(-m["charge_fall"]) / vdd * 1e12;
             }
         }
         pins.push(PinPower { pin: pin.clone(), capacitance, rise, fall });

@@ -61,7 +61,7 @@ load in the tables.
 | input to Z, combinational_rise | CLK high, the input rises, and the other inputs sit in the slowest state that keeps Z low until it does |
 | setup_rising, fall_constraint | every input falls together, and the value is the latest fall before the CLK rise at which Z stays below 10 % of VDD |
 | hold_rising, fall_constraint | one input is high at the CLK rise, and the value is the least time it must stay high for Z to reach 90 % of VDD and hold it to the end of evaluate |
-| capacitance | charge over swing of one rise and fall of the pin, in precharge with every other input low (CLK with every input low) |
+| capacitance | the larger charge over swing of the pin's rise and fall at 0.3294 ns, in precharge with every other input low (CLK with every input low) |
 | leakage_power | all sources in three states, precharge, evaluate with every input low, and evaluate with Z high, and cell_leakage_power is their mean |
 | internal_power | supply energy of each edge, less the leakage over the same window and, where Z rises, the load's CV² |
 
@@ -82,8 +82,8 @@ of each constraint table (both slews 0.0186 ns), from `make lib` on the committe
 | A to Z | 317.4 ps | 435.1 ps |
 | setup of a falling input, all four falling | −37.1 ps | −52.7 ps |
 | hold of a high input | 93.8 ps | 140.6 ps |
-| CLK capacitance | 3.45 fF | 3.29 fF |
-| A capacitance | 0.99 fF | 0.98 fF |
+| CLK capacitance | 3.50 fF | 3.36 fF |
+| A capacitance | 1.11 fF | 1.10 fF |
 | leakage, mean of three states | 197.3 pW | 928.0 pW |
 
 A negative setup means that the inputs may still fall that long after CLK rises.
