@@ -122,8 +122,9 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
      - Delay tables of 5 by 5, constraint tables of 2 by 2 bisected in 8 bracketed steps, and one ngspice
        process per cell and corner looping with alterparam. The N-FOOT study runs by make target outside CI,
        and every stage has a budget line.
-     - .ci/run prints the wall time of each stage, characterisation among them. Not built yet: the OR16's
-       deck count and time, the fault runs, and a CI run pinned to two cores.
+     - .ci/run prints the wall time of each stage, characterisation among them. On a clean clone pinned to
+       two cores with taskset (commit b031b9a) it took 6 min 39 s, of which characterisation took 54 s and
+       the tests 234 s. Not built yet: the OR16's deck count and time, and the fault runs.
    * - R12
      - With the kit's fingers the channel between the rows holds one row of gate pads, so a model with a free
        channel track would put one net's pad above another's or route a wire between two pads, and draw could
