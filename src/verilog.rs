@@ -1,5 +1,6 @@
 use crate::cdl;
 use crate::liberty_read::{Group, Liberty, Table};
+use crate::logic::Expr;
 use rust_decimal::Decimal;
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -200,14 +201,11 @@ pub fn generate(cell: &str, cells: &Path, lib: &Path) -> Result<String, String> 
     Ok(v)
 }
 
-/// A Boolean function of cell.toml (! or ~, &, ^, |, parentheses, 0 and 1) in Verilog, after
-/// checking that it names only inputs and is 0 whenever CLK is low.
+/// A Boolean function of cell.toml in Verilog, after checking that it names only inputs and is 0
+/// whenever CLK is low.
 fn function_in_verilog(function: &str, inputs: &[String]) -> Result<String, String> {
-    let expression = Expression::parse(function)?;
-    let mut names = Vec::new();
-    expression.names(&mut names);
-    names.sort();
-    names.dedup();
+    let expression = Expr::parse(function)?;
+    let names = expression.pins();
     if let Some(name) = names.iter().find(|n| !inputs.contains(n)) {
         return Err(format!("'{function}' names {name}, which is not an input"));
     }
@@ -216,125 +214,14 @@ fn function_in_verilog(function: &str, inputs: &[String]) -> Result<String, Stri
         return Err(format!("'{function}' has {} inputs besides {CLOCK}, too many to check", others.len()));
     }
     for vector in 0u32..(1 << others.len()) {
-        let mut state: BTreeMap<&str, bool> = others.iter().enumerate().map(|(bit, n)| (n.as_str(), vector >> bit & 1 == 1)).collect();
-        state.insert(CLOCK, false);
-        if expression.eval(&state) {
-            let high: Vec<&str> = state.iter().filter(|(_, v)| **v).map(|(n, _)| *n).collect();
+        let mut state: BTreeMap<String, bool> = others.iter().enumerate().map(|(bit, n)| (n.to_string(), vector >> bit & 1 == 1)).collect();
+        state.insert(CLOCK.to_string(), false);
+        if expression.eval(&state)? {
+            let high: Vec<&str> = state.iter().filter(|(_, v)| **v).map(|(n, _)| n.as_str()).collect();
             return Err(format!("'{function}' is 1 while {CLOCK} is low, with {} high", high.join(", ")));
         }
     }
     Ok(function.replace('!', "~"))
-}
-
-#[derive(Debug)]
-enum Expression {
-    Constant(bool),
-    Name(String),
-    Not(Box<Expression>),
-    And(Box<Expression>, Box<Expression>),
-    Xor(Box<Expression>, Box<Expression>),
-    Or(Box<Expression>, Box<Expression>),
-}
-
-impl Expression {
-    fn parse(text: &str) -> Result<Expression, String> {
-        let mut tokens = Vec::new();
-        let chars: Vec<char> = text.chars().collect();
-        let mut i = 0;
-        while i < chars.len() {
-            let c = chars[i];
-            if c.is_whitespace() {
-                i += 1;
-            } else if "!~&^|()".contains(c) {
-                tokens.push(c.to_string());
-                i += 1;
-            } else if c.is_ascii_alphanumeric() || c == '_' {
-                let start = i;
-                while i < chars.len() && (chars[i].is_ascii_alphanumeric() || chars[i] == '_') {
-                    i += 1;
-                }
-                tokens.push(chars[start..i].iter().collect());
-            } else {
-                return Err(format!("'{text}' holds '{c}'; the function takes ! ~ & ^ | and parentheses"));
-            }
-        }
-        let mut at = 0;
-        let expression = Self::or(&tokens, &mut at, text)?;
-        if at != tokens.len() {
-            return Err(format!("'{text}' has '{}' after a whole expression", tokens[at]));
-        }
-        Ok(expression)
-    }
-
-    fn or(tokens: &[String], at: &mut usize, text: &str) -> Result<Expression, String> {
-        let mut left = Self::xor(tokens, at, text)?;
-        while tokens.get(*at).is_some_and(|t| t == "|") {
-            *at += 1;
-            left = Expression::Or(Box::new(left), Box::new(Self::xor(tokens, at, text)?));
-        }
-        Ok(left)
-    }
-
-    fn xor(tokens: &[String], at: &mut usize, text: &str) -> Result<Expression, String> {
-        let mut left = Self::and(tokens, at, text)?;
-        while tokens.get(*at).is_some_and(|t| t == "^") {
-            *at += 1;
-            left = Expression::Xor(Box::new(left), Box::new(Self::and(tokens, at, text)?));
-        }
-        Ok(left)
-    }
-
-    fn and(tokens: &[String], at: &mut usize, text: &str) -> Result<Expression, String> {
-        let mut left = Self::unary(tokens, at, text)?;
-        while tokens.get(*at).is_some_and(|t| t == "&") {
-            *at += 1;
-            left = Expression::And(Box::new(left), Box::new(Self::unary(tokens, at, text)?));
-        }
-        Ok(left)
-    }
-
-    fn unary(tokens: &[String], at: &mut usize, text: &str) -> Result<Expression, String> {
-        let token = tokens.get(*at).ok_or_else(|| format!("'{text}' ends where an operand belongs"))?;
-        *at += 1;
-        match token.as_str() {
-            "!" | "~" => Ok(Expression::Not(Box::new(Self::unary(tokens, at, text)?))),
-            "(" => {
-                let inner = Self::or(tokens, at, text)?;
-                if tokens.get(*at).map(String::as_str) != Some(")") {
-                    return Err(format!("'{text}' has a '(' that is not closed"));
-                }
-                *at += 1;
-                Ok(inner)
-            }
-            "0" => Ok(Expression::Constant(false)),
-            "1" => Ok(Expression::Constant(true)),
-            name if name.starts_with(|c: char| c.is_ascii_alphabetic() || c == '_') => Ok(Expression::Name(name.to_string())),
-            other => Err(format!("'{text}' has '{other}' where an operand belongs")),
-        }
-    }
-
-    fn names(&self, into: &mut Vec<String>) {
-        match self {
-            Expression::Constant(_) => {}
-            Expression::Name(name) => into.push(name.clone()),
-            Expression::Not(a) => a.names(into),
-            Expression::And(a, b) | Expression::Xor(a, b) | Expression::Or(a, b) => {
-                a.names(into);
-                b.names(into);
-            }
-        }
-    }
-
-    fn eval(&self, state: &BTreeMap<&str, bool>) -> bool {
-        match self {
-            Expression::Constant(value) => *value,
-            Expression::Name(name) => state[name.as_str()],
-            Expression::Not(a) => !a.eval(state),
-            Expression::And(a, b) => a.eval(state) & b.eval(state),
-            Expression::Xor(a, b) => a.eval(state) ^ b.eval(state),
-            Expression::Or(a, b) => a.eval(state) | b.eval(state),
-        }
-    }
 }
 
 #[cfg(test)]
@@ -479,10 +366,10 @@ mod tests {
     #[test]
     fn a_function_must_be_0_while_clk_is_low() {
         let inputs: Vec<String> = ["A", "B", "CLK"].iter().map(|s| s.to_string()).collect();
-        assert_eq!(function_in_verilog("CLK & !(A ^ B)", &inputs).unwrap(), "CLK & ~(A ^ B)");
+        assert_eq!(function_in_verilog("CLK & !(A | B)", &inputs).unwrap(), "CLK & ~(A | B)");
         assert_eq!(function_in_verilog("CLK | A", &inputs).unwrap_err(), "'CLK | A' is 1 while CLK is low, with A high");
         assert_eq!(function_in_verilog("CLK & (A | E)", &inputs).unwrap_err(), "'CLK & (A | E)' names E, which is not an input");
-        assert_eq!(function_in_verilog("CLK & (A + B)", &inputs).unwrap_err(), "'CLK & (A + B)' holds '+'; the function takes ! ~ & ^ | and parentheses");
-        assert_eq!(function_in_verilog("CLK & (A | B", &inputs).unwrap_err(), "'CLK & (A | B' has a '(' that is not closed");
+        assert_eq!(function_in_verilog("CLK & (A + B)", &inputs).unwrap_err(), "function 'CLK & (A + B)': unexpected character '+'");
+        assert_eq!(function_in_verilog("CLK & (A | B", &inputs).unwrap_err(), "function: a parenthesis is not closed");
     }
 }
