@@ -5,10 +5,11 @@ import signal
 import string
 import subprocess
 import time
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
+
+from liberty_file import read_liberty
 
 REPO = Path(__file__).resolve().parents[1]
 BINARY = REPO / "target" / "release" / "domino"
@@ -167,69 +168,10 @@ def test_an_unset_pdk_root_fails_clearly(project):
 
 # Liberty
 
-@dataclass
-class Group:
-    kind: str
-    name: str
-    attributes: dict = field(default_factory=dict)
-    comments: list = field(default_factory=list)
-    groups: list = field(default_factory=list)
-
-    def children(self, kind, **attributes):
-        return [group for group in self.groups
-                if group.kind == kind and all(group.attributes.get(k) == v for k, v in attributes.items())]
-
-    def child(self, kind, name=None, **attributes):
-        found = [group for group in self.children(kind, **attributes) if name is None or group.name == name]
-        assert len(found) == 1, f"{self.kind} ({self.name}) has {len(found)} {kind} groups {name or ''} {attributes}"
-        return found[0]
-
-    def entry(self, index_1, index_2):
-        row = self.attributes["index_1"].index(index_1)
-        column = self.attributes["index_2"].index(index_2)
-        return self.attributes["values"][row][column]
-
-
-def read_liberty(path):
-    """A Liberty file in the form the characteriser writes: a group header, attribute or comment a
-    line, and each row of values a quoted line."""
-    require(path, "run domino char first")
-    top = Group("file", path.name)
-    stack = [top]
-    rows = None
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if rows is not None:
-            if text.startswith('"'):
-                rows.append([float(value) for value in text.rstrip("\\ ,").strip('"').split(",")])
-                continue
-            assert text == ");", f"{path}:{number}: {line}"
-            stack[-1].attributes["values"] = rows
-            rows = None
-        elif match := re.fullmatch(r"(\w+) \(([^)]*)\) \{", text):
-            group = Group(match[1], match[2])
-            stack[-1].groups.append(group)
-            stack.append(group)
-        elif text == "}":
-            stack.pop()
-        elif match := re.fullmatch(r"/\* (.*) \*/", text):
-            stack[-1].comments.append(match[1])
-        elif match := re.fullmatch(r'(index_\d) \("([^"]*)"\);', text):
-            stack[-1].attributes[match[1]] = [float(value) for value in match[2].split(",")]
-        elif text == "values ( \\":
-            rows = []
-        elif match := re.fullmatch(r'(\w+) : "?([^";]*)"?;|(\w+) \(([^)]*)\);', text):
-            stack[-1].attributes[match[1] or match[3]] = match[2] if match[1] else match[4]
-        else:
-            pytest.fail(f"{path}:{number}: a line of unknown form: {line}")
-    assert stack == [top], f"{path}: unbalanced groups"
-    return top.child("library")
-
-
 def library(corner):
-    lib = read_liberty(REPO / "lib" / f"domino_{corner}.lib")
+    lib = read_liberty(require(REPO / "lib" / f"domino_{corner}.lib", "run make lib first"))
     assert lib.attributes["time_unit"] == "1ns"
-    assert lib.attributes["capacitive_load_unit"] == "1,pf"
+    assert lib.attributes["capacitive_load_unit"] == ["1", "pf"]
     assert lib.attributes["leakage_power_unit"] == "1pW"
     return lib
 
@@ -327,7 +269,7 @@ def test_max_capacitance_is_the_last_load_of_every_z_table():
         # Delay and slew of both CLK edges and of each input's rise, and the energy of the same edges
         assert len(tables) == 2 * (2 + len(INPUTS)) + 2 + len(INPUTS), corner
         for table in tables:
-            assert table.attributes["index_2"][-1] == limit, (corner, table.kind)
+            assert table.index(2)[-1] == limit, (corner, table.kind)
 
 
 def test_z_rises_fully_at_max_capacitance(tmp_path):

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from liberty_file import LibertyError, numbers, read_liberty
+
 REPO = Path(__file__).resolve().parents[1]
 DECKS = REPO / "tests" / "cases" / "constraints"
 NETLIST = REPO / "build" / "extracted" / "domino_or4_fdl_1.spice"
@@ -48,10 +50,6 @@ class SearchError(Exception):
 
 
 class SimulationError(Exception):
-    pass
-
-
-class LibertyError(Exception):
     pass
 
 
@@ -225,118 +223,29 @@ def crossing(times, signal, level, rising, after=0.0):
 
 # Liberty
 
-@dataclass
-class Group:
-    kind: str
-    name: str
-    attributes: dict
-    groups: list
-
-
-TOKEN = re.compile(r'\s*(?:("[^"]*")|([(){};:,])|([^\s(){};:,"]+))')
-
-
-def tokens(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL).replace("\\\n", " ")
-    end = len(text.rstrip())
-    position, found = 0, []
-    while position < end:
-        match = TOKEN.match(text, position)
-        if not match:
-            raise LibertyError(f"cannot read the Liberty text at {text[position:position + 40]!r}")
-        found.append(match.group(1) or match.group(2) or match.group(3))
-        position = match.end()
-    return found
-
-
-def next_word(words, word, position, what):
-    try:
-        return words.index(word, position)
-    except ValueError:
-        raise LibertyError(f"{what} has no {word!r}") from None
-
-
-def parse_group(words, position, kind, name):
-    group = Group(kind, name, {}, [])
-    while True:
-        if position >= len(words):
-            raise LibertyError(f"group {kind} ({name}) is not closed")
-        word = words[position]
-        if word == "}":
-            return group, position + 1
-        follower = words[position + 1] if position + 1 < len(words) else None
-
-        if follower == ":":
-            end = next_word(words, ";", position, f"{word} in {kind} ({name})")
-            if any(item in ("(", ")", "{", "}") for item in words[position + 2:end]):
-                raise LibertyError(f"{word} in {kind} ({name}) does not end with a semicolon")
-            value = " ".join(words[position + 2:end]).strip('"')
-            position = end + 1
-        elif follower == "(":
-            end = next_word(words, ")", position, f"{word} in {kind} ({name})")
-            arguments = [item.strip('"') for item in words[position + 2:end] if item != ","]
-            closing = words[end + 1] if end + 1 < len(words) else None
-            if closing == "{":
-                child, position = parse_group(words, end + 2, word, ", ".join(arguments))
-                group.groups.append(child)
-                continue
-            if closing != ";":
-                raise LibertyError(f"{word} in {kind} ({name}) does not end with a semicolon")
-            value = arguments
-            position = end + 2
-        else:
-            raise LibertyError(f"cannot read {word!r} in {kind} ({name})")
-
-        if word in group.attributes:
-            raise LibertyError(f"{word} is given twice in {kind} ({name})")
-        group.attributes[word] = value
-
-
-def read_liberty(path):
-    words = tokens(Path(path).read_text())
-    if len(words) < 4 or words[1] != "(" or words[0] != "library":
-        raise LibertyError(f"{path} does not start with a library group")
-    end = next_word(words, ")", 0, "the library group")
-    library, position = parse_group(words, end + 2, "library", " ".join(words[2:end]))
-    if position != len(words):
-        raise LibertyError(f"{path} has text after the library group")
-    return library
-
-
-def children(group, kind, name=None):
-    return [child for child in group.groups if child.kind == kind and (name is None or child.name == name)]
-
-
 def only(items, what):
     if len(items) != 1:
         raise LibertyError(f"{len(items)} groups for {what}, not one")
     return items[0]
 
 
-def numbers(text, what):
-    try:
-        return [float(item) for item in text.split(",")]
-    except ValueError:
-        raise LibertyError(f"{what} holds {text!r}") from None
-
-
 def constraint_tables(library):
     # Every setup and hold table of the cell, by pin and type
     tables = {}
-    cell = only(children(library, "cell", CELL), f"cell {CELL}")
-    for pin in children(cell, "pin"):
-        for timing in children(pin, "timing"):
+    cell = only(library.children("cell", CELL), f"cell {CELL}")
+    for pin in cell.children("pin"):
+        for timing in pin.children("timing"):
             timing_type = timing.attributes.get("timing_type")
             if timing_type in CONSTRAINTS and timing.attributes.get("related_pin") == "CLK":
                 if (pin.name, timing_type) in tables:
                     raise LibertyError(f"pin {pin.name} has two {timing_type} groups")
-                table = only(children(timing, "fall_constraint"), f"pin {pin.name} {timing_type} fall_constraint")
+                table = only(timing.children("fall_constraint"), f"pin {pin.name} {timing_type} fall_constraint")
                 tables[pin.name, timing_type] = table
     return tables
 
 
 def first_entry(library, table, what):
-    template = only(children(library, "lu_table_template", table.name), f"template {table.name}")
+    template = only(library.children("lu_table_template", table.name), f"template {table.name}")
     variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
     if variables != ("constrained_pin_transition", "related_pin_transition"):
         raise LibertyError(f"template {table.name} has variables {variables}")

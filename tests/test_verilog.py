@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from liberty_file import read_liberty
+
 REPO = Path(__file__).resolve().parents[1]
 BINARY = REPO / "target" / "release" / "domino"
 OR4 = "domino_or4_fdl_1"
@@ -13,39 +15,17 @@ COMMITTED = REPO / "lib" / "domino_typ_1p20V_25C.lib"
 TABLE_KINDS = ("cell_rise", "cell_fall", "fall_constraint")
 
 
-def read_liberty(path, cell):
+def read_tables(path, cell):
     """The delay and constraint tables of one cell, keyed by (pin, related_pin, timing_type, kind)
-    and each as (index_1, index_2, rows). Reads the form the characteriser writes: one group
-    header or attribute a line, and each values row a quoted line."""
+    and each as (index_1, index_2, rows)."""
     tables = {}
-    stack = []  # [kind, argument, attributes]
-    rows = None
-    for line in path.read_text().splitlines():
-        text = line.strip()
-        if rows is not None:
-            if text.startswith('"'):
-                rows.append([float(v) for v in text.rstrip("\\ ,").strip('"').split(",")])
-                continue
-            assert text == ");", line
-            stack[-1][2]["values"] = rows
-            rows = None
-            continue
-        if match := re.fullmatch(r"(\w+) \(([^)]*)\) \{", text):
-            stack.append([match[1], match[2], {}])
-        elif text == "}":
-            kind, _, attrs = stack.pop()
-            if kind in TABLE_KINDS and any(g[0] == "cell" and g[1] == cell for g in stack):
-                pin, timing = stack[-2], stack[-1]
-                key = (pin[1], timing[2]["related_pin"], timing[2]["timing_type"], kind)
-                assert key not in tables, key
-                tables[key] = (attrs["index_1"], attrs["index_2"], attrs["values"])
-        elif match := re.fullmatch(r'(\w+) : "?([^";]*)"?;', text):
-            stack[-1][2][match[1]] = match[2]
-        elif match := re.fullmatch(r'(index_\d) \("([^"]*)"\);', text):
-            stack[-1][2][match[1]] = [float(v) for v in match[2].split(",")]
-        elif text == "values ( \\":
-            rows = []
-    assert not stack
+    for pin in read_liberty(path).child("cell", cell).children("pin"):
+        for timing in pin.children("timing"):
+            for kind in TABLE_KINDS:
+                for table in timing.children(kind):
+                    key = (pin.name, timing.attributes["related_pin"], timing.attributes["timing_type"], kind)
+                    assert key not in tables, key
+                    tables[key] = (table.index(1), table.index(2), table.rows())
     return tables
 
 
@@ -101,7 +81,7 @@ def test_every_specify_value_is_the_entry_it_names(cells, tmp_path, lib):
     assert "`timescale 1ns/1ps\n" in text
     assert f"module {OR4} (Z, A, B, C, D, CLK);\n" in text  # the .SUBCKT line without VDD and VSS
 
-    tables = read_liberty(lib, OR4)
+    tables = read_tables(lib, OR4)
     values = specify_values(text)
     for _, value, comment in values:
         match = COMMENT.fullmatch(comment)
