@@ -12,7 +12,7 @@ KIT_CELLS := sg13g2_or4_1
 # working folder.
 export DOMINO_PYTHON := $(if $(findstring /,$(PYTHON)),$(abspath $(PYTHON)),$(PYTHON))
 
-.PHONY: all tools venv build cells extract char signoff test lef lib
+.PHONY: all tools venv build cells cell extract char signoff test lef lib
 
 # The steps of all run one after another, in the order given.
 .NOTPARALLEL:
@@ -35,6 +35,12 @@ build: tools
 
 cells: build
 	$(DOMINO) build all
+
+# Generates and extracts one cell, as a fault's build does: make cell CELL=domino_or4_fdl_1
+cell: build
+	@test -n "$(CELL)" || { echo "make cell needs CELL=name"; exit 2; }
+	$(DOMINO) build $(CELL)
+	$(SIGNOFF) extract $(CONFIG) $(CELL)
 
 extract:
 	$(SIGNOFF) extract $(CONFIG)

@@ -2,7 +2,8 @@ Design review
 =============
 
 This is our own table for the design review of the plan. It has one row for each finding of the plan's
-design review, R1 to R14, and one row for each case of the second review, S1 to S4. Each row says what covers
+design review that the work so far touches, R1 to R14, R17, R20 and R21, and one row for each case of the
+second review, S1 to S4. Each row says what covers
 the finding today and which later part of the plan covers the rest. The plan's review counts every R finding
 as serious. An S case is serious where its schematic run showed that it holds and minor where it did not hold
 for the stand-in sizing. The S figures come from the schematic decks in doc/studies/review2, which run plain
@@ -101,9 +102,9 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
        and the dual-rail mapping costs more logic area than the static one.
      - serious
      - The XOR mapping of R8, and an area line in the budget.
-     - tests/test_solve.py, test_or4_lower_bound_is_nine_sites_and_lef_twelve checks the model's bound of 9
-       sites against the hand calculation, and the LEF width of 12 sites that the router reaches at two
-       channel levels with every pin clear of Metal2. The miss against the OR4's 10-site target is on
+     - tests/test_solve.py, test_or4_floor_is_seven_slots_and_nine_sites, checks the model's floor of 9
+       sites against the hand count, and the track model proves 13 sites for the OR4 with every pin on a
+       Metal2 track of its own and clear of the cell's Metal2. The miss against the OR4's 10-site target is on
        signoff/pending. Not built yet: the routed cell-area reports of both tag-compare flows, and the
        widths of the AO22 and OR8, which are not drawn.
    * - R10
@@ -139,9 +140,13 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
        rows_hold_their_finger_limit_and_fail_just_past_it check the choice and the 0.935 um limit of both
        rows against the kit's rules. domino_or4_fdl_1 is drawn at that split with the sizing picked in
        doc/studies/or4_sizing, passes drc, lvs, pex, lef, original, abutment and rebuilt, and its kit bench
-       kit_or4_fdl_1 runs in ``signoff run`` at both corners. Not built yet, in the track-model work: the
-       kit's split with one shared pad row, its bound from pad slots, and the unit test that feeds the model
-       a device list whose pads cannot fit and expects a refusal.
+       kit_or4_fdl_1 runs in ``signoff run`` at both corners. The track model places every pad on a channel
+       level, lets an NMOS and a PMOS pad of different nets share a column only where the fingers beside the
+       moved pad are narrow, and bounds the width by the gate columns as well as the rows (src/tracks.rs).
+       The cargo tests moved_pad_limits_match_a_hand_count, pad_bound_counts_the_or4_by_hand,
+       pad_bound_takes_the_fuller_row_in_either_order and a_finger_just_past_the_limit_cannot_split check
+       that bound, and tests/test_solve.py has test_pad_bound_binds_and_is_reached and
+       test_pads_that_cannot_fit_fail_the_solve. Not built yet: the kit's split with one shared pad row.
    * - R13
      - The N-FOOT sweep from 400 nm to 1 um crosses the row's finger limit, where each evaluation device folds
        into two fingers and N_FOOT and delay jump with the layout rather than with width.
@@ -160,6 +165,33 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
        effect lies inside that spread the fault stays in as a listed miss with its figures.
      - Not built yet: the CMFDL study on extracted netlists with 30 mismatch samples, the tightened limit
        and the M9 fault.
+   * - R17
+     - A keeper-deletion patch to the OR4 did not build: the generator tried placements at 9 to 14 sites and
+       gave up, so the fault would judge the clean cell or end in a crash.
+     - serious
+     - The faults come after the track model, under which draw does not search, and a test builds every
+       keeper cell without its keeper in a copy.
+     - tests/test_generator.py, test_cell_builds_without_its_keeper, removes the keeper from the CDL and
+       from cell.toml in a copy of each keeper cell and builds it. Not built yet: the keeper-deletion
+       [[fault]] itself, which comes with the hold bench.
+   * - R20
+     - Each fault rebuilt the whole library, eleven times the generator's time.
+     - serious
+     - A one-cell target is each fault's build.
+     - ``make cell CELL=name`` builds and extracts one cell, and
+       tests/test_generator.py, test_one_cell_build_touches_only_its_own_files, checks that a one-cell
+       build writes nothing of another cell. Not built yet: the faults check and its time in CI.
+   * - R21
+     - The width targets cannot meet the tag compare's area bar, and the AO22's estimate lay below its own
+       floor.
+     - serious
+     - The program computes each cell's floor, the tag compare uses the FDL OR8, and a goal sums the tree's
+       area.
+     - ``domino build`` prints each cell's width beside its floor, and report.json holds both.
+       tests/test_generator.py, test_floor_is_at_most_the_width, compares them for every cell, and
+       tests/test_solve.py, test_or4_floor_is_seven_slots_and_nine_sites, checks the program's floor of the
+       OR4 against the hand count of the cargo test pad_bound_counts_the_or4_by_hand. Not built yet: the
+       OR8, the AO22 and the goal on the tree's area.
    * - S1
      - After an evaluate that drains the inner nodes of an AND4 or AO22 stack while its top device is off,
        the next evaluate turns on all but the bottom device and DYN shares its charge with the drained nodes.

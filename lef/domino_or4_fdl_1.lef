@@ -6,7 +6,7 @@ MACRO domino_or4_fdl_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN domino_or4_fdl_1 0 0 ;
-  SIZE 5.76 BY 3.78 ;
+  SIZE 6.24 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Z
@@ -15,18 +15,11 @@ MACRO domino_or4_fdl_1
     ANTENNADIFFAREA 0.5234 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.01 1.575 4.3 1.785 ;
-        RECT 4.155 1.575 4.41 1.785 ;
-        RECT 4.265 1.575 4.555 1.785 ;
-        RECT 4.41 1.575 4.665 1.785 ;
-        RECT 4.52 1.575 4.81 1.785 ;
-        RECT 4.585 1.575 5.065 1.785 ;
-        RECT 4.775 0.415 5.065 0.625 ;
-        RECT 4.775 3.155 5.065 3.365 ;
-        RECT 4.815 0.5 5.025 0.96 ;
-        RECT 4.815 0.96 5.025 1.68 ;
-        RECT 4.815 2.39 5.025 3 ;
-        RECT 4.815 3 5.025 3.26 ;
+        RECT 4.505 1.575 5.56 1.785 ;
+        RECT 5.27 0.44 5.56 0.6 ;
+        RECT 5.31 0.5 5.52 0.96 ;
+        RECT 5.31 0.96 5.52 1.68 ;
+        RECT 5.31 2.39 5.52 3 ;
     END
   END Z
   PIN A
@@ -36,7 +29,7 @@ MACRO domino_or4_fdl_1
       ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.745 1.575 1.24 1.785 ;
+        RECT 0.17 1.995 1.225 2.205 ;
     END
   END A
   PIN B
@@ -46,7 +39,7 @@ MACRO domino_or4_fdl_1
       ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.225 1.995 1.75 2.205 ;
+        RECT 1.445 1.995 2.245 2.205 ;
     END
   END B
   PIN C
@@ -56,7 +49,7 @@ MACRO domino_or4_fdl_1
       ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.705 1.575 2.26 1.785 ;
+        RECT 2.72 1.995 3.265 2.205 ;
     END
   END C
   PIN D
@@ -66,7 +59,7 @@ MACRO domino_or4_fdl_1
       ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.48 1.575 3.095 1.785 ;
+        RECT 3.485 1.995 4.03 2.205 ;
     END
   END D
   PIN CLK
@@ -76,11 +69,7 @@ MACRO domino_or4_fdl_1
       ANTENNAGATEAREA 0.3068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.665 1.995 3.28 2.205 ;
-        RECT 3.135 1.995 3.39 2.205 ;
-        RECT 3.245 1.995 3.535 2.205 ;
-        RECT 3.39 1.995 3.645 2.205 ;
-        RECT 3.5 1.995 3.79 2.205 ;
+        RECT 0.425 1.575 4.285 1.785 ;
     END
   END CLK
   PIN VDD
@@ -89,10 +78,10 @@ MACRO domino_or4_fdl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 5.76 4 ;
-        RECT 3.285 2.82 3.495 3.78 ;
-        RECT 4.305 2.39 4.515 3.78 ;
-        RECT 5.325 2.39 5.535 3.78 ;
+        RECT 0 3.56 6.24 4 ;
+        RECT 0.21 2.82 0.42 3.78 ;
+        RECT 4.8 2.39 5.01 3.78 ;
+        RECT 5.82 2.39 6.03 3.78 ;
     END
   END VDD
   PIN VSS
@@ -101,154 +90,42 @@ MACRO domino_or4_fdl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.76 0.22 ;
-        RECT 3.285 0 3.495 1.39 ;
-        RECT 5.325 0 5.535 0.96 ;
+        RECT 0 -0.22 6.24 0.22 ;
+        RECT 0.21 0 0.42 1.39 ;
+        RECT 4.29 0 4.5 1.39 ;
+        RECT 5.82 0 6.03 0.96 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.185 0.415 0.475 0.625 ;
-      RECT 0.185 3.155 0.475 3.365 ;
-      RECT 0.33 0.44 0.585 0.6 ;
-      RECT 0.33 3.18 0.585 3.34 ;
-      RECT 0.44 0.44 0.73 0.6 ;
-      RECT 0.44 3.18 0.73 3.34 ;
-      RECT 0.585 0.44 0.84 0.6 ;
-      RECT 0.585 3.18 0.84 3.34 ;
-      RECT 0.695 0.44 0.985 0.6 ;
-      RECT 0.695 3.18 0.985 3.34 ;
-      RECT 0.735 0.78 0.945 1.39 ;
-      RECT 0.84 0.44 1.095 0.6 ;
-      RECT 0.84 3.18 1.095 3.34 ;
-      RECT 0.95 0.44 1.24 0.6 ;
-      RECT 0.95 3.18 1.24 3.34 ;
-      RECT 1.095 0.44 1.35 0.6 ;
-      RECT 1.095 3.18 1.35 3.34 ;
-      RECT 1.205 0.44 1.495 0.6 ;
-      RECT 1.205 3.18 1.495 3.34 ;
-      RECT 1.245 0.52 1.455 0.78 ;
-      RECT 1.245 0.78 1.455 1.39 ;
-      RECT 1.35 0.44 1.605 0.6 ;
-      RECT 1.35 3.18 1.605 3.34 ;
-      RECT 1.46 0.44 1.75 0.6 ;
-      RECT 1.46 3.18 1.75 3.34 ;
-      RECT 1.605 0.44 1.86 0.6 ;
-      RECT 1.605 3.18 1.86 3.34 ;
-      RECT 1.715 0.44 2.005 0.6 ;
-      RECT 1.715 3.18 2.005 3.34 ;
-      RECT 1.755 0.78 1.965 1.39 ;
-      RECT 1.86 0.44 2.115 0.6 ;
-      RECT 1.86 3.18 2.115 3.34 ;
-      RECT 1.97 0.44 2.26 0.6 ;
-      RECT 1.97 3.18 2.26 3.34 ;
-      RECT 2.115 0.44 2.37 0.6 ;
-      RECT 2.115 3.18 2.37 3.34 ;
-      RECT 2.225 0.44 2.515 0.6 ;
-      RECT 2.225 3.18 2.515 3.34 ;
-      RECT 2.265 0.52 2.475 0.78 ;
-      RECT 2.265 0.78 2.475 1.39 ;
-      RECT 2.37 3.18 2.625 3.34 ;
-      RECT 2.48 3.18 2.77 3.34 ;
-      RECT 2.625 3.18 2.88 3.34 ;
-      RECT 2.735 3.155 3.025 3.365 ;
-      RECT 2.775 0.78 2.985 1.39 ;
-      RECT 3.755 3.155 4.045 3.365 ;
-      RECT 3.795 0.78 4.005 1.39 ;
-      RECT 3.795 2.82 4.005 3.28 ;
-      RECT 4.01 1.995 4.3 2.205 ;
-      RECT 4.155 1.995 4.41 2.205 ;
-      RECT 4.265 1.995 4.555 2.205 ;
-      RECT 4.41 1.995 4.665 2.205 ;
-      RECT 4.52 1.995 4.81 2.205 ;
-      RECT 4.665 1.995 4.92 2.205 ;
-      RECT 4.775 1.995 5.065 2.205 ;
-      RECT 4.92 1.995 5.175 2.205 ;
-      RECT 5.03 1.995 5.32 2.205 ;
+      RECT 0.68 0.44 4.03 0.6 ;
+      RECT 0.68 3.18 4.54 3.34 ;
+      RECT 0.72 0.52 0.93 0.78 ;
+      RECT 0.72 0.78 0.93 1.39 ;
+      RECT 0.72 2.82 0.93 3.28 ;
+      RECT 1.19 3.155 1.48 3.365 ;
+      RECT 1.23 0.78 1.44 1.39 ;
+      RECT 1.74 0.52 1.95 0.78 ;
+      RECT 1.74 0.78 1.95 1.39 ;
+      RECT 2.76 0.52 2.97 0.78 ;
+      RECT 2.76 0.78 2.97 1.39 ;
+      RECT 3.23 3.155 3.52 3.365 ;
+      RECT 3.27 0.78 3.48 1.39 ;
+      RECT 3.78 0.52 3.99 0.78 ;
+      RECT 3.78 0.78 3.99 1.39 ;
+      RECT 4.25 1.995 5.815 2.205 ;
+      RECT 4.29 2.1 4.5 3.02 ;
+      RECT 4.29 3.02 4.5 3.28 ;
     LAYER Metal2 ;
-      RECT 0.185 0.375 0.475 0.665 ;
-      RECT 0.185 0.665 0.475 0.805 ;
-      RECT 0.185 0.805 0.475 1.095 ;
-      RECT 0.185 1.535 0.475 1.825 ;
-      RECT 0.185 1.825 0.475 1.955 ;
-      RECT 0.185 1.955 0.475 2.245 ;
-      RECT 0.185 2.685 0.475 2.975 ;
-      RECT 0.185 2.975 0.475 3.115 ;
-      RECT 0.185 3.115 0.475 3.405 ;
-      RECT 0.23 0.52 0.43 0.95 ;
-      RECT 0.23 0.95 0.43 1.68 ;
-      RECT 0.23 1.68 0.43 2.1 ;
-      RECT 0.23 2.1 0.43 2.83 ;
-      RECT 0.23 2.83 0.43 3.26 ;
-      RECT 0.695 0.805 0.985 1.095 ;
-      RECT 0.84 0.85 1.095 1.05 ;
-      RECT 0.95 0.805 1.24 1.095 ;
-      RECT 1.095 0.85 1.35 1.05 ;
-      RECT 1.205 0.805 1.495 1.095 ;
-      RECT 1.35 0.85 1.605 1.05 ;
-      RECT 1.46 0.805 1.75 1.095 ;
-      RECT 1.605 0.85 1.86 1.05 ;
-      RECT 1.715 0.805 2.005 1.095 ;
-      RECT 1.86 0.85 2.115 1.05 ;
-      RECT 1.97 0.805 2.26 1.095 ;
-      RECT 2.115 0.85 2.37 1.05 ;
-      RECT 2.225 0.805 2.515 1.095 ;
-      RECT 2.37 0.85 2.625 1.05 ;
-      RECT 2.48 0.805 2.77 1.095 ;
-      RECT 2.625 0.85 2.88 1.05 ;
-      RECT 2.735 0.805 3.025 1.095 ;
-      RECT 2.735 3.115 3.025 3.405 ;
-      RECT 2.88 0.85 3.135 1.05 ;
-      RECT 2.88 3.16 3.135 3.36 ;
-      RECT 2.99 0.805 3.28 1.095 ;
-      RECT 2.99 3.115 3.28 3.405 ;
-      RECT 3.135 0.85 3.39 1.05 ;
-      RECT 3.135 3.16 3.39 3.36 ;
-      RECT 3.245 0.805 3.535 1.095 ;
-      RECT 3.245 3.115 3.535 3.405 ;
-      RECT 3.39 0.85 3.645 1.05 ;
-      RECT 3.39 3.16 3.645 3.36 ;
-      RECT 3.43 2.975 3.79 3.22 ;
-      RECT 3.5 0.805 3.79 1.095 ;
-      RECT 3.5 3.115 3.79 3.405 ;
-      RECT 3.54 3.01 3.86 3.265 ;
-      RECT 3.645 0.85 3.9 1.05 ;
-      RECT 3.645 3.16 3.9 3.36 ;
-      RECT 3.685 2.725 3.905 3.08 ;
-      RECT 3.755 0.805 4.045 1.095 ;
-      RECT 3.755 1.955 4.045 2.245 ;
-      RECT 3.755 2.685 4.045 2.975 ;
-      RECT 3.755 2.975 3.9 3.16 ;
-      RECT 3.755 2.975 4.045 3.115 ;
-      RECT 3.755 3.115 4.045 3.405 ;
-      RECT 3.8 2.1 4 2.83 ;
-      RECT 3.8 2.83 4 3.26 ;
-      RECT 3.9 2 4.155 2.2 ;
-      RECT 4.01 1.955 4.3 2.245 ;
-      RECT 4.775 0.375 5.065 0.665 ;
-      RECT 4.775 0.665 5.065 0.805 ;
-      RECT 4.775 0.805 5.065 1.095 ;
-      RECT 4.775 3.115 5.065 3.405 ;
-      RECT 4.82 0.52 5.02 0.95 ;
-      RECT 4.92 0.85 5.175 1.05 ;
-      RECT 4.92 3.16 5.175 3.36 ;
-      RECT 4.96 0.7 5.28 0.955 ;
-      RECT 5.03 0.805 5.32 1.095 ;
-      RECT 5.03 3.115 5.32 3.405 ;
-      RECT 5.07 3.01 5.39 3.265 ;
-      RECT 5.175 0.85 5.43 1.05 ;
-      RECT 5.175 3.16 5.43 3.36 ;
-      RECT 5.285 0.805 5.575 1.095 ;
-      RECT 5.285 1.535 5.575 1.825 ;
-      RECT 5.285 1.825 5.575 1.955 ;
-      RECT 5.285 1.955 5.575 2.245 ;
-      RECT 5.285 2.685 5.575 2.975 ;
-      RECT 5.285 2.975 5.575 3.115 ;
-      RECT 5.285 3.115 5.575 3.405 ;
-      RECT 5.33 0.95 5.53 1.68 ;
-      RECT 5.33 1.68 5.53 2.1 ;
-      RECT 5.33 2.1 5.53 2.83 ;
-      RECT 5.33 2.83 5.53 3.26 ;
+      RECT 1.19 0.985 1.48 1.185 ;
+      RECT 1.19 3.16 1.48 3.36 ;
+      RECT 1.235 1.085 1.435 3.26 ;
+      RECT 3.23 0.985 3.52 1.185 ;
+      RECT 3.23 3.16 3.52 3.36 ;
+      RECT 3.275 1.085 3.475 3.26 ;
+      RECT 5.27 1.58 5.56 1.78 ;
+      RECT 5.27 2.595 5.56 2.795 ;
+      RECT 5.315 1.68 5.515 2.695 ;
   END
 END domino_or4_fdl_1
 

@@ -1,19 +1,23 @@
 """Solve a placement model from `domino model` with z3 and prove the optimum.
 
-The model names its objectives in a comment line ("; objective sites splits wirelength"). Each is
+The model names its objectives in a comment line ("; objective sites metal2 wirelength"). Each is
 minimised in turn: the bridge finds a solution at value v and shows the model unsatisfiable at
 v - 1. Every check runs under a resource count, never a time limit, so a run is repeatable.
+The first objective is proved over the whole model. The later ones are proved with the variables
+that the model lists on its "; placement-variables" line held at the first optimum's values.
 """
 
 import argparse
 import json
+import re
 import sys
 
 import z3
 
-# Calibrated on the sixteen-input stand-in in tests/cases, whose largest check (the proof of
-# its split optimum) took 25.1 million units; the OR4's largest took 3.2 million.
-DEFAULT_RLIMIT = 40_000_000
+# Calibrated on domino_or4_fdl_1, whose largest check, the refutation of 12 sites, takes 497
+# million units. The sixteen-input stand-in in tests/cases needs more than this and does not
+# build (signoff/pending).
+DEFAULT_RLIMIT = 650_000_000
 
 
 class Undecided(Exception):
@@ -46,10 +50,12 @@ def rlimit_count(solver):
     return 0
 
 
-def solve(text, rlimit, seed=1, blocked=(), min_sites=None):
+def solve(text, rlimit, seed=1, min_sites=None):
     z3.set_param("smt.random_seed", seed)
     z3.set_param("sat.random_seed", seed)
     objectives = header(text, "objective")
+    prefixes = header(text, "placement-variables")
+    placement = re.compile("(" + "|".join(map(re.escape, prefixes)) + r")\d+") if prefixes else None
     lower = int(header(text, "lower-bound-sites")[0])
     upper = int(header(text, "max-sites")[0])
 
@@ -57,19 +63,13 @@ def solve(text, rlimit, seed=1, blocked=(), min_sites=None):
     solver.add(z3.parse_smt2_string(text))
     names = {str(d): d for d in _declarations(solver)}
 
-    # A build whose narrowest placements did not route asks for a wider cell.
+    # A study may ask for a wider cell than the optimum.
     if min_sites is not None:
         if "sites" not in names:
             raise Undecided("the model declares no sites")
         solver.add(z3.Int("sites") >= min_sites)
         lower = max(lower, min_sites)
 
-    # Placements that the router could not complete are excluded by their slots.
-    for values in blocked:
-        slots = [z3.Int(name) != value for name, value in sorted(values.items()) if name.startswith("pos") and name in names]
-        if not slots:
-            raise Undecided("a blocked placement names no slot")
-        solver.add(z3.Or(slots))
     log = []
     optimum = {}
 
@@ -80,7 +80,7 @@ def solve(text, rlimit, seed=1, blocked=(), min_sites=None):
 
         # First objective: climb from the program's lower bound.
         if objective == objectives[0]:
-            value = lower
+            value, refuted = lower, None
             while True:
                 if value > upper:
                     raise Undecided(f"no solution with {objective} up to {upper}")
@@ -93,6 +93,7 @@ def solve(text, rlimit, seed=1, blocked=(), min_sites=None):
                     solver.pop()
                     break
                 solver.pop()
+                refuted = value
                 value += 1
         else:
             result = check(solver, rlimit, f"{objective} any", log)
@@ -102,9 +103,9 @@ def solve(text, rlimit, seed=1, blocked=(), min_sites=None):
             value = model.eval(variable).as_long()
 
             # Bisect between a refuted value and a satisfied one.
-            refuted = -1
-            while value - refuted > 1:
-                middle = (value + refuted) // 2
+            refuted = None
+            while value - (-1 if refuted is None else refuted) > 1:
+                middle = (value + (-1 if refuted is None else refuted)) // 2
                 solver.push()
                 solver.add(variable <= middle)
                 result = check(solver, rlimit, f"{objective} <= {middle}", log)
@@ -115,27 +116,30 @@ def solve(text, rlimit, seed=1, blocked=(), min_sites=None):
                     refuted = middle
                 solver.pop()
 
-        # The optimum is proved by an unsat check just below it.
-        solver.push()
-        solver.add(variable <= value - 1)
-        result = check(solver, rlimit, f"proof {objective} <= {value - 1}", log)
-        solver.pop()
-        if result != z3.unsat:
-            raise Undecided(f"{objective}: value {value - 1} was not refuted")
-        solver.push()
-        solver.add(variable <= value)
-        if check(solver, rlimit, f"{objective} = {value}", log) != z3.sat:
-            raise Undecided(f"{objective}: value {value} is no longer satisfiable")
-        model = solver.model()
-        solver.pop()
+        # The optimum is proved by an unsat check just below it, which the search above has
+        # made already unless the optimum is the first value it tried.
+        if refuted != value - 1:
+            solver.push()
+            solver.add(variable <= value - 1)
+            result = check(solver, rlimit, f"proof {objective} <= {value - 1}", log)
+            solver.pop()
+            if result != z3.unsat:
+                raise Undecided(f"{objective}: value {value - 1} was not refuted")
         solver.add(variable == value)
+
+        # Later objectives are proved for the placement found here, not over every placement of
+        # this width; the model names the placement's variables.
+        if objective == objectives[0] and placement:
+            for name, declaration in sorted(names.items()):
+                if placement.fullmatch(name):
+                    solver.add(declaration() == model.eval(declaration(), model_completion=True))
         optimum[objective] = value
 
     values = {}
     for name, declaration in sorted(names.items()):
         result = model.eval(declaration(), model_completion=True)
         values[name] = bool(z3.is_true(result)) if z3.is_bool(result) else result.as_long()
-    return {"solver": "z3", "version": z3.get_version_string(), "rlimit": rlimit, "seed": seed, "blocked": len(blocked),
+    return {"solver": "z3", "version": z3.get_version_string(), "rlimit": rlimit, "seed": seed,
             "min_sites": min_sites, "optimum": optimum, "checks": log, "values": values}
 
 
@@ -162,17 +166,12 @@ def main(argv=None):
     parser.add_argument("solution")
     parser.add_argument("--rlimit", type=int, default=DEFAULT_RLIMIT)
     parser.add_argument("--cell", default="?")
-    parser.add_argument("--blocked", help="JSON list of placements to exclude")
     parser.add_argument("--min-sites", type=int, help="the narrowest cell to consider, in sites")
     args = parser.parse_args(argv)
     try:
         with open(args.model) as handle:
             text = handle.read()
-        blocked = []
-        if args.blocked:
-            with open(args.blocked) as handle:
-                blocked = json.load(handle)
-        result = solve(text, args.rlimit, blocked=blocked, min_sites=args.min_sites)
+        result = solve(text, args.rlimit, min_sites=args.min_sites)
     except (OSError, ValueError, Undecided, z3.Z3Exception) as error:
         print(f"{args.cell}: solve: {error}", file=sys.stderr)
         return 1

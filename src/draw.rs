@@ -4,8 +4,9 @@ use std::path::Path;
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 
 use crate::problem::Problem;
-use crate::route::{union_area, Layer, Placement, Rect, Routed};
+use crate::realise::{Drawn, Solved};
 use crate::rules::Rules;
+use crate::shapes::{union_area, Layer, Rect};
 use crate::template::Template;
 
 /// Every shape of a cell, by the kit's layer names.
@@ -32,8 +33,8 @@ fn layer_name(layer: Layer) -> &'static str {
 }
 
 impl Layout {
-    pub fn build(problem: &Problem, template: &Template, placement: &Placement, routed: &Routed) -> Result<Layout, String> {
-        let width = placement.width;
+    pub fn build(problem: &Problem, template: &Template, solved: &Solved, drawn: &Drawn) -> Result<Layout, String> {
+        let width = solved.width;
         let height = template.height;
         let mut shapes: Vec<(&'static str, Rect, String)> = Vec::new();
         let none = String::new();
@@ -60,13 +61,13 @@ impl Layout {
             }
         }
 
-        for shape in &routed.shapes {
+        for shape in &drawn.shapes {
             shapes.push((layer_name(shape.layer), shape.rect, shape.net.clone()));
         }
 
         // Pin shapes and labels: signal pins at their windows, rails over the whole rail.
         let mut texts = Vec::new();
-        for (net, rect) in &routed.pins {
+        for (net, rect) in &drawn.pins {
             shapes.push(("Metal1.pin", *rect, net.clone()));
             texts.push(("Metal1.text", net.clone(), (rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2));
         }
@@ -75,7 +76,7 @@ impl Layout {
             shapes.push(("Metal1.pin", Rect::new(0, y - half, width, y + half), net.clone()));
             texts.push(("Metal1.text", net.clone(), width / 2, y));
         }
-        for (net, (x, y)) in &routed.labels {
+        for (net, (x, y)) in &drawn.labels {
             texts.push(("Metal1.text", net.clone(), *x, *y));
         }
         for port in &problem.ports {

@@ -6,9 +6,11 @@ mod liberty_read;
 mod logic;
 mod model;
 mod problem;
-mod route;
+mod realise;
 mod rules;
+mod shapes;
 mod template;
+mod tracks;
 mod verilog;
 
 use std::path::{Path, PathBuf};
@@ -176,45 +178,23 @@ fn pdk_root(options: &Options) -> Result<&Path, String> {
     options.pdk_root.as_deref().ok_or_else(|| "PDK_ROOT is not set; it must name the folder that holds the kit".into())
 }
 
-/// Placements tried per cell before the build fails. A placement that the router cannot
-/// complete is excluded and the model solved again, so the proven optimum holds among the
-/// placements that route.
-const PLACEMENT_TRIES: usize = 24;
-
-/// Placements tried at one width before the build asks the solver for a cell one site wider.
-const WIDTH_TRIES: usize = 4;
-
+/// Runs every stage of one cell and reports its width beside its floor, the solver's largest
+/// check and the time taken.
 fn build(cell: &str, options: &Options) -> Result<(), String> {
-    for step in ["parse", "model"] {
-        run_stage(step, cell, options).map_err(|e| format!("{cell}: {step}: {e}"))?;
+    let start = std::time::Instant::now();
+    for stage in STAGES {
+        run_stage(stage, cell, options).map_err(|e| format!("{cell}: {stage}: {e}"))?;
     }
-    let blocked_path = outputs("model", cell, options)[1].clone();
-    let mut blocked: Vec<serde_json::Value> = Vec::new();
-    write_json(&blocked_path, &blocked)?;
-    let mut options = options.clone();
-    let mut failed_at_width = 0;
-    let mut last = String::new();
-    for _ in 0..PLACEMENT_TRIES {
-        run_stage("solve", cell, &options).map_err(|e| format!("{cell}: solve: {e}"))?;
-        match run_stage("draw", cell, &options) {
-            Ok(()) => return Ok(()),
-            Err(e) if e.starts_with("routing: ") => {
-                let solution: serde_json::Value = read_json(&options.build.join(cell).join("solution.json"))?;
-                blocked.push(solution["values"].clone());
-                write_json(&blocked_path, &blocked)?;
-                eprintln!("{cell}: placement at {} sites did not route: {}", solution["values"]["sites"], &e["routing: ".len()..]);
-                failed_at_width += 1;
-                if failed_at_width == WIDTH_TRIES {
-                    let sites = solution["values"]["sites"].as_u64().ok_or("solution has no sites")?;
-                    options.min_sites = Some(sites + 1);
-                    failed_at_width = 0;
-                }
-                last = e;
-            }
-            Err(e) => return Err(format!("{cell}: draw: {e}")),
-        }
-    }
-    Err(format!("{cell}: draw: no placement routed in {PLACEMENT_TRIES} tries; last {last}"))
+    let report: serde_json::Value = read_json(&options.build.join(cell).join("report.json"))?;
+    println!(
+        "{cell}: {} sites, floor {} sites; {} Metal2 risers; z3 {} units at most a check; {:.1} s",
+        report["sites"],
+        report["floor_sites"],
+        report["metal2_risers"],
+        report["largest_check"],
+        start.elapsed().as_secs_f64()
+    );
+    Ok(())
 }
 
 fn all_cells(dir: &Path) -> Result<Vec<String>, String> {
@@ -229,15 +209,15 @@ fn all_cells(dir: &Path) -> Result<Vec<String>, String> {
     Ok(cells)
 }
 
-/// The files that a stage writes. Model also clears the placements that the build loop excluded.
+/// The files that a stage writes.
 fn outputs(stage: &str, cell: &str, options: &Options) -> Vec<PathBuf> {
     let dir = options.build.join(cell);
     match stage {
         "parse" => vec![dir.join("problem.json")],
-        "model" => vec![dir.join("model.smt2"), dir.join("blocked.json")],
+        "model" => vec![dir.join("model.smt2")],
         "solve" => vec![dir.join("solution.json")],
         "draw" => vec![
-            dir.join("route.json"),
+            dir.join("report.json"),
             options.build.join("gds").join(format!("{cell}.gds")),
             options.build.join("lef").join(format!("{cell}.lef")),
         ],
@@ -301,13 +281,9 @@ fn stage_work(stage: &str, cell: &str, options: &Options) -> Result<(), String> 
                 .map(PathBuf::from)
                 .unwrap_or_else(|| if venv.exists() { venv } else { PathBuf::from("python3") });
             let bridge = options.root.join("solve/z3_bridge.py");
-            let blocked = dir.join("blocked.json");
             write_atomic(&solution_path, |partial| {
                 let mut command = Command::new(&python);
                 command.arg(&bridge).arg(&model_path).arg(partial).arg("--cell").arg(cell);
-                if blocked.exists() {
-                    command.arg("--blocked").arg(&blocked);
-                }
                 if let Some(rlimit) = options.rlimit {
                     command.arg("--rlimit").arg(rlimit.to_string());
                 }
@@ -326,16 +302,23 @@ fn stage_work(stage: &str, cell: &str, options: &Options) -> Result<(), String> 
             let template = template::Template::load(&template_path)?;
             let problem: problem::Problem = read_json(&problem_path)?;
             let solution: serde_json::Value = read_json(&solution_path)?;
-            let placement = route::Placement::from_solution(&problem, &solution)?;
-            let routed = route::route(&problem, &placement).map_err(|e| format!("routing: {e}"))?;
+            let solved = realise::Solved::read(&problem, &solution)?;
+            let drawn = realise::draw(&problem, &solved)?;
+            let largest = solution["checks"].as_array().and_then(|checks| checks.iter().filter_map(|c| c["rlimit_used"].as_u64()).max());
             let report = serde_json::json!({
-                "layers": if routed.metal2 { "Metal1 and Metal2" } else { "Metal1" },
-                "passes": routed.passes,
-                "access": routed.access,
-                "metal2_nm2": routed.metal2_areas(),
+                "sites": solved.sites,
+                "slots": solved.slots,
+                "floor_sites": problem.lower_bound_sites,
+                "floor_slots": problem.lower_bound_slots,
+                "row_bound_slots": problem.row_bound_slots,
+                "pad_bound_slots": problem.pad_bound_slots,
+                "metal2_risers": solved.risers.len(),
+                "largest_check": largest,
+                "access": drawn.access,
+                "metal2_nm2": drawn.metal2_areas(),
             });
-            write_json(&dir.join("route.json"), &report)?;
-            let layout = draw::Layout::build(&problem, &template, &placement, &routed)?;
+            write_json(&dir.join("report.json"), &report)?;
+            let layout = draw::Layout::build(&problem, &template, &solved, &drawn)?;
             let views = outputs("draw", cell, options);
             write_atomic(&views[1], |path| layout.write_gds(&rules, path))?;
             write_atomic(&views[2], |path| layout.write_lef(&template, path))
@@ -425,7 +408,7 @@ mod tests {
         }
         clear_from("solve", "cell", &options).unwrap();
         let kept: Vec<&PathBuf> = all.iter().filter(|p| p.exists()).collect();
-        assert_eq!(kept, [&build.join("cell/problem.json"), &build.join("cell/model.smt2"), &build.join("cell/blocked.json")]);
+        assert_eq!(kept, [&build.join("cell/problem.json"), &build.join("cell/model.smt2")]);
 
         // A failing stage leaves the earlier output alone and nothing of its own.
         let err = run_stage("model", "cell", &options).unwrap_err();

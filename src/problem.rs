@@ -6,6 +6,7 @@ use serde::{Deserialize, Serialize};
 use crate::cdl::{self, Polarity};
 use crate::rules::Rules;
 use crate::template::Template;
+use crate::tracks;
 
 /// Every length the later stages need, in nanometres, derived from the kit's rules and the row template.
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -22,6 +23,7 @@ pub struct Geometry {
     pub gate_endcap: i64,
     pub poly_space: i64,
     pub poly_to_activ: i64,
+    pub contact_to_gate_activ: i64,
     pub poly_area: i64,
     pub m1_space: i64,
     pub m1_endcap: i64,
@@ -127,6 +129,7 @@ impl Geometry {
             gate_endcap: rules.nm("Gat_c")?,
             poly_space: rules.nm("Gat_b")?,
             poly_to_activ: rules.nm("Gat_d")?,
+            contact_to_gate_activ: rules.nm("Cnt_e")?,
             poly_area: rules.nm2("Gat_e")?,
             m1_space,
             m1_endcap,
@@ -185,6 +188,10 @@ pub struct Problem {
     pub fingers: Vec<Finger>,
     /// Chains of fingers whose order is fixed: fingers of one device, and interchangeable devices.
     pub ordered: Vec<Vec<usize>>,
+    /// Slots that the fuller row needs with its diffusion breaks.
+    pub row_bound_slots: i64,
+    /// Slots that the gate pads need.
+    pub pad_bound_slots: i64,
     pub lower_bound_slots: i64,
     pub lower_bound_sites: i64,
     pub max_slots: i64,
@@ -299,13 +306,7 @@ pub fn build(
         }
     }
 
-    let lower_bound_slots = lower_bound(&fingers);
-    let max_slots = [Polarity::Nmos, Polarity::Pmos]
-        .iter()
-        .map(|p| 2 * fingers.iter().filter(|f| f.polarity == *p).count() as i64)
-        .max()
-        .unwrap_or(0);
-    Ok(Problem {
+    let mut problem = Problem {
         cell: cell.clone(),
         kit: kit.to_string(),
         ports: subckt.ports.clone(),
@@ -316,11 +317,22 @@ pub fn build(
         devices: subckt.devices.clone(),
         fingers,
         ordered,
-        lower_bound_slots,
-        lower_bound_sites: geometry.sites_for(lower_bound_slots),
-        max_slots,
+        row_bound_slots: 0,
+        pad_bound_slots: 0,
+        lower_bound_slots: 0,
+        lower_bound_sites: 0,
+        max_slots: 0,
         geometry,
-    })
+    };
+
+    // The model searches up to half as many slots again as the bound, which no cell of the
+    // library has needed; a cell that needs more fails to solve and names its stage.
+    problem.row_bound_slots = lower_bound(&problem.fingers);
+    problem.pad_bound_slots = tracks::pad_bound(&problem);
+    problem.lower_bound_slots = problem.row_bound_slots.max(problem.pad_bound_slots);
+    problem.lower_bound_sites = problem.geometry.sites_for(problem.lower_bound_slots);
+    problem.max_slots = problem.lower_bound_slots + (problem.lower_bound_slots + 1) / 2;
+    Ok(problem)
 }
 
 /// Slots that a row needs at least: its fingers, plus one break between every two diffusion
@@ -504,6 +516,7 @@ pub(crate) mod tests {
             gate_endcap: 180,
             poly_space: 180,
             poly_to_activ: 70,
+            contact_to_gate_activ: 140,
             poly_area: 90000,
             m1_space: 180,
             m1_endcap: 50,

@@ -1,0 +1,99 @@
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+BINARY = REPO / "target" / "release" / "domino"
+OR4 = "domino_or4_fdl_1"
+
+
+def solved_copy(tmp_path):
+    """The OR4's stages as `make cells` left them, in a build folder of the test's own."""
+    source = REPO / "build" / OR4
+    if not (source / "solution.json").is_file():
+        pytest.fail(f"missing build/{OR4}/solution.json; run `make cells` first")
+    build = tmp_path / "build"
+    shutil.copytree(source, build / OR4)
+    return build
+
+
+def draw(build):
+    env = dict(os.environ, DOMINO_PYTHON=str(REPO / ".venv" / "bin" / "python"))
+    return subprocess.run([str(BINARY), "draw", OR4, "--build", str(build)], cwd=REPO, env=env, capture_output=True, text=True)
+
+
+def edit(build, change):
+    path = build / OR4 / "solution.json"
+    solution = json.loads(path.read_text())
+    change(solution["values"])
+    path.write_text(json.dumps(solution))
+
+
+def net_number(build, name):
+    problem = json.loads((build / OR4 / "problem.json").read_text())
+    nets = sorted({net for f in problem["fingers"] for net in (f["drain"], f["gate"], f["source"])} - {"VDD", "VSS"})
+    return nets.index(name) + 1
+
+
+def test_solution_draws_as_committed(tmp_path):
+    build = solved_copy(tmp_path)
+    result = draw(build)
+    assert result.returncode == 0, result.stderr
+    assert (build / "lef" / f"{OR4}.lef").read_text() == (REPO / "lef" / f"{OR4}.lef").read_text()
+
+
+def test_gate_off_its_stretch_names_the_gate(tmp_path):
+    # Pin A's stretch moved off A's gate column: draw must refuse rather than leave the gate open.
+    build = solved_copy(tmp_path)
+    a = net_number(build, "A")
+    problem = json.loads((build / OR4 / "problem.json").read_text())
+    values = json.loads((build / OR4 / "solution.json").read_text())["values"]
+    finger = next(i for i, f in enumerate(problem["fingers"]) if f["device"] == "MNA")
+    column = 2 * values[f"pos{finger}"] + 1
+    level = next(l for l in (1, 2) if values.get(f"u{a}_{l}") and values[f"lo{a}_{l}"] <= column <= values[f"hi{a}_{l}"])
+
+    def away(v):
+        v[f"lo{a}_{level}"], v[f"hi{a}_{level}"] = column + 1, column + 2
+
+    edit(build, away)
+    result = draw(build)
+    assert result.returncode == 1
+    assert f"{OR4}: draw: the gate of MNA in column {column} reaches no stretch of A" in result.stderr, result.stderr
+    assert not (build / "gds" / f"{OR4}.gds").exists()
+
+
+def test_riser_off_its_stretch_names_the_net_and_column(tmp_path):
+    build = solved_copy(tmp_path)
+    values = json.loads((build / OR4 / "solution.json").read_text())["values"]
+    risers = sorted(name for name, value in values.items() if name.startswith("r") and "_" in name and value is True)
+    if not risers:
+        pytest.fail("the committed OR4 has no Metal2 riser to move")
+    name = risers[0]
+    net, pair, column = name[1:].split("_")
+    moved = f"r{net}_{pair}_{int(column) + 2}"
+
+    def shift(v):
+        v[name] = False
+        v[moved] = True
+
+    edit(build, shift)
+    result = draw(build)
+    assert result.returncode == 1
+    assert f"in column {int(column) + 2}" in result.stderr and "riser" in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("text", ["", "{\"values\": {\"slots\": 10}}", "{ not json"], ids=["empty", "incomplete", "garbled"])
+def test_bad_solution_fails_draw_with_the_file_named(tmp_path, text):
+    build = solved_copy(tmp_path)
+    (build / OR4 / "solution.json").write_text(text)
+    result = draw(build)
+    assert result.returncode == 1
+    assert f"{OR4}: draw: " in result.stderr, result.stderr
+    if text != "{\"values\": {\"slots\": 10}}":
+        assert "solution.json" in result.stderr, result.stderr
+    else:
+        assert "solution has no integer sites" in result.stderr, result.stderr

@@ -8,7 +8,7 @@ evaluation. The cells abut sg13g2_stdcell and share its row frame.
 
 | cell | function of Z | style | nearest kit gate | width |
 |---|---|---|---|---|
-| domino_or4_fdl_1 | CLK & (A \| B \| C \| D) | footed domino, PMOS keeper | sg13g2_or4_1 | 12 sites |
+| domino_or4_fdl_1 | CLK & (A \| B \| C \| D) | footed domino, PMOS keeper | sg13g2_or4_1 | 13 sites |
 
 The kit bench of domino_or4_fdl_1 (benches/domino_or4_fdl_1/README.md) compares it with sg13g2_or4_1 on
 extracted netlists at the same load and input edge. In `signoff run signoff/domino.toml` its evaluate edge
@@ -85,8 +85,11 @@ CI starts with an empty HOME, so .ci/run sets RUSTUP_HOME, CARGO_HOME and PATH b
 
 `domino build CELL` runs four stages, each writing a file under build/CELL/ so that a failure can be
 reproduced from the file before it. Parse reads the CDL, folds each device into fingers that fit its row and
-writes problem.json. Model writes the placement as SMT-LIB2. Solve runs z3 under a fixed resource count and
-proves each optimum by refuting the next smaller value. Draw routes the placed cell and writes GDS and LEF.
+writes problem.json. Model writes the placement and the track use of every net as SMT-LIB2. Solve runs z3
+under a fixed resource count and proves each optimum by refuting the next smaller value. Draw turns the
+solution into GDS and LEF and searches nothing. It ends with one line for the cell, its width beside the
+program's floor, its Metal2 risers, the solver's largest check in z3 resource units and the time taken.
+`make cell CELL=name` builds one cell and extracts it, as a fault's build does.
 
 A stage first removes its own output and that of every later stage, and removes them again if it fails, so
 a failed build leaves no view behind for signoff to judge. Each file is written under a temporary name and
@@ -99,44 +102,55 @@ ANTENNAGATEAREA, the poly over diffusion on its net, and Z has ANTENNADIFFAREA, 
 diffusion that its contacts reach, both measured on the drawn layout. For domino_or4_fdl_1 these are
 0.1209 um² on A to D, 0.3068 um² on CLK and 0.5234 um² on Z (`make cells`).
 
-The model fixes the order of interchangeable devices and of the fingers of one device, and states its own
-lower bound on the width, as the plan's design review asked. Its objectives are the width in sites, then the
-split gate columns, then the wire length. A split column holds an NMOS and a PMOS gate of different nets, so
-its poly is cut in the channel and both contacts crowd it. Each split costs more for every diffusion beside it
-whose net must cross between the rows.
+### Rows and tracks
 
-The rows are laid out for the devices. The channel between them keeps two Metal1 levels, the fewest that let
-an NMOS and a PMOS gate pad of different nets share a column, and it sits where the narrower of the two rows'
-finger limits is widest (src/problem.rs). With the kit's rules and our template both rows then hold fingers of
-up to 0.935 um. Each row also has a Metal1 track over its diffusion, next to its rail, and a strap stops short
-of that track wherever it still holds a contact, so that a net such as N_FOOT can run along the row under the
-other nets' straps. That track keeps the wide-line space (M1.e) from the rail, which it runs beside for more
-than a micrometre.
+The rows are laid out for the devices. The channel between them keeps two Metal1 levels and sits where the
+narrower of the two rows' finger limits is widest (src/problem.rs). With the kit's rules and our template both
+rows then hold fingers of up to 0.935 um. Each row also has a Metal1 track over its diffusion, next to its
+rail. That track keeps the wide-line space (M1.e) from the rail, which it runs beside for more than a
+micrometre, and a strap stops short of it wherever the strap still holds a contact.
 
-The router works on a grid of half-slot columns, the two channel levels and the track over each row, and
-checks every shape against the kit's spacing rules as it goes. Nets may overlap at a price that rises with each pass, and
-contested places grow dearer, until no two nets clash. It routes each placement on Metal1 alone first, and
-with Metal2 as well only where that fails.
+The model works on half-slot columns, even ones for contacts and odd ones for gates, and on four levels:
+the two inner tracks and the two channel levels. Each net that needs wiring may run along one stretch of each
+level, from one column to another. A node, one column of one level, holds at most one net, and two nets never
+hold neighbouring nodes of a level, which keeps every pair of wires a Metal1 space apart by construction. A
+strap reaches its row's inner track and its near channel level in Metal1, and the far level by climbing
+through a node of its own net. A gate has its pad on the level whose stretch of its net covers its column.
+Where the two levels of a net overlap, a jog joins them. A Metal2 riser joins two places in one column, such
+as an NMOS strap and the upper level, with a Via1 at each end. Every strap and stretch of a net must reach the
+net's first stretch through these joins, which the model states with a depth for each of them.
 
-Metal2 must stay off the pins, because the LEF shows all of it as an obstruction and a block router reaches
-our pins only through Via1. Each pin is a Metal1 window centred where a Metal2 track crosses a Metal1 track,
-and the router keeps every net's Metal2 clear of the Via1 pads at that crossing. The finished cell must then
-leave each signal pin at least two Via1 positions on the 5 nm grid that its Metal1 encloses and whose Metal2
-pad keeps its spacing to all of the cell's Metal2. A pin with fewer fails the placement and names the pin.
-build/CELL/route.json gives these counts, the layers used and the Metal2 area of each net.
+A column may hold an NMOS and a PMOS gate of different nets. Two pads do not fit on the channel levels, which
+are 0.42 um apart against 0.48 um for two pads and the poly space, so one pad moves 60 nm toward its own row.
+That is allowed only where the fingers of that row around the column are at most 0.875 um wide, so that the
+neighbouring straps keep their Metal1 space to the moved pad.
 
-If a placement does not route within the fixed number of passes, the build excludes it and solves again.
-After four such placements at one width it asks the solver for a cell one site wider, and it gives up after
-24 placements in all.
+Each pin is a stretch of a channel level at least one column long, crossed by a Metal2 track of its own
+at a point where a Via1 fits. No two pins share a track, and no riser comes within the Metal2 space of the
+block router's via on that track, because the LEF shows all of our Metal2 as an obstruction and OpenROAD
+lengthens the Metal2 over an access via along the track to meet the Metal2 area rule. Draw then counts the
+Via1 positions on the 5 nm grid that each pin's Metal1 encloses and whose Metal2 pad keeps its spacing to all
+of the cell's Metal2, and fails below two. build/CELL/report.json gives these counts, the Metal2 area of each
+net and the width beside the floor.
+
+### Objectives and bounds
+
+The objectives are the width in sites, then the number of Metal2 risers, then the wire length, the sum of
+the stretches in columns. The model fixes the order of interchangeable devices and of the fingers of one
+device, breaks the sideways shift of a cell with spare slots, and states its own lower bound on slots, as the
+plan's design review asked. The bound is the larger of the fuller row with its diffusion breaks and the gate
+columns that the pads need, counting same-net pairs and the splits that narrow fingers allow. The width is
+proved over every placement. The Metal2 count and the wire length are proved with the placement held at the
+one that the width proof found, because over every placement a single Metal2 proof took minutes.
+
+Draw realises the solution. Every shape follows from the placement and the stretches, and a solution that it
+cannot realise fails the build with the net and the place named, as a defect of the model.
 
 ## Departures from the plan
 
-The plan puts the Metal1 and Metal2 track of each net into the SMT model and minimises Metal2 segments second.
-We route after the solve instead, and the split columns stand in for the Metal2 count. The optimum is
-therefore proved for the placement, not for the routing, and this stays open in signoff/pending. The width
-shows it. In `make cells` the model proves 9 sites for domino_or4_fdl_1, but no placement that the build tries
-at 9, 10 or 11 sites routes, so the cell is 12 sites wide, against the 9 to 10 sites that the plan expects.
-Its build/domino_or4_fdl_1/route.json lists Metal2 on N_FOOT, DYN and Z.
+The plan proves each objective over the whole model. We prove the width that way, and the Metal2 count and
+the wire length for the placement found at that width, as the Generator section says. This stays open in
+signoff/pending.
 
 The plan has the OR4 drawn both with the kit's row split, one shared row of gate pads, and with two channel
 levels, and the faster kept. Our model has no shared pad row yet, so the OR4 is drawn at two channel levels

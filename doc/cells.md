@@ -7,7 +7,7 @@ timed, what their Liberty and Verilog views hold, and how we made them.
 
 | cell | function of Z | style | nearest kit gate | area |
 |---|---|---|---|---|
-| domino_or4_fdl_1 | CLK & (A \| B \| C \| D) | footed domino, PMOS keeper | sg13g2_or4_1 | 21.77 um² |
+| domino_or4_fdl_1 | CLK & (A \| B \| C \| D) | footed domino, PMOS keeper | sg13g2_or4_1 | 23.59 um² |
 
 ## Clocking and inputs
 
@@ -77,13 +77,13 @@ of each constraint table (both slews 0.0186 ns), from `make lib` on the committe
 
 | figure of domino_or4_fdl_1 | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| CLK to Z, evaluate | 275.9 ps | 404.1 ps |
-| CLK to Z, precharge | 540.6 ps | 797.1 ps |
-| A to Z | 317.4 ps | 435.1 ps |
-| setup of a falling input, all four falling | −37.1 ps | −52.7 ps |
-| hold of a high input | 93.8 ps | 140.6 ps |
-| CLK capacitance | 3.50 fF | 3.36 fF |
-| A capacitance | 1.11 fF | 1.10 fF |
+| CLK to Z, evaluate | 275.7 ps | 403.8 ps |
+| CLK to Z, precharge | 541.8 ps | 799.0 ps |
+| A to Z | 314.1 ps | 430.6 ps |
+| setup of a falling input, all four falling | −38.1 ps | −53.7 ps |
+| hold of a high input | 93.8 ps | 141.6 ps |
+| CLK capacitance | 4.40 fF | 4.25 fF |
+| A capacitance | 1.35 fF | 1.34 fF |
 | leakage, mean of three states | 197.3 pW | 928.0 pW |
 
 A negative setup means that the inputs may still fall that long after CLK rises.

@@ -53,28 +53,28 @@ way.
 
 ## Results
 
-From `signoff run signoff/domino.toml` on the cell as committed (0.93 um evaluation devices, 12 sites), with
+From `signoff run signoff/domino.toml` on the cell as committed (0.93 um evaluation devices, 13 sites), with
 the raw figures in build/signoff/domino/spec/kit_or4_fdl_1/CORNER/run.log and the ratios in post.log beside it.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| clk_z_rise | 90.9 ps | 141.8 ps |
-| clk_z_fall | 203.1 ps | 320.7 ps |
-| a_z_rise | 86.3 ps | 133.3 ps |
+| clk_z_rise | 90.0 ps | 140.2 ps |
+| clk_z_fall | 204.2 ps | 322.7 ps |
+| a_z_rise | 83.8 ps | 129.3 ps |
 | kit_rise | 96.9 ps | 150.4 ps |
 | kit_fall | 212.7 ps | 335.9 ps |
-| domino_energy | 47.1 fJ | 38.1 fJ |
+| domino_energy | 47.5 fJ | 38.5 fJ |
 | kit_energy | 33.6 fJ | 27.2 fJ |
 | domino leakage, precharge / evaluate low / evaluate high | 111 / 179 / 71 pA | 821 / 1368 / 364 pA |
 | kit leakage, A low / A high | 163 / 65 pA | 769 / 935 pA |
-| delay_ratio | 0.427 | 0.422 |
-| rise_ratio | 0.937 | 0.943 |
-| energy_ratio | 1.40 | 1.40 |
+| delay_ratio | 0.423 | 0.417 |
+| rise_ratio | 0.928 | 0.932 |
+| energy_ratio | 1.42 | 1.42 |
 | leakage_ratio | 1.06 | 1.00 |
 
-The evaluate edge beats the kit gate's rising edge by about 6 % at both corners, and its slower falling edge,
+The evaluate edge beats the kit gate's rising edge by about 7 % at both corners, and its slower falling edge,
 through four series PMOS, by more than half. Over a cycle in which Z rises and falls, the domino cell with its
-CLK and A drivers takes 40 % more energy than the kit gate with its A driver. We have not split that energy
+CLK and A drivers takes 42 % more energy than the kit gate with its A driver. We have not split that energy
 between the clock and the rest.
 
 ## Check against a hand deck

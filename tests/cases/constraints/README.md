@@ -41,12 +41,12 @@ B starts at the level that together asks for.
 
 ## Results
 
-`.venv/bin/python -m pytest -s tests/test_constraints.py` prints these. Each search took about 8 s.
+`.venv/bin/python -m pytest -s tests/test_constraints.py` prints these for the 13-site cell. Each search took about 8 s.
 
 | corner | setup, all four falling | setup, A alone | hold |
 |---|---|---|---|
-| typ_1p20V_25C | −38.1 ps | −64.5 ps | 93.8 ps |
-| slow_1p08V_125C | −52.7 ps | −97.7 ps | 140.6 ps |
+| typ_1p20V_25C | −38.1 ps | −64.5 ps | 94.7 ps |
+| slow_1p08V_125C | −54.7 ps | −98.6 ps | 141.6 ps |
 
 A alone may fall later than all four together at both corners, as the plan says. The setup deck's sense is
 also checked from its waveform. With all four falling, Z stays below 10 % of VDD at S + 20 ps and crosses
@@ -60,6 +60,8 @@ input moves it slowly.
 The definitions do not fix the length of the evaluate phase. The setup is the same for any length from 0.6 ns
 to 4 ns, but the hold is not, because near the hold Z rises slowly and a short phase ends before it reaches
 90 % of VDD.
+We measured this table on the earlier 12-site layout of the cell, before the track model redrew it, and have
+not repeated it on the 13-site layout.
 
 | evaluate phase | hold, typ_1p20V_25C | hold, slow_1p08V_125C |
 |---|---|---|
