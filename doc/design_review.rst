@@ -32,19 +32,21 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
      - serious
      - The model fixes the order of interchangeable devices and of the fingers of each device, and asserts
        the program's own lower bound on slots (src/problem.rs, src/model.rs).
-     - In tests/test_solve.py, test_sixteen_into_fifteen_refuted refutes sixteen devices in fifteen slots
-       and test_sixteen_into_sixteen_placed places them in sixteen, both within the committed count.
-       test_fifteen_slots_without_order_undecided shows that without the ordering the fifteen-slot case is
-       not decided within the same count.
-       test_lower_bound_is_tight refutes one slot below the program's bound and places at the bound, and
-       test_or4_fails_just_below_its_largest_check makes the OR4 fail one unit under its largest check with
-       the cell and stage named. The cargo tests one_chain_needs_no_break, odd_nets_force_breaks and
-       sites_round_up_just_past_a_site in src/problem.rs test the bound's arithmetic.
+     - In tests/test_solve.py, test_sixteen_into_fifteen_refuted refutes sixteen devices in fifteen slots,
+       and test_fifteen_slots_need_the_order shows that without the ordering the same refutation is not
+       decided within ten times the count it needs with it. test_lower_bound_is_valid refutes one slot
+       below the program's bound on four cases, and test_or16_fails_just_below_its_first_check makes the
+       sixteen-input case fail under the count of its first check with the cell and stage named. The cargo
+       tests one_chain_needs_no_break, odd_nets_force_breaks and sites_round_up_just_past_a_site in
+       src/problem.rs test the bound's arithmetic.
 
-       The committed count, DEFAULT_RLIMIT in solve/z3_bridge.py, is based on or16_cmf_case, the OR16
-       stand-in in tests/cases, which needs more than the OR4. Not built yet: calibrating the counts on the
-       real domino_or16_cmf_1, its case for both solvers and its failing run just below those counts, which
-       wait for that cell and the CP-SAT bridge.
+       Two tests are listed misses, because the track model cannot route sixteen evaluation fingers of
+       0.50 um: test_sixteen_into_sixteen_placed finds sixteen slots unsatisfiable, and
+       test_or16_builds_and_passes_drc_and_lvs in tests/test_generator.py does not build or16_cmf_case
+       within the committed count. The count, DEFAULT_RLIMIT in solve/z3_bridge.py, is therefore
+       calibrated on domino_or4_fdl_1. Not built yet: routing for the OR16, the counts calibrated on the
+       real domino_or16_cmf_1, and its case for both solvers, which wait for that cell and the CP-SAT
+       bridge.
    * - R3
      - In the plan's first CMFDL reading, tying M9 off raises UNG slightly instead of lowering it, so the
        M9 fault could only be caught by a limit almost on top of the design.

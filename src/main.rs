@@ -302,7 +302,7 @@ fn stage_work(stage: &str, cell: &str, options: &Options) -> Result<(), String> 
             let template = template::Template::load(&template_path)?;
             let problem: problem::Problem = read_json(&problem_path)?;
             let solution: serde_json::Value = read_json(&solution_path)?;
-            let solved = realise::Solved::read(&problem, &solution)?;
+            let solved = realise::Solved::read(&problem, &solution).map_err(|e| format!("{}: {e}", solution_path.display()))?;
             let drawn = realise::draw(&problem, &solved)?;
             let largest = solution["checks"].as_array().and_then(|checks| checks.iter().filter_map(|c| c["rlimit_used"].as_u64()).max());
             let report = serde_json::json!({

@@ -86,14 +86,10 @@ def test_riser_off_its_stretch_names_the_net_and_column(tmp_path):
     assert f"in column {int(column) + 2}" in result.stderr and "riser" in result.stderr, result.stderr
 
 
-@pytest.mark.parametrize("text", ["", "{\"values\": {\"slots\": 10}}", "{ not json"], ids=["empty", "incomplete", "garbled"])
-def test_bad_solution_fails_draw_with_the_file_named(tmp_path, text):
+def test_incomplete_solution_fails_draw_with_the_file_named(tmp_path):
     build = solved_copy(tmp_path)
-    (build / OR4 / "solution.json").write_text(text)
+    path = build / OR4 / "solution.json"
+    path.write_text('{"values": {"slots": 10}}')
     result = draw(build)
     assert result.returncode == 1
-    assert f"{OR4}: draw: " in result.stderr, result.stderr
-    if text != "{\"values\": {\"slots\": 10}}":
-        assert "solution.json" in result.stderr, result.stderr
-    else:
-        assert "solution has no integer sites" in result.stderr, result.stderr
+    assert f"{OR4}: draw: {path}: solution has no integer sites" in result.stderr, result.stderr

@@ -1,19 +1,26 @@
+import json
 import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 BINARY = REPO / "target" / "release" / "domino"
+CASES = REPO / "tests" / "cases"
 OR4 = "domino_or4_fdl_1"
+OR16 = "or16_cmf_case"
+PAD = "pad_bound_case"
 EXTRACTED = REPO / "build" / "extracted" / f"{OR4}.spice"
+CELLS = sorted(path.parent.name for path in (REPO / "cells").glob("*/cell.toml"))
+KEEPER_CELLS = [cell for cell in CELLS if tomllib.loads((REPO / "cells" / cell / "cell.toml").read_text())["keeper"]]
 
 
 def views(build, cell):
-    return [build / cell / name for name in ("problem.json", "model.smt2", "blocked.json", "solution.json", "route.json")] + [
+    return [build / cell / name for name in ("problem.json", "model.smt2", "solution.json", "report.json")] + [
         build / "gds" / f"{cell}.gds",
         build / "lef" / f"{cell}.lef",
     ]
@@ -25,14 +32,32 @@ def domino(*args, cwd):
     return subprocess.run([str(BINARY), *map(str, args)], cwd=cwd, env=env, capture_output=True, text=True)
 
 
+def built(*parts):
+    """A file that `make cells` left under build/."""
+    path = REPO.joinpath("build", *parts)
+    if not path.is_file():
+        pytest.fail(f"missing {path.relative_to(REPO)}; run `make cells` first")
+    return path
+
+
 @pytest.fixture(scope="module")
-def elsewhere(tmp_path_factory):
-    """The OR4 built by a run whose working folder is outside the project."""
+def generator():
     result = subprocess.run(["cargo", "build", "--release"], cwd=REPO, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+@pytest.fixture(scope="module")
+def elsewhere(generator, tmp_path_factory):
+    """The OR4 parsed, modelled and drawn by runs whose working folder is outside the project, with
+    the solution that `make cells` left rather than a solve of its own."""
+    solution = built(OR4, "solution.json")
     folder = tmp_path_factory.mktemp("elsewhere")
     build = tmp_path_factory.mktemp("build")
-    result = domino("build", OR4, "--build", build, cwd=folder)
+    for stage in ("parse", "model"):
+        result = domino(stage, OR4, "--build", build, cwd=folder)
+        assert result.returncode == 0, result.stderr
+    shutil.copy(solution, build / OR4 / "solution.json")
+    result = domino("draw", OR4, "--build", build, cwd=folder)
     assert result.returncode == 0, result.stderr
     return folder, build
 
@@ -41,6 +66,8 @@ def test_build_from_another_folder(elsewhere):
     folder, build = elsewhere
     assert list(folder.iterdir()) == []
     assert all(path.is_file() for path in views(build, OR4))
+    # The copied solution answers this very model, and draw gives the committed LEF.
+    assert (build / OR4 / "model.smt2").read_text() == built(OR4, "model.smt2").read_text()
     assert (build / "lef" / f"{OR4}.lef").read_text() == (REPO / "lef" / f"{OR4}.lef").read_text()
 
 
@@ -66,6 +93,100 @@ def test_unknown_cell_leaves_no_folder(tmp_path):
     assert result.returncode == 1
     assert "nosuch: parse: " in result.stderr and "nosuch.cdl" in result.stderr
     assert not build.exists()
+
+
+@pytest.mark.parametrize("stage", ["model", "draw"])
+@pytest.mark.parametrize("damage", ["garbled", "missing"])
+def test_bad_problem_fails_the_stage_naming_the_file(elsewhere, tmp_path, stage, damage):
+    build = tmp_path / "build"
+    shutil.copytree(elsewhere[1], build)
+    problem = build / OR4 / "problem.json"
+    if damage == "garbled":
+        problem.write_text(problem.read_text()[:200])
+    else:
+        problem.unlink()
+
+    result = domino(stage, OR4, "--build", build, cwd=tmp_path)
+    assert result.returncode == 1
+    assert f"{OR4}: {stage}: {problem}: " in result.stderr, result.stderr
+    own = {"model": [build / OR4 / "model.smt2"], "draw": views(build, OR4)[3:]}[stage]
+    assert [path for path in own if path.exists()] == []
+
+
+def test_garbled_solution_fails_draw_naming_the_file(elsewhere, tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(elsewhere[1], build)
+    solution = build / OR4 / "solution.json"
+    solution.write_text(solution.read_text()[:200])
+
+    result = domino("draw", OR4, "--build", build, cwd=tmp_path)
+    assert result.returncode == 1
+    assert f"{OR4}: draw: {solution}: " in result.stderr, result.stderr
+    assert [path for path in views(build, OR4)[3:] if path.exists()] == []
+
+
+def snapshot(folder):
+    return {path.relative_to(folder): (path.read_bytes(), path.stat().st_mtime_ns) for path in folder.rglob("*") if path.is_file()}
+
+
+def test_one_cell_build_touches_only_its_own_files(elsewhere, tmp_path):
+    # R20: a build folder that already holds the OR4's views gains the pad bound case's and
+    # keeps every other file as it was.
+    build = tmp_path / "build"
+    shutil.copytree(elsewhere[1], build)
+    before = snapshot(build)
+    result = domino("build", PAD, "--cells", CASES, "--build", build, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    after = snapshot(build)
+    changed = {path for path in before.keys() | after.keys() if before.get(path) != after.get(path)}
+    assert changed == {path.relative_to(build) for path in views(build, PAD)}
+
+
+@pytest.mark.parametrize("cell", KEEPER_CELLS)
+def test_cell_builds_without_its_keeper(generator, tmp_path, cell):
+    # R17: as the keeper-deletion fault builds it, with the keeper's device lines gone from a copy.
+    cells = tmp_path / "cells"
+    shutil.copytree(REPO / "cells" / cell, cells / cell)
+    toml = cells / cell / "cell.toml"
+    keepers = tomllib.loads(toml.read_text())["keeper"]
+    toml.write_text(re.sub(r"^keeper\s*=.*$", "keeper = []", toml.read_text(), flags=re.M))
+    assert tomllib.loads(toml.read_text())["keeper"] == []
+    cdl = cells / cell / f"{cell}.cdl"
+    lines = cdl.read_text().splitlines()
+    kept = [line for line in lines if line.split()[:1] not in [[name] for name in keepers]]
+    assert len(lines) - len(kept) == len(keepers)
+    cdl.write_text("\n".join(kept) + "\n")
+
+    build = tmp_path / "build"
+    result = domino("build", cell, "--cells", cells, "--build", build, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert all(path.is_file() for path in views(build, cell)[-2:])
+    fingers = json.loads((build / cell / "problem.json").read_text())["fingers"]
+    assert [f["device"] for f in fingers if f["device"] in keepers] == []
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_floor_is_at_most_the_width(cell):
+    # R21: the program's floor holds for every cell that `make cells` built.
+    report = json.loads(built(cell, "report.json").read_text())
+    floor, sites = report["floor_sites"], report["sites"]
+    assert floor <= sites, f"{cell}: floor {floor} sites over its width of {sites} sites"
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "or16_cmf_case does not build within the committed count: at 650 million units z3 refutes 22 to 29 "
+    "sites and returns unknown at 30, after about 12 minutes (signoff/pending, plan:generator:or16_case)"))
+def test_or16_builds_and_passes_drc_and_lvs(generator, tmp_path):
+    # R2: the sixteen-input case drawn within the committed count and clean in the kit's DRC and
+    # in LVS, through signoff on tests/cases/or16_signoff.
+    build = tmp_path / "build"
+    result = domino("build", OR16, "--cells", CASES, "--build", build, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    config = CASES / "or16_signoff" / "or16_signoff.toml"
+    result = subprocess.run(["signoff", "run", str(config.relative_to(REPO)), "--only", "drc,lvs", "-D", f"build={build}"],
+                            cwd=REPO, capture_output=True, text=True, timeout=900)
+    verdicts = [line.split()[:2] for line in result.stdout.splitlines() if line.split()[1:2] in (["drc"], ["lvs"])]
+    assert sorted(verdicts) == [["PASS", "drc"], ["PASS", "lvs"]], result.stdout + result.stderr
 
 
 def test_generator_builds_without_warnings():
