@@ -5,6 +5,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::cdl::{self, Polarity};
 use crate::rules::Rules;
+use crate::shapes::find;
 use crate::template::Template;
 use crate::tracks;
 
@@ -349,14 +350,6 @@ pub fn row_lower_bound(fingers: &[&Finger]) -> i64 {
     let nets: Vec<&str> = nets.into_iter().collect();
     let index = |n: &str| nets.iter().position(|m| *m == n).unwrap();
     let mut parent: Vec<usize> = (0..nets.len()).collect();
-    fn find(parent: &mut Vec<usize>, i: usize) -> usize {
-        let mut i = i;
-        while parent[i] != i {
-            parent[i] = parent[parent[i]];
-            i = parent[i];
-        }
-        i
-    }
     let mut degree = vec![0i64; nets.len()];
     let mut used = vec![false; nets.len()];
     for f in fingers {

@@ -122,18 +122,20 @@ pub fn access_points(g: &Geometry, metal1: &[Rect], metal2: &[Rect]) -> usize {
     count
 }
 
+/// The representative of a member of a union-find forest, halving the path on the way.
+pub fn find(parent: &mut [usize], i: usize) -> usize {
+    let mut i = i;
+    while parent[i] != i {
+        parent[i] = parent[parent[i]];
+        i = parent[i];
+    }
+    i
+}
+
 /// Groups the shapes of one layer into touching pieces.
 pub fn pieces(shapes: &[Shape], layer: Layer) -> Vec<Vec<Rect>> {
     let rects: Vec<Rect> = shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect();
     let mut group: Vec<usize> = (0..rects.len()).collect();
-    fn find(group: &mut Vec<usize>, i: usize) -> usize {
-        let mut i = i;
-        while group[i] != i {
-            group[i] = group[group[i]];
-            i = group[i];
-        }
-        i
-    }
     for i in 0..rects.len() {
         for j in i + 1..rects.len() {
             if rects[i].touches(&rects[j]) {
