@@ -102,10 +102,14 @@ def solve(text, rlimit, seed=1, min_sites=None):
             model = solver.model()
             value = model.eval(variable).as_long()
 
-            # Bisect between a refuted value and a satisfied one.
+            # Bisect between a refuted value and a satisfied one; below zero counts as refuted
+            # for the search, but only a check below the optimum proves it.
             refuted = None
-            while value - (-1 if refuted is None else refuted) > 1:
-                middle = (value + (-1 if refuted is None else refuted)) // 2
+            while True:
+                low = -1 if refuted is None else refuted
+                if value - low <= 1:
+                    break
+                middle = (value + low) // 2
                 solver.push()
                 solver.add(variable <= middle)
                 result = check(solver, rlimit, f"{objective} <= {middle}", log)

@@ -196,14 +196,7 @@ impl<'a> Builder<'a> {
     /// True where a column's strap reaches across its row's inner track: a rail strap, or one
     /// whose contacts would not fit above the track.
     fn full(&self, row: Polarity, info: &Column) -> bool {
-        let g = self.g;
-        let end = tracks::short_strap_end(g, row);
-        let (low, high) = (info.contact_bottom + g.activ_enclosure, info.contact_top - g.activ_enclosure);
-        let room = match row {
-            Polarity::Nmos => high - low.max(end + g.m1_endcap),
-            Polarity::Pmos => high.min(end - g.m1_endcap) - low,
-        };
-        info.net == self.rail(row) || room < g.contact
+        info.net == self.rail(row) || !tracks::contacts_clear_inner_track(self.g, row, info.contact_bottom, info.contact_top)
     }
 
     /// A column's strap over its diffusion, before it is joined to anything.

@@ -271,9 +271,15 @@ pub fn short_strap_end(g: &Geometry, row: Polarity) -> i64 {
 /// True where a finger's contacts still fit on a strap that stops short of the inner track.
 pub fn strap_stops_short(g: &Geometry, f: &Finger) -> bool {
     let (bottom, top) = finger_span(g, f);
+    contacts_clear_inner_track(g, f.polarity, bottom, top)
+}
+
+/// True where diffusion shared from bottom to top still holds a contact on a strap that stops
+/// short of its row's inner track.
+pub fn contacts_clear_inner_track(g: &Geometry, row: Polarity, bottom: i64, top: i64) -> bool {
     let (low, high) = (bottom + g.activ_enclosure, top - g.activ_enclosure);
-    let end = short_strap_end(g, f.polarity);
-    let room = match f.polarity {
+    let end = short_strap_end(g, row);
+    let room = match row {
         Polarity::Nmos => high - low.max(end + g.m1_endcap),
         Polarity::Pmos => high.min(end - g.m1_endcap) - low,
     };
