@@ -123,7 +123,8 @@ net's first stretch through these joins, which the model states with a depth for
 A column may hold an NMOS and a PMOS gate of different nets. Two pads do not fit on the channel levels, which
 are 0.42 um apart against 0.48 um for two pads and the poly space, so one pad moves 60 nm toward its own row.
 That is allowed only where the fingers of that row around the column are at most 0.875 um wide, so that the
-neighbouring straps keep their Metal1 space to the moved pad.
+neighbouring straps keep their Metal1 space to the moved pad. The cargo test
+moved_pad_limits_match_a_hand_count checks both figures against the kit's rules by hand.
 
 Each pin is a stretch of a channel level at least one column long, crossed by a Metal2 track of its own
 at a point where a Via1 fits. No two pins share a track, and no riser comes within the Metal2 space of the
@@ -141,7 +142,8 @@ device, breaks the sideways shift of a cell with spare slots, and states its own
 plan's design review asked. The bound is the larger of the fuller row with its diffusion breaks and the gate
 columns that the pads need, counting same-net pairs and the splits that narrow fingers allow. The width is
 proved over every placement. The Metal2 count and the wire length are proved with the placement held at the
-one that the width proof found, because over every placement a single Metal2 proof took minutes.
+one that the width proof found, because over every placement a single Metal2 proof of the OR4 ran for
+minutes (plan:generator:joint_objectives on signoff/pending).
 
 Draw realises the solution. Every shape follows from the placement and the stretches, and a solution that it
 cannot realise fails the build with the net and the place named, as a defect of the model.
