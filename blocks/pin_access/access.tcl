@@ -25,22 +25,34 @@ if {[llength $rows] != @ROWS@} {
     error "the floorplan has [llength $rows] rows, not @ROWS@"
 }
 
-# Tracks
-foreach layer {Metal1 Metal2 Metal3} {
-    make_tracks $layer -x_offset 0 -x_pitch @X_PITCH@ -y_offset 0 -y_pitch @Y_PITCH@
-}
+# Tracks and routing layers as ORFS's floorplan makes them
+source @TRACKS@
+set_routing_layers -signal @ROUTING_LAYERS@
 
-# Instances
-foreach {name index x} @PLACES@ {
+# Instances, in the orientation of their row or mirrored in it
+foreach {name index x mirrored} @PLACES@ {
     set row [lindex $rows $index]
     set y [ord::dbu_to_microns [lindex [$row getOrigin] 1]]
-    place_inst -name $name -location [list $x $y] -orientation [$row getOrient] -status FIRM
+    set orientation [$row getOrient]
+    if {$mirrored} {
+        set orientation [dict get {R0 MY MX R180} $orientation]
+    }
+    place_inst -name $name -location [list $x $y] -orientation $orientation -status FIRM
 }
 
 # Ports
 foreach {name x y} @PORTS@ {
     place_pin -pin_name $name -layer Metal3 -location [list $x $y] -pin_size @PIN_SIZE@
 }
+
+# Where the cells under test landed
+mark begin places
+foreach name @CELL_INSTANCES@ {
+    set inst [[ord::get_db_block] findInst $name]
+    set box [$inst getBBox]
+    mark place $name [$inst getOrient] [$box xMin] [$box yMin]
+}
+mark end places
 
 set_thread_count 1
 mark begin access

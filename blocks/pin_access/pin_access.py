@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Check that our LEFs read cleanly in OpenROAD and that every pin of every domino cell has an access point."""
+"""Check that our LEFs read cleanly in OpenROAD and that every pin of every cell under test has an access
+point at every offset against the block's Metal2 tracks."""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -24,20 +26,32 @@ BUFFER = "sg13g2_buf_1"
 LAYERS = {"Metal1": "HORIZONTAL", "Metal2": "VERTICAL", "Metal3": "HORIZONTAL"}
 TOP = "pin_access_top"
 
+# ORFS's floorplan sources this file of the platform, and its routing layers come from config.mk.
+PLATFORM_DIR = Path("platforms") / KIT
+TRACKS = "make_tracks.tcl"
+PLATFORM_CONFIG = "config.mk"
+
+# A row of either kind holds a cell in two orientations, R0 and MY or MX and R180, since CoreSite is
+# symmetric in Y and ORFS's detailed placement mirrors cells.
+ORIENTATION_ORDER = ["R0", "MY", "MX", "R180"]
+
 MARK = "pin_access:"
 DONE = f"{MARK} done"
 PASS = "PIN ACCESS PASS"
 FAIL = "PIN ACCESS FAIL"
 
-# One run takes about 2 s, so a run this long has hung.
+# One run takes a few seconds, so a run this long has hung.
 TIMEOUT = 300
 QUOTED_LINES = 5
 
 INFO = re.compile(r"\[INFO [A-Z]+-\d+\] ")
 ERROR = re.compile(r"\[ERROR |^Error")
 NO_ACCESS = re.compile(r"\[ERROR DRT-0073\] No access point for (\S+)/(\S+) \((\S+)\)\.$")
+NO_PATTERN = re.compile(r"\[ERROR DRT-0085\] Valid access pattern combination not found for\s*$")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 FIELD = re.compile(r"@[A-Z_]+@")
+MAKE_TRACKS = re.compile(r"^\s*make_tracks\s+(\S+)\s+(.*?)\s*$")
+CONFIG_VALUE = re.compile(r"^\s*export\s+([A-Z_]+)\s*\??=\s*(\S+)\s*$")
 
 
 class CheckError(Exception):
@@ -69,6 +83,18 @@ class Kit:
     site: tuple
     layers: dict
     buffer: Macro
+    cells: dict = field(default_factory=dict)
+
+
+@dataclass
+class Platform:
+    tracks_file: Path
+    tracks: dict
+    routing_layers: str
+
+    def metal2_grid(self, units):
+        x_offset, x_pitch, _, _ = self.tracks["Metal2"]
+        return round(x_offset * units), round(x_pitch * units)
 
 
 @dataclass
@@ -89,8 +115,18 @@ class ReadResult:
 
 @dataclass
 class AccessResult:
-    missing: tuple
+    missing: list
     points: dict
+    places: dict
+    patterns: list = field(default_factory=list)
+
+
+@dataclass
+class Place:
+    instance: str
+    cell: Macro
+    step: int
+    mirrored: bool
 
 
 def say(line):
@@ -153,6 +189,62 @@ def kit_lefs():
         if not path.is_file():
             raise CheckError(f"kit file {path} does not exist; check $PDK_ROOT")
     return paths
+
+
+def platform_file(name):
+    root = os.environ.get("FLOW_HOME")
+    if not root:
+        raise CheckError(f"$FLOW_HOME is not set; point it at the flow folder of OpenROAD-flow-scripts, "
+                         f"which holds {PLATFORM_DIR}")
+    path = Path(root) / PLATFORM_DIR / name
+    if not path.is_file():
+        raise CheckError(f"platform file {path} does not exist; check $FLOW_HOME")
+    return path
+
+
+def parse_tracks(text, path):
+    """The offsets and pitches of each layer's tracks, from the make_tracks lines of the platform's file."""
+    tracks = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        found = MAKE_TRACKS.match(line)
+        words = found.group(2).split() if found else []
+        options = dict(zip(words[::2], words[1::2]))
+        keys = ("-x_offset", "-x_pitch", "-y_offset", "-y_pitch")
+        if not found or len(words) != 8 or sorted(options) != sorted(keys) or found.group(1) in tracks:
+            raise CheckError(f"{path}:{number}: unparsed line: {line.strip()}")
+        try:
+            values = tuple(Decimal(options[key]) for key in keys)
+        except ArithmeticError:
+            raise CheckError(f"{path}:{number}: unparsed line: {line.strip()}")
+        if values[1] <= 0 or values[3] <= 0:
+            raise CheckError(f"{path}:{number}: a track pitch must be positive: {line.strip()}")
+        tracks[found.group(1)] = values
+    for layer in LAYERS:
+        if layer not in tracks:
+            raise CheckError(f"{path} makes no {layer} tracks")
+    return tracks
+
+
+def parse_routing_layers(text, path):
+    values = {}
+    for line in text.splitlines():
+        found = CONFIG_VALUE.match(line)
+        if found:
+            values.setdefault(found.group(1), found.group(2))
+    names = ("MIN_ROUTING_LAYER", "MAX_ROUTING_LAYER")
+    for name in names:
+        if name not in values:
+            raise CheckError(f"{path} sets no {name}")
+    return "-".join(values[name] for name in names)
+
+
+def find_platform():
+    tracks_file = platform_file(TRACKS)
+    config = platform_file(PLATFORM_CONFIG)
+    return Platform(tracks_file, parse_tracks(tracks_file.read_text(), tracks_file),
+                    parse_routing_layers(config.read_text(), config))
 
 
 # Running OpenROAD
@@ -246,7 +338,7 @@ def read_macros(records, owners):
     return macros
 
 
-def parse_kit(section):
+def parse_kit(section, kit_cells=()):
     only_records(section)
     units = site = None
     layers = {}
@@ -262,7 +354,7 @@ def parse_kit(section):
             macro_records.append(record)
         else:
             raise unparsed(record)
-    buffer = next((macro for macro in read_macros(macro_records, ["kit"]) if macro.name == BUFFER), None)
+    masters = {macro.name: macro for macro in read_macros(macro_records, ["kit"])}
 
     if not units:
         raise CheckError("the kit section of the OpenROAD log gives no database units")
@@ -273,9 +365,10 @@ def parse_kit(section):
             raise CheckError(f"the kit's tech LEF defines no layer {name}")
         if layers[name][0] != direction:
             raise CheckError(f"the kit's tech LEF makes {name} {layers[name][0]}, where the tracks assume {direction}")
-    if not buffer:
-        raise CheckError(f"the kit's cell LEF defines no macro {BUFFER}")
-    return Kit(units, site, layers, buffer)
+    for name in [BUFFER, *kit_cells]:
+        if name not in masters:
+            raise CheckError(f"the kit's cell LEF defines no macro {name}")
+    return Kit(units, site, layers, masters[BUFFER], {name: masters[name] for name in kit_cells})
 
 
 def judge_read(section, index):
@@ -289,7 +382,7 @@ def judge_read(section, index):
     return problems
 
 
-def parse_read(text, count):
+def parse_read(text, count, kit_cells=()):
     sections, outside = split_sections(text)
     errors = [line for line in outside if ERROR.search(line)]
     if errors:
@@ -298,7 +391,7 @@ def parse_read(text, count):
     if names != ["kit"] + ["read"] * count + ["macros"]:
         raise CheckError(f"the read log has sections {' '.join(names) or 'none'}, "
                          f"expected kit, {count} read and macros")
-    kit = parse_kit(sections[0])
+    kit = parse_kit(sections[0], kit_cells)
     problems = {index: judge_read(section, index) for index, section in enumerate(sections[1:-1])}
     only_records(sections[-1])
     macros = {index: [] for index in range(count)}
@@ -307,47 +400,79 @@ def parse_read(text, count):
     return ReadResult(kit, problems, macros)
 
 
+def parse_places(section):
+    only_records(section)
+    places = {}
+    for record in section.records:
+        if record[0] != "place" or len(record) != 5 or record[2] not in ORIENTATION_ORDER or record[1] in places:
+            raise unparsed(record)
+        places[record[1]] = (record[2], number(record[3], record), number(record[4], record))
+    return places
+
+
+def pattern_clusters(output):
+    """The instances of each DRT-0085 error, one name a line below it, as pin_access prints them
+    when it finds no access pattern that neighbouring instances can use together."""
+    clusters = []
+    current = None
+    for line in output:
+        word = line.strip()
+        if NO_PATTERN.search(word):
+            current = []
+            clusters.append(current)
+        elif current is not None and IDENTIFIER.fullmatch(word):
+            current.append(word)
+        else:
+            current = None
+    if any(not cluster for cluster in clusters):
+        raise CheckError("pin_access names no instance after a DRT-0085 error")
+    return clusters
+
+
 def parse_access(text):
     sections, outside = split_sections(text)
     errors = [line for line in outside if ERROR.search(line)]
     if errors:
         raise CheckError("OpenROAD reported an error outside pin_access\n" + quote(errors))
     names = [section.name for section in sections]
-    if names not in (["access"], ["access", "points"]):
-        raise CheckError(f"the access log has sections {' '.join(names) or 'none'}, expected access and points")
-    access = sections[0]
+    if names not in (["places", "access"], ["places", "access", "points"]):
+        raise CheckError(f"the access log has sections {' '.join(names) or 'none'}, "
+                         f"expected places, access and points")
+    places = parse_places(sections[0])
+    access = sections[1]
     if access.begin or access.end not in (["0"], ["1"]):
         raise CheckError(f"unparsed access markers in the OpenROAD log: {access.begin} {access.end}")
     errors = [line.strip() for line in access.output if ERROR.search(line)]
 
     if access.end == ["1"]:
-        found = NO_ACCESS.search(errors[0]) if len(errors) == 1 else None
-        if names != ["access"] or not found:
+        if names != ["places", "access"] or not errors:
             raise CheckError("pin_access failed\n" + quote(errors or ["(without a message)"]))
-        return AccessResult(found.groups(), {})
+        found = [NO_ACCESS.search(line) for line in errors]
+        if all(found):
+            return AccessResult([match.groups() for match in found], {}, places)
+        if all(NO_PATTERN.search(line) for line in errors):
+            return AccessResult([], {}, places, pattern_clusters(access.output))
+        raise CheckError("pin_access failed\n" + quote(errors))
 
     if errors:
         raise CheckError("pin_access reported errors\n" + quote(errors))
-    if names != ["access", "points"]:
+    if len(names) != 3:
         raise CheckError("pin_access passed but the log lists no access points")
-    only_records(sections[1])
+    only_records(sections[2])
     points = {}
-    for record in sections[1].records:
+    for record in sections[2].records:
         if record[0] != "points" or len(record) != 4:
             raise unparsed(record)
         points[(record[1], record[2])] = number(record[3], record)
-    return AccessResult(None, points)
+    return AccessResult(None, points, places)
 
 
 # Netlist and layout
 
-def instance(cell):
-    return f"u_{cell.name}"
-
-
-def buffers(cell):
-    drivers = [(f"d_{cell.name}_{pin.name}", pin) for pin in cell.signal_pins() if pin.io == "INPUT"]
-    loads = [(f"l_{cell.name}_{pin.name}", pin) for pin in cell.signal_pins() if pin.io == "OUTPUT"]
+def buffers(place):
+    pins = place.cell.signal_pins()
+    drivers = [(f"d_{place.instance}_{pin.name}", pin) for pin in pins if pin.io == "INPUT"]
+    loads = [(f"l_{place.instance}_{pin.name}", pin) for pin in pins if pin.io == "OUTPUT"]
     return drivers + loads
 
 
@@ -374,25 +499,43 @@ def check_cells(cells, kit):
     return inputs[0], outputs[0]
 
 
-def write_netlist(cells, kit, disconnected):
-    buffer_input, buffer_output = check_cells(cells, kit)
-    inputs, outputs, wires, lines = [], [], [], []
+def offset_count(kit, platform):
+    """How many offsets against the Metal2 tracks a cell meets across a row of whole sites."""
+    _, pitch = platform.metal2_grid(kit.units)
+    return pitch // math.gcd(pitch, kit.site[0])
+
+
+def plan_places(cells, kit, platform):
+    # Four bands a step: the middle rows of neighbouring bands alternate between the two kinds of
+    # row, and the second pair mirrors the cell. Each step moves the cell one site to the right,
+    # which is one more offset against the Metal2 tracks.
+    places = []
     for cell in cells:
+        for step in range(offset_count(kit, platform)):
+            for turn in range(4):
+                places.append(Place(f"u_{cell.name}_{len(places)}", cell, step, turn >= 2))
+    return places
+
+
+def write_netlist(places, kit, disconnected):
+    buffer_input, buffer_output = check_cells({id(place.cell): place.cell for place in places}.values(), kit)
+    inputs, outputs, wires, lines = [], [], [], []
+    for place in places:
         connections = []
-        for name, pin in buffers(cell):
-            net = f"n_{cell.name}_{pin.name}"
+        for name, pin in buffers(place):
+            net = f"n_{place.instance}_{pin.name}"
             wires.append(net)
-            if (cell.name, pin.name) not in disconnected:
+            if (place.instance, pin.name) not in disconnected:
                 connections.append(f".{pin.name}({net})")
             if pin.io == "INPUT":
-                port = f"p_{cell.name}_{pin.name}"
+                port = f"p_{place.instance}_{pin.name}"
                 inputs.append(port)
                 lines.append(f"  {BUFFER} {name} (.{buffer_input}({port}), .{buffer_output}({net}));")
             else:
-                port = f"q_{cell.name}_{pin.name}"
+                port = f"q_{place.instance}_{pin.name}"
                 outputs.append(port)
                 lines.append(f"  {BUFFER} {name} (.{buffer_input}({net}), .{buffer_output}({port}));")
-        lines.append(f"  {cell.name} {instance(cell)} ({', '.join(connections)});")
+        lines.append(f"  {place.cell.name} {place.instance} ({', '.join(connections)});")
     head = [f"module {TOP} ({', '.join(inputs + outputs)});"]
     head += [f"  input {port};" for port in inputs]
     head += [f"  output {port};" for port in outputs]
@@ -400,52 +543,57 @@ def write_netlist(cells, kit, disconnected):
     return "\n".join(head + lines + ["endmodule", ""])
 
 
-def plan_band(cell, buffer_width, site_width):
-    # The domino cell sits in the middle row between two kit buffers that abut it, and the other
-    # buffers abut one another in the rows below and above, centred on the domino cell.
-    names = [name for name, _ in buffers(cell)]
-    places = [(names[0], 1, -buffer_width, buffer_width), (instance(cell), 1, 0, cell.width)]
+def plan_band(place, buffer_width, site_width):
+    # The cell sits in the middle row between two kit buffers that abut it, and the other buffers
+    # abut one another in the rows below and above, centred on the cell.
+    cell = place.cell
+    names = [name for name, _ in buffers(place)]
+    places = [(names[0], 1, -buffer_width, buffer_width, False), (place.instance, 1, 0, cell.width, place.mirrored)]
     if len(names) > 1:
-        places.append((names[-1], 1, cell.width, buffer_width))
+        places.append((names[-1], 1, cell.width, buffer_width, False))
     rest = names[1:-1]
     half = (len(rest) + 1) // 2
     for row, group in ((0, rest[:half]), (2, rest[half:])):
         start = (cell.width - len(group) * buffer_width) // 2 // site_width * site_width
-        places += [(name, row, start + k * buffer_width, buffer_width) for k, name in enumerate(group)]
-    left = min(x for _, _, x, _ in places)
-    right = max(x + width for _, _, x, width in places)
-    return [(name, row, x - left) for name, row, x, _ in places], right - left
+        places += [(name, row, start + k * buffer_width, buffer_width, False) for k, name in enumerate(group)]
+    left = min(x for _, _, x, _, _ in places)
+    right = max(x + width for _, _, x, width, _ in places)
+    return [(name, row, x - left, mirrored) for name, row, x, _, mirrored in places], right - left
 
 
-def plan_layout(cells, kit):
-    check_cells(cells, kit)
+def plan_layout(places, kit, platform):
+    check_cells({id(place.cell): place.cell for place in places}.values(), kit)
     site_width, row_height = kit.site
-    pitch = kit.layers["Metal1"][1]
     margin_x = 4 * site_width
     margin_y = row_height
 
-    # Three rows for each domino cell
-    places = []
+    # Three rows for each place
+    shapes = []
     core_width = 0
-    for band, cell in enumerate(cells):
-        band_places, width = plan_band(cell, kit.buffer.width, site_width)
-        places += [(name, 3 * band + row, margin_x + x) for name, row, x in band_places]
-        core_width = max(core_width, width)
-    rows = 3 * len(cells)
+    for band, place in enumerate(places):
+        band_places, width = plan_band(place, kit.buffer.width, site_width)
+        shift = place.step * site_width
+        shapes += [(name, 3 * band + row, margin_x + shift + x, mirrored) for name, row, x, mirrored in band_places]
+        core_width = max(core_width, shift + width)
+    rows = 3 * len(places)
     core = (margin_x, margin_y, margin_x + core_width, margin_y + rows * row_height)
 
     # Ports on the Metal3 tracks of the left and right die edges, two tracks apart
-    inputs = [f"p_{cell.name}_{pin.name}" for cell in cells for pin in cell.signal_pins() if pin.io == "INPUT"]
-    outputs = [f"q_{cell.name}_{pin.name}" for cell in cells for pin in cell.signal_pins() if pin.io == "OUTPUT"]
+    _, _, offset, pitch = platform.tracks["Metal3"]
+    pitch = round(pitch * kit.units)
+    offset = round(offset * kit.units)
+    inputs = [f"p_{place.instance}_{pin.name}" for place in places for pin in place.cell.signal_pins() if pin.io == "INPUT"]
+    outputs = [f"q_{place.instance}_{pin.name}" for place in places for pin in place.cell.signal_pins()
+               if pin.io == "OUTPUT"]
     die_width = core[2] + margin_x
-    die_height = max(core[3] + margin_y, (2 * max(len(inputs), len(outputs)) + 2) * pitch)
-    ports = [(port, 0, (2 * k + 2) * pitch) for k, port in enumerate(inputs)]
-    ports += [(port, die_width, (2 * k + 2) * pitch) for k, port in enumerate(outputs)]
-    return places, ports, (0, 0, die_width, die_height), core, rows
+    die_height = max(core[3] + margin_y, offset + (2 * max(len(inputs), len(outputs)) + 2) * pitch)
+    ports = [(port, 0, offset + (2 * k + 2) * pitch) for k, port in enumerate(inputs)]
+    ports += [(port, die_width, offset + (2 * k + 2) * pitch) for k, port in enumerate(outputs)]
+    return shapes, ports, (0, 0, die_width, die_height), core, rows
 
 
-def access_script(cells, kit, kit_paths, lef_paths, netlist):
-    places, ports, die, core, rows = plan_layout(cells, kit)
+def access_script(places, kit, platform, kit_paths, lef_paths, netlist):
+    shapes, ports, die, core, rows = plan_layout(places, kit, platform)
 
     def um(dbu):
         return microns(dbu, kit.units)
@@ -461,51 +609,119 @@ def access_script(cells, kit, kit_paths, lef_paths, netlist):
         "DIE_AREA": tcl_list(um(value) for value in die),
         "CORE_AREA": tcl_list(um(value) for value in core),
         "ROWS": str(rows),
-        "X_PITCH": um(kit.layers["Metal2"][1]),
-        "Y_PITCH": um(kit.layers["Metal1"][1]),
-        "PLACES": tcl_list(word for name, row, x in places for word in (name, row, um(x))),
+        "TRACKS": tcl_word(str(platform.tracks_file)),
+        "ROUTING_LAYERS": tcl_word(platform.routing_layers),
+        "PLACES": tcl_list(word for name, row, x, mirrored in shapes for word in (name, row, um(x), int(mirrored))),
         "PORTS": tcl_list(word for name, x, y in ports for word in (name, um(x), um(y))),
         "PIN_SIZE": tcl_list([um(2 * width), um(width)]),
-        "CELL_INSTANCES": tcl_list(instance(cell) for cell in cells),
+        "CELL_INSTANCES": tcl_list(place.instance for place in places),
     })
 
 
 # Pin access
 
-def find_missing_access(cells, run):
-    """Run pin access until no pin lacks an access point, and return the pins that lack one, by cell.
+def find_missing_access(places, run):
+    """Run pin access until no pin lacks an access point, and return the pins that lack one, by instance,
+    the instances left without an access pattern, and the orientation and lower left corner of each
+    instance.
 
-    pin_access stops at the first pin without an access point (DRT-0073) and does not analyse
-    pins that are left unconnected. So we leave each such pin unconnected and run again.
+    pin_access names every instance where the first pin that it cannot reach has no access point
+    (DRT-0073) and stops, and it does not analyse pins that are left unconnected. So we leave those
+    pins unconnected and run again. Once every pin has access points, pin_access may still find no
+    pattern of them that an instance and its neighbours can use together (DRT-0085), which ends the
+    runs, since no pin is left to take out.
     """
-    by_instance = {instance(cell): cell for cell in cells}
+    by_instance = {place.instance: place for place in places}
     disconnected = set()
-    limit = sum(len(cell.signal_pins()) for cell in cells) + 1
+    limit = sum(len(place.cell.signal_pins()) for place in places) + 1
     for _ in range(limit):
         result = parse_access(run(disconnected))
-        if result.missing is None:
-            check_points(cells, disconnected, result.points)
-            return {cell.name: [pin.name for pin in cell.signal_pins() if (cell.name, pin.name) in disconnected]
-                    for cell in cells}
-        name, pin, master = result.missing
-        cell = by_instance.get(name)
-        if not cell or cell.name != master or pin not in [p.name for p in cell.signal_pins()]:
-            raise CheckError(f"no access point for {name}/{pin} ({master}), which is not a pin under test")
-        if (master, pin) in disconnected:
-            raise CheckError(f"pin_access reports {name}/{pin} again although it is left unconnected")
-        disconnected.add((master, pin))
+        if set(result.places) != set(by_instance):
+            odd = sorted(set(result.places) ^ set(by_instance))
+            raise CheckError(f"the places section does not list the instances under test, for example {odd[0]}")
+        if not result.missing:
+            if not result.patterns:
+                check_points(places, disconnected, result.points)
+            unpatterned = sorted({name for cluster in result.patterns for name in cluster if name in by_instance})
+            if result.patterns and not unpatterned:
+                raise CheckError(f"pin_access finds no access pattern for {' '.join(result.patterns[0])}, "
+                                 f"which holds no instance under test")
+            missing = {place.instance: [pin.name for pin in place.cell.signal_pins()
+                                        if (place.instance, pin.name) in disconnected] for place in places}
+            return missing, unpatterned, result.places
+        for name, pin, master in result.missing:
+            place = by_instance.get(name)
+            if not place or place.cell.name != master or pin not in [p.name for p in place.cell.signal_pins()]:
+                raise CheckError(f"no access point for {name}/{pin} ({master}), which is not a pin under test")
+            if (name, pin) in disconnected:
+                raise CheckError(f"pin_access reports {name}/{pin} again although it is left unconnected")
+            disconnected.add((name, pin))
     raise CheckError(f"pin access still fails after {limit} runs")
 
 
-def check_points(cells, disconnected, points):
-    expected = {(instance(cell), pin.name) for cell in cells for pin in cell.signal_pins()}
+def check_points(places, disconnected, points):
+    expected = {(place.instance, pin.name) for place in places for pin in place.cell.signal_pins()}
     if set(points) != expected:
         odd = sorted(set(points) ^ expected)
         raise CheckError(f"the access points section does not list the pins under test, for example {odd[0]}")
+    for instance, pin in sorted(expected - disconnected):
+        if points[(instance, pin)] < 1:
+            raise CheckError(f"pin_access passed but {instance}/{pin} has no preferred access point")
+
+
+def offsets_by_cell(places, placed, kit, platform):
+    """Each instance's offset against the Metal2 tracks and its orientation. Every cell must meet every
+    offset in every orientation, or the layout does not test what it claims to."""
+    origin, pitch = platform.metal2_grid(kit.units)
+    count = offset_count(kit, platform)
+    wanted = {(step * pitch // count, orientation) for step in range(count) for orientation in ORIENTATION_ORDER}
+    where = {}
+    for cell in {place.cell.name for place in places}:
+        seen = {}
+        for place in places:
+            if place.cell.name == cell:
+                orientation, x, _ = placed[place.instance]
+                seen[place.instance] = ((x - origin) % pitch, orientation)
+        if set(seen.values()) != wanted:
+            lost = sorted(wanted - set(seen.values()))
+            described = ", ".join(f"{microns(offset, kit.units)} um in {orientation}" for offset, orientation in lost)
+            raise CheckError(f"the layout places {cell} at no offset {described}")
+        where.update(seen)
+    return where
+
+
+def describe(missing, kit):
+    """Offsets in microns, each with the orientations that miss there, in a fixed order."""
+    by_offset = {}
+    for offset, orientation in missing:
+        by_offset.setdefault(offset, []).append(orientation)
+    return ", ".join(f"{Decimal(offset) / Decimal(kit.units):.2f} in "
+                     f"{' '.join(sorted(orientations, key=ORIENTATION_ORDER.index))}"
+                     for offset, orientations in sorted(by_offset.items()))
+
+
+def report_cells(cells, places, missing, unpatterned, where, kit, platform):
+    count = offset_count(kit, platform)
+    passed = True
     for cell in cells:
-        for pin in cell.signal_pins():
-            if (cell.name, pin.name) not in disconnected and points[(instance(cell), pin.name)] < 1:
-                raise CheckError(f"pin_access passed but {instance(cell)}/{pin.name} has no preferred access point")
+        pins = [pin.name for pin in cell.signal_pins()]
+        own = [place for place in places if place.cell.name == cell.name]
+        lost = {pin: [where[place.instance] for place in own if pin in missing[place.instance]] for pin in pins}
+        without = [pin for pin in pins if lost[pin]]
+        stuck = [where[place.instance] for place in own if place.instance in unpatterned]
+        if not without and not stuck:
+            say(f"cell {cell.name}: pins {' '.join(pins)}, access pass at {count} offsets "
+                f"in {len(ORIENTATION_ORDER)} orientations")
+            continue
+        passed = False
+        faults = [f"no access point for {' '.join(without)}"] if without else []
+        faults += [f"no access pattern at {len(stuck)} places"] if stuck else []
+        say(f"cell {cell.name}: pins {' '.join(pins)}, {', '.join(faults)}")
+        for pin in without:
+            say(f"cell {cell.name} pin {pin}: no access point at offset {describe(lost[pin], kit)}")
+        if stuck:
+            say(f"cell {cell.name}: no access pattern with its neighbours at offset {describe(stuck, kit)}")
+    return passed
 
 
 # The check
@@ -516,7 +732,7 @@ def clear(work):
             path.unlink()
 
 
-def read_lefs(openroad, kit_paths, lefs, work):
+def read_lefs(openroad, kit_paths, lefs, kit_cells, work):
     """Read every LEF, report one line each, and return the kit and the macros of the clean LEFs by position."""
     problems = {}
     readable = []
@@ -533,33 +749,31 @@ def read_lefs(openroad, kit_paths, lefs, work):
             seen.add(path.resolve())
             readable.append(position)
 
-    kit = None
+    values = {
+        "TECH_LEF": tcl_word(str(kit_paths[0])),
+        "CELL_LEF": tcl_word(str(kit_paths[1])),
+        "SITE": SITE,
+        "BUFFER": BUFFER,
+        "KIT_CELLS": tcl_list(kit_cells),
+        "LEFS": tcl_list(Path(lefs[position]).resolve() for position in readable),
+    }
+    result = parse_read(run_openroad(openroad, fill(READ_TEMPLATE, values), work, "read"), len(readable), kit_cells)
     macros = {}
-    if readable:
-        values = {
-            "TECH_LEF": tcl_word(str(kit_paths[0])),
-            "CELL_LEF": tcl_word(str(kit_paths[1])),
-            "SITE": SITE,
-            "BUFFER": BUFFER,
-            "LEFS": tcl_list(Path(lefs[position]).resolve() for position in readable),
-        }
-        result = parse_read(run_openroad(openroad, fill(READ_TEMPLATE, values), work, "read"), len(readable))
-        kit = result.kit
-        owner = {}
-        for index, position in enumerate(readable):
-            names = [macro.name for macro in result.macros[index]]
-            cell = Path(lefs[position]).stem
-            if result.problems[index]:
-                problems[position] = ["OpenROAD reported"] + result.problems[index]
-            elif cell not in names:
-                defines = f"it defines {' '.join(names)}" if names else "it defines no macro"
-                problems[position] = [f"does not define macro {cell} ({defines})"]
-            elif any(name in owner for name in names):
-                twice = next(name for name in names if name in owner)
-                problems[position] = [f"defines macro {twice}, which {owner[twice]} defines too"]
-            else:
-                macros[position] = result.macros[index]
-                owner.update((name, lefs[position]) for name in names)
+    owner = {name: "the kit's cell LEF" for name in kit_cells}
+    for index, position in enumerate(readable):
+        names = [macro.name for macro in result.macros[index]]
+        cell = Path(lefs[position]).stem
+        if result.problems[index]:
+            problems[position] = ["OpenROAD reported"] + result.problems[index]
+        elif cell not in names:
+            defines = f"it defines {' '.join(names)}" if names else "it defines no macro"
+            problems[position] = [f"does not define macro {cell} ({defines})"]
+        elif any(name in owner for name in names):
+            twice = next(name for name in names if name in owner)
+            problems[position] = [f"defines macro {twice}, which {owner[twice]} defines too"]
+        else:
+            macros[position] = result.macros[index]
+            owner.update((name, lefs[position]) for name in names)
 
     for position, given in enumerate(lefs):
         if position in problems:
@@ -569,50 +783,55 @@ def read_lefs(openroad, kit_paths, lefs, work):
                 say(quote(rest, work / "read.log"))
         else:
             say(f"lef {given}: read, macro {' '.join(macro.name for macro in macros[position])}")
-    return kit, macros, not problems
+    for name in kit_cells:
+        say(f"kit {name}: read")
+    return result.kit, macros, not problems
 
 
-def check(lefs, work):
+def check(lefs, work, kit_cells=()):
     openroad = find_openroad()
     kit_paths = kit_lefs()
+    platform = find_platform()
+    if not lefs and not kit_cells:
+        raise CheckError("no LEF and no kit cell to check")
+    if len(set(kit_cells)) != len(kit_cells):
+        raise CheckError("a kit cell is named twice")
     work.mkdir(parents=True, exist_ok=True)
     clear(work)
 
-    kit, macros, passed = read_lefs(openroad, kit_paths, lefs, work)
-    cells = [macro for position in macros for macro in macros[position]]
+    kit, macros, passed = read_lefs(openroad, kit_paths, lefs, kit_cells, work)
+    cells = [macro for position in macros for macro in macros[position]] + [kit.cells[name] for name in kit_cells]
     if not cells:
         return False
     lef_paths = [Path(lefs[position]).resolve() for position in macros]
+    places = plan_places(cells, kit, platform)
 
     runs = []
 
     def run(disconnected):
         runs.append(len(runs) + 1)
         netlist = f"netlist_{runs[-1]}.v"
-        (work / netlist).write_text(write_netlist(cells, kit, disconnected))
-        script = access_script(cells, kit, kit_paths, lef_paths, netlist)
+        (work / netlist).write_text(write_netlist(places, kit, disconnected))
+        script = access_script(places, kit, platform, kit_paths, lef_paths, netlist)
         return run_openroad(openroad, script, work, f"access_{runs[-1]}")
 
-    missing = find_missing_access(cells, run)
-    for cell in cells:
-        pins = " ".join(pin.name for pin in cell.signal_pins())
-        if missing[cell.name]:
-            say(f"cell {cell.name}: pins {pins}, no access point for {' '.join(missing[cell.name])}")
-            passed = False
-        else:
-            say(f"cell {cell.name}: pins {pins}, access pass")
-    return passed
+    missing, unpatterned, placed = find_missing_access(places, run)
+    where = offsets_by_cell(places, placed, kit, platform)
+    return report_cells(cells, places, missing, unpatterned, where, kit, platform) and passed
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Check that our LEFs read in OpenROAD and that every pin of every domino cell has an access point.")
+        description="Check that our LEFs read in OpenROAD and that every pin of every cell under test has an "
+                    "access point at every offset against the block's Metal2 tracks.")
     parser.add_argument("--work", default="build/pin_access", help="folder for scripts, netlists and logs "
                         "(default %(default)s)")
-    parser.add_argument("lefs", nargs="+", metavar="LEF", help="LEF files, each named after the macro it defines")
+    parser.add_argument("--kit-cell", action="append", default=[], metavar="CELL",
+                        help="a cell of the kit's cell LEF to check beside ours, as a control")
+    parser.add_argument("lefs", nargs="*", metavar="LEF", help="LEF files, each named after the macro it defines")
     args = parser.parse_args(argv)
     try:
-        passed = check(args.lefs, Path(args.work))
+        passed = check(args.lefs, Path(args.work), args.kit_cell)
     except CheckError as error:
         say(f"error: {error}")
         passed = False

@@ -32,9 +32,11 @@ foreach name {Metal1 Metal2 Metal3} {
     set layer [$tech findLayer $name]
     mark layer $name [$layer getDirection] [$layer getPitch] [$layer getWidth]
 }
-set buffer [$db findMaster @BUFFER@]
-if {$buffer ne "NULL"} {
-    list_macro kit $buffer
+foreach name [lsort -unique [concat [list @BUFFER@] @KIT_CELLS@]] {
+    set master [$db findMaster $name]
+    if {$master ne "NULL"} {
+        list_macro kit $master
+    }
 }
 mark end kit
 
