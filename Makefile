@@ -53,9 +53,10 @@ char: build
 signoff:
 	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 
+# The Python tests run side by side, one worker for each core that the process may use.
 test: tools venv
 	$(CARGO) test --release
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --durations=5 tests
 	@echo "Open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' signoff/pending
 
@@ -75,6 +76,14 @@ lib: char
 .PHONY: access
 access: venv
 	$(PYTHON) blocks/pin_access/pin_access.py lef/*.lef
+
+# Builds tests/cases/or16_cmf_case, the sixteen-input stand-in, with the committed count, then runs DRC
+# and LVS on it. It stays out of CI, since z3 gives up at 30 sites after about 12 minutes
+# (plan:generator:or16_case on signoff/pending).
+.PHONY: study-or16
+study-or16: build
+	$(DOMINO) build or16_cmf_case --cells tests/cases --build build/study-or16
+	$(SIGNOFF) run tests/cases/or16_signoff/or16_signoff.toml --only drc,lvs -D build=build/study-or16
 
 # Generates, extracts and measures every variant under doc/studies/or4_sizing/cells, beside the
 # extracted sg13g2_or4_1, and rewrites the study's results.md. It takes a few minutes on three cores.

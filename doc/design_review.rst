@@ -2,7 +2,7 @@ Design review
 =============
 
 This is our own table for the design review of the plan. It has one row for each finding of the plan's
-design review that the work so far touches, R1 to R14, R17, R20 and R21, and one row for each case of the
+design review that the work so far touches, R1 to R14, R17, R20, R21 and R23 to R25, and one row for each case of the
 second review, S1 to S4. Each row says what covers
 the finding today and which later part of the plan covers the rest. The plan's review counts every R finding
 as serious. An S case is serious where its schematic run showed that it holds and minor where it did not hold
@@ -42,8 +42,8 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
 
        Two tests are listed misses, because the track model cannot route sixteen evaluation fingers of
        0.50 um: test_sixteen_into_sixteen_placed finds sixteen slots unsatisfiable, and
-       test_or16_builds_and_passes_drc_and_lvs in tests/test_generator.py does not build or16_cmf_case
-       within the committed count. The count, DEFAULT_RLIMIT in solve/z3_bridge.py, is therefore
+       test_or16_places_at_thirty_one_sites in tests/test_generator.py finds or16_cmf_case undecided at 31
+       sites within the committed count. The count, DEFAULT_RLIMIT in solve/z3_bridge.py, is therefore
        calibrated on domino_or4_fdl_1. Not built yet: routing for the OR16, the counts calibrated on the
        real domino_or16_cmf_1, and its case for both solvers, which wait for that cell and the CP-SAT
        bridge.
@@ -194,6 +194,37 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
        tests/test_solve.py, test_or4_floor_is_seven_slots_and_nine_sites, checks the program's floor of the
        OR4 against the hand count of the cargo test pad_bound_counts_the_or4_by_hand. Not built yet: the
        OR8, the AO22 and the goal on the tree's area.
+   * - R23
+     - Several tests rebuilt the OR4 at about 290 s each and a strict xfail ran for 13 minutes, so the test
+       stage took 29 of CI's 35 minutes on eight cores.
+     - serious
+     - Stage tests use the small cases, the OR4's views are built once, and a listed miss has a cost cap.
+     - The tests of the stages in tests/test_generator.py build tests/cases/pad_bound_case, the planted
+       Metal2 fault of tests/test_pin_access.py redraws the solution that ``make cells`` left, and only
+       test_cell_builds_without_its_keeper still solves the OR4. ``make test`` runs the Python tests side
+       by side with pytest-xdist, one worker a core, and prints the five longest. CI's stage times at eight
+       cores and pinned to two are in the closing note of this work.
+   * - R24
+     - The pin-access test made Metal2 tracks at the LEF pitch, while a block's router has them 0.42 um apart,
+       so a row meets them at seven offsets and the test tried one.
+     - serious
+     - The test sources the platform's track file and places each cell at all seven offsets.
+     - blocks/pin_access sources make_tracks.tcl from the ORFS platform and places each cell at the seven
+       offsets in both kinds of row, each also mirrored. In tests/test_pin_access.py,
+       test_committed_lefs_pass runs the committed LEFs, test_kit_or4_passes_at_every_offset runs the kit's
+       sg13g2_or4_1 as the control, test_pin_under_metal2_fails_at_every_offset names the covered pin at
+       every offset, and test_missing_track_file_fails_naming_it covers a missing track file.
+   * - R25
+     - The sixteen-input xfail climbed from the floor for 13 minutes, and a smaller count would have made z3
+       give up at a narrower width than the pending row says, which the xfail could not tell apart.
+     - serious
+     - One check at 30 sites with the committed count asserts the bridge's message for it, and the full
+       build moves to a target outside CI.
+     - A check made alone at 30 sites refuted that width within the count, so the width where the build
+       gives up depends on the checks made before it. A run that starts at 31 sites leaves 31 undecided, and
+       tests/test_generator.py, test_or16_places_at_thirty_one_sites, makes that one check and fails for
+       that reason only. test_or16_miss_names_its_width shows that a run stopped at the floor by a tiny
+       count does not match it. ``make study-or16`` builds the case and runs DRC and LVS on it.
    * - S1
      - After an evaluate that drains the inner nodes of an AND4 or AO22 stack while its top device is off,
        the next evaluate turns on all but the bottom device and DYN shares its charge with the drained nodes.

@@ -48,42 +48,54 @@ def generator():
 
 @pytest.fixture(scope="module")
 def elsewhere(generator, tmp_path_factory):
-    """The OR4 parsed, modelled and drawn by runs whose working folder is outside the project, with
-    the solution that `make cells` left rather than a solve of its own."""
-    solution = built(OR4, "solution.json")
+    """The pad bound case built whole by a run whose working folder is outside the project."""
     folder = tmp_path_factory.mktemp("elsewhere")
     build = tmp_path_factory.mktemp("build")
-    for stage in ("parse", "model"):
-        result = domino(stage, OR4, "--build", build, cwd=folder)
-        assert result.returncode == 0, result.stderr
-    shutil.copy(solution, build / OR4 / "solution.json")
-    result = domino("draw", OR4, "--build", build, cwd=folder)
+    result = domino("build", PAD, "--cells", CASES, "--build", build, cwd=folder)
     assert result.returncode == 0, result.stderr
     return folder, build
 
 
-def test_build_from_another_folder(elsewhere):
+def test_build_from_another_folder(elsewhere, tmp_path):
     folder, build = elsewhere
     assert list(folder.iterdir()) == []
-    assert all(path.is_file() for path in views(build, OR4))
-    # The copied solution answers this very model, and draw gives the committed LEF.
-    assert (build / OR4 / "model.smt2").read_text() == built(OR4, "model.smt2").read_text()
-    assert (build / "lef" / f"{OR4}.lef").read_text() == (REPO / "lef" / f"{OR4}.lef").read_text()
+    assert all(path.is_file() for path in views(build, PAD))
+
+    # The same build from the project root writes the same bytes.
+    home = tmp_path / "build"
+    result = domino("build", PAD, "--cells", CASES, "--build", home, cwd=REPO)
+    assert result.returncode == 0, result.stderr
+    for there, here in zip(views(build, PAD), views(home, PAD)):
+        assert there.read_bytes() == here.read_bytes(), f"{there.name} differs"
+
+
+def copy_case(tmp_path, cell, name=None):
+    """A copy of a case under tests/cases, renamed to name if given, in a cells folder of the test's own."""
+    name = name or cell
+    folder = tmp_path / "cells" / name
+    shutil.copytree(CASES / cell, folder)
+    cdl = folder / f"{cell}.cdl"
+    text = cdl.read_text().replace(f".SUBCKT {cell} ", f".SUBCKT {name} ")
+    cdl.unlink()
+    (folder / f"{name}.cdl").write_text(text)
+    return tmp_path / "cells", folder / f"{name}.cdl"
 
 
 def test_failed_build_leaves_no_stale_views(elsewhere, tmp_path):
     _, good = elsewhere
     build = tmp_path / "build"
     shutil.copytree(good, build)
-    cells = tmp_path / "cells"
-    shutil.copytree(REPO / "cells" / OR4, cells / OR4)
-    cdl = cells / OR4 / f"{OR4}.cdl"
-    cdl.write_text(cdl.read_text().replace("MNB DYN B N_FOOT VSS", "MNB DYN B N_FOOT"))
+    cells, cdl = copy_case(tmp_path, PAD)
+    lines = cdl.read_text().splitlines()
+    number = next(n for n, line in enumerate(lines, 1) if line.startswith("MNA "))
+    lines[number - 1] = "MNA DYN A N_FOOT sg13_lv_nmos m=1 w=0.93u l=0.13u ng=1"
+    cdl.write_text("\n".join(lines) + "\n")
 
-    result = domino("build", OR4, "--cells", cells, "--build", build, cwd=tmp_path)
+    result = domino("build", PAD, "--cells", cells, "--build", build, cwd=tmp_path)
     assert result.returncode == 1
-    assert f"{cdl}:22: device MNB has 3 nodes before model sg13_lv_nmos, one too few" in result.stderr
-    assert [path for path in views(build, OR4) if path.exists()] == []
+    assert f"{cdl}:{number}: device MNA has 3 nodes before model sg13_lv_nmos, one too few" in result.stderr, \
+        result.stderr
+    assert [path for path in views(build, PAD) if path.exists()] == []
     assert sorted(build.rglob("*.partial")) == []
 
 
@@ -100,29 +112,29 @@ def test_unknown_cell_leaves_no_folder(tmp_path):
 def test_bad_problem_fails_the_stage_naming_the_file(elsewhere, tmp_path, stage, damage):
     build = tmp_path / "build"
     shutil.copytree(elsewhere[1], build)
-    problem = build / OR4 / "problem.json"
+    problem = build / PAD / "problem.json"
     if damage == "garbled":
         problem.write_text(problem.read_text()[:200])
     else:
         problem.unlink()
 
-    result = domino(stage, OR4, "--build", build, cwd=tmp_path)
+    result = domino(stage, PAD, "--cells", CASES, "--build", build, cwd=tmp_path)
     assert result.returncode == 1
-    assert f"{OR4}: {stage}: {problem}: " in result.stderr, result.stderr
-    own = {"model": [build / OR4 / "model.smt2"], "draw": views(build, OR4)[3:]}[stage]
+    assert f"{PAD}: {stage}: {problem}: " in result.stderr, result.stderr
+    own = {"model": [build / PAD / "model.smt2"], "draw": views(build, PAD)[3:]}[stage]
     assert [path for path in own if path.exists()] == []
 
 
 def test_garbled_solution_fails_draw_naming_the_file(elsewhere, tmp_path):
     build = tmp_path / "build"
     shutil.copytree(elsewhere[1], build)
-    solution = build / OR4 / "solution.json"
+    solution = build / PAD / "solution.json"
     solution.write_text(solution.read_text()[:200])
 
-    result = domino("draw", OR4, "--build", build, cwd=tmp_path)
+    result = domino("draw", PAD, "--cells", CASES, "--build", build, cwd=tmp_path)
     assert result.returncode == 1
-    assert f"{OR4}: draw: {solution}: " in result.stderr, result.stderr
-    assert [path for path in views(build, OR4)[3:] if path.exists()] == []
+    assert f"{PAD}: draw: {solution}: " in result.stderr, result.stderr
+    assert [path for path in views(build, PAD)[3:] if path.exists()] == []
 
 
 def snapshot(folder):
@@ -130,16 +142,17 @@ def snapshot(folder):
 
 
 def test_one_cell_build_touches_only_its_own_files(elsewhere, tmp_path):
-    # R20: a build folder that already holds the OR4's views gains the pad bound case's and
-    # keeps every other file as it was.
+    # R20: a build folder that already holds the pad bound case's views gains those of a renamed copy
+    # and keeps every other file as it was.
     build = tmp_path / "build"
     shutil.copytree(elsewhere[1], build)
+    cells, _ = copy_case(tmp_path, PAD, "pad_bound_twin")
     before = snapshot(build)
-    result = domino("build", PAD, "--cells", CASES, "--build", build, cwd=tmp_path)
+    result = domino("build", "pad_bound_twin", "--cells", cells, "--build", build, cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     after = snapshot(build)
     changed = {path for path in before.keys() | after.keys() if before.get(path) != after.get(path)}
-    assert changed == {path.relative_to(build) for path in views(build, PAD)}
+    assert changed == {path.relative_to(build) for path in views(build, "pad_bound_twin")}
 
 
 @pytest.mark.parametrize("cell", KEEPER_CELLS)
@@ -173,20 +186,41 @@ def test_floor_is_at_most_the_width(cell):
     assert floor <= sites, f"{cell}: floor {floor} sites over its width of {sites} sites"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "or16_cmf_case does not build within the committed count: at 650 million units z3 refutes 22 to 29 "
-    "sites and returns unknown at 30, after about 12 minutes (signoff/pending, plan:generator:or16_case)"))
-def test_or16_builds_and_passes_drc_and_lvs(generator, tmp_path):
-    # R2: the sixteen-input case drawn within the committed count and clean in the kit's DRC and
-    # in LVS, through signoff on tests/cases/or16_signoff.
-    build = tmp_path / "build"
-    result = domino("build", OR16, "--cells", CASES, "--build", build, cwd=tmp_path)
+# The listed miss of plan:generator:or16_case, one check at the first width that z3 leaves undecided
+# when it starts there. The build's climb gives up one site earlier, at 30, but a run that starts at 30
+# refutes it within the count, so the check alone is made at 31. The full build of the case, with DRC
+# and LVS, is `make study-or16`, which CI does not run.
+OR16_WIDTH = 31
+OR16_MISS = f"{OR16}: solve: sites <= {OR16_WIDTH}: solver returned unknown"
+
+
+def solve_or16(build, *options):
+    for stage in ("parse", "model"):
+        result = domino(stage, OR16, "--cells", CASES, "--build", build, cwd=build)
+        assert result.returncode == 0, result.stderr
+    return domino("solve", OR16, "--cells", CASES, "--build", build, *options, cwd=build)
+
+
+def expect_or16_placed(result):
+    if result.returncode != 0 and OR16_MISS not in result.stderr:
+        pytest.fail(f"{OR16} failed for a reason other than the listed one:\n{result.stderr}")
     assert result.returncode == 0, result.stderr
-    config = CASES / "or16_signoff" / "or16_signoff.toml"
-    result = subprocess.run(["signoff", "run", str(config.relative_to(REPO)), "--only", "drc,lvs", "-D", f"build={build}"],
-                            cwd=REPO, capture_output=True, text=True, timeout=900)
-    verdicts = [line.split()[:2] for line in result.stdout.splitlines() if line.split()[1:2] in (["drc"], ["lvs"])]
-    assert sorted(verdicts) == [["PASS", "drc"], ["PASS", "lvs"]], result.stdout + result.stderr
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    f"{OR16} is not placed at {OR16_WIDTH} sites within the committed count: z3 returns unknown there "
+    "(signoff/pending, plan:generator:or16_case)"))
+def test_or16_places_at_thirty_one_sites(generator, tmp_path):
+    expect_or16_placed(solve_or16(tmp_path, "--min-sites", OR16_WIDTH))
+
+
+def test_or16_miss_names_its_width(generator, tmp_path):
+    # With a count this small z3 gives up at the case's floor, so the listed miss must not match.
+    result = solve_or16(tmp_path, "--rlimit", 1000)
+    assert result.returncode != 0
+    assert f"{OR16}: solve: sites <= " in result.stderr and OR16_MISS not in result.stderr, result.stderr
+    with pytest.raises(pytest.fail.Exception, match="other than the listed one"):
+        expect_or16_placed(result)
 
 
 def test_generator_builds_without_warnings():

@@ -1,5 +1,5 @@
-# DRC and LVS of tests/cases/or16_cmf_case as the generator draws it, for tests/test_generator.py,
-# which builds the cell into a folder of its own and names it with -D build=FOLDER. Run it from the
+# DRC and LVS of tests/cases/or16_cmf_case as the generator draws it, for `make study-or16`, which
+# builds the cell into a folder of its own and names it with -D build=FOLDER. Run it from the
 # project root with --only drc,lvs: the case has no Liberty, benches or committed LEF.
 kind = "cells"
 kit = "ihp-sg13g2"

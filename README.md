@@ -51,15 +51,18 @@ also pass in a fresh shell with an empty HOME, only the system's bin folders and
 RUSTUP_HOME set, where python3 is Debian's 3.13.5 (the run of issue 14's repairs, 128 Python tests).
 
 Beyond these, signoff calls ngspice, KLayout, Magic and Netgen, and `make access` and the pin access tests
-call OpenROAD (`openroad` on PATH, or $OPENROAD). `make tools` does not check them.
+call OpenROAD (`openroad` on PATH, or $OPENROAD) and read the ihp-sg13g2 platform of OpenROAD-flow-scripts
+under $FLOW_HOME. `make tools` does not check them.
 
 Other targets are `make cells`, which rebuilds every cell, and `make lef`, which copies build/lef/ to lef/
 after a deliberate rebuild. The rebuilt check compares the committed LEF with the one just built. In the same
 way `make char` writes the Liberty of both corners to build/lib/, and `make lib` copies it to lib/ and writes
 each cell's Verilog model from the typical Liberty. `make access`
 reads every committed LEF into OpenROAD after the kit's tech and cell LEFs, places each domino cell among kit
-cells with every pin connected, and runs OpenROAD's pin access, as the tests also do. `make study-or4` runs
-the OR4 sizing study, which takes a few minutes and stays out of CI.
+cells with every pin connected, at every offset against the block's Metal2 tracks, and runs OpenROAD's pin
+access, as the tests also do. `make study-or4` runs the OR4 sizing study, which takes a few minutes and stays
+out of CI. `make study-or16` builds the sixteen-input stand-in tests/cases/or16_cmf_case and runs DRC and LVS
+on it, which CI leaves out because z3 gives up on it after about 12 minutes (plan:generator:or16_case).
 CI starts with an empty HOME, so .ci/run sets RUSTUP_HOME, CARGO_HOME and PATH before it runs `make` and
 `make test` with the time of each stage.
 
@@ -133,6 +136,14 @@ lengthens the Metal2 over an access via along the track to meet the Metal2 area 
 Via1 positions on the 5 nm grid that each pin's Metal1 encloses and whose Metal2 pad keeps its spacing to all
 of the cell's Metal2, and fails below two. build/CELL/report.json gives these counts, the Metal2 area of each
 net and the width beside the floor.
+
+The pin access test (blocks/pin_access) judges the pins with OpenROAD on the tracks of a block, not on the
+LEF pitches. It sources the platform's make_tracks.tcl, the file that ORFS's floorplan sources, which puts
+the Metal2 tracks 0.42 um apart while cells sit on the 0.48 um site grid. A cell therefore meets the router's
+Metal2 tracks at seven offsets across a row, and a pin that the router reaches at one of them may have no
+access point at another. The test places every cell at all seven offsets, in both kinds of row and mirrored
+in each, and fails for any pin that misses at any of them, naming the offset. The kit's sg13g2_or4_1 passes
+the same test as its control.
 
 ### Objectives and bounds
 
