@@ -53,10 +53,11 @@ char: build
 signoff:
 	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 
-# The Python tests run side by side, one worker for each core that the process may use.
+# The Python tests run side by side, one worker for each core that the process may use. loadgroup
+# hands out one test at a time, and a module marked with an xdist_group whole.
 test: tools venv
 	$(CARGO) test --release
-	$(PYTHON) -m pytest -q -n auto --durations=5 tests
+	$(PYTHON) -m pytest -q -n auto --dist loadgroup --durations=5 tests
 	@echo "Open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' signoff/pending
 

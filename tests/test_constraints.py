@@ -13,6 +13,10 @@ import pytest
 
 from liberty_file import LibertyError, numbers, read_liberty
 
+# The searches of own_figures take about a minute, so the module runs on one pytest-xdist worker,
+# which makes them once.
+pytestmark = pytest.mark.xdist_group("constraints")
+
 REPO = Path(__file__).resolve().parents[1]
 DECKS = REPO / "tests" / "cases" / "constraints"
 NETLIST = REPO / "build" / "extracted" / "domino_or4_fdl_1.spice"

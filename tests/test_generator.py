@@ -155,6 +155,7 @@ def test_one_cell_build_touches_only_its_own_files(elsewhere, tmp_path):
     assert changed == {path.relative_to(build) for path in views(build, "pad_bound_twin")}
 
 
+@pytest.mark.long
 @pytest.mark.parametrize("cell", KEEPER_CELLS)
 def test_cell_builds_without_its_keeper(generator, tmp_path, cell):
     # R17: as the keeper-deletion fault builds it, with the keeper's device lines gone from a copy.
@@ -207,6 +208,7 @@ def expect_or16_placed(result):
     assert result.returncode == 0, result.stderr
 
 
+@pytest.mark.long
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     f"{OR16} is not placed at {OR16_WIDTH} sites within the committed count: z3 returns unknown there "
     "(signoff/pending, plan:generator:or16_case)"))

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import pytest
 
+# The module runs on one pytest-xdist worker, which makes the runs of typical_runs once.
+pytestmark = pytest.mark.xdist_group("kit_bench")
+
 REPO = Path(__file__).resolve().parents[1]
 POST = REPO / "benches" / "kit_ratios.py"
 DECK = REPO / "benches" / "domino_or4_fdl_1" / "kit.sp"

@@ -111,6 +111,7 @@ def test_unknown_kit_cell_fails(tmp_path):
 FAULT = REPO / "tests" / "faults" / "metal2_over_pin.patch"
 
 
+@pytest.mark.long
 def test_metal2_strap_over_pin_is_caught(tmp_path):
     # The patch goes to a copy of the source, built in a folder of its own, so the product binary in
     # target/ is never the patched one. The patched draw redraws the solution that `make cells` left,

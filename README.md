@@ -64,7 +64,9 @@ access, as the tests also do. `make study-or4` runs the OR4 sizing study, which 
 out of CI. `make study-or16` builds the sixteen-input stand-in tests/cases/or16_cmf_case and runs DRC and LVS
 on it, which CI leaves out because z3 gives up on it after about 12 minutes (plan:generator:or16_case).
 CI starts with an empty HOME, so .ci/run sets RUSTUP_HOME, CARGO_HOME and PATH before it runs `make` and
-`make test` with the time of each stage.
+`make test` with the time of each stage. `make test` runs the Python tests side by side with pytest-xdist,
+one worker for each core that it may use, and prints the five longest. The tests read the views that `make`
+has built, so run `make` first.
 
 ## Repository
 
