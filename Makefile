@@ -54,7 +54,7 @@ signoff:
 	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 
 # The Python tests run side by side, one worker for each core that the process may use. loadgroup
-# hands out one test at a time, and a module marked with an xdist_group whole.
+# hands them out one at a time, except that the tests of one xdist_group go to one worker together.
 test: tools venv
 	$(CARGO) test --release
 	$(PYTHON) -m pytest -q -n auto --dist loadgroup --durations=5 tests

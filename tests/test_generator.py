@@ -69,6 +69,18 @@ def test_build_from_another_folder(elsewhere, tmp_path):
         assert there.read_bytes() == here.read_bytes(), f"{there.name} differs"
 
 
+def test_parse_from_another_folder_finds_the_cells(generator, tmp_path):
+    # Without --cells the program finds cells/ from the project's root, wherever it is run.
+    folder = tmp_path / "elsewhere"
+    folder.mkdir()
+    build = tmp_path / "build"
+    for stage in ("parse", "model"):
+        result = domino(stage, OR4, "--build", build, cwd=folder)
+        assert result.returncode == 0, result.stderr
+    assert list(folder.iterdir()) == []
+    assert (build / OR4 / "model.smt2").read_text() == built(OR4, "model.smt2").read_text()
+
+
 def copy_case(tmp_path, cell, name=None):
     """A copy of a case under tests/cases, renamed to name if given, in a cells folder of the test's own."""
     name = name or cell
