@@ -1,13 +1,13 @@
 Design review
 =============
 
-This is our own table for the design review of the plan. It has one row for each finding of the plan's
-design review that the work so far touches, R1 to R14, R17, R20, R21 and R23 to R25, and one row for each case of the
-second review, S1 to S4. Each row says what covers
-the finding today and which later part of the plan covers the rest. The plan's review counts every R finding
-as serious. An S case is serious where its schematic run showed that it holds and minor where it did not hold
-for the stand-in sizing. The S figures come from the schematic decks in doc/studies/review2, which run plain
-stand-ins of cells that have no CDL yet, without layout parasitics.
+This is our own table for the design review of the plan. It has one row for each finding of the plan's design
+review that the work so far touches, R1 to R14, R17, R20, R21 and R23 to R25, and one row for each case of the
+second review, S1 to S4. Each row says what covers the finding today and which later part of the plan covers
+the rest. The plan's review counts every R finding as serious. An S case is serious where its schematic run
+showed that it holds and minor where it did not hold for the stand-in sizing. The S figures come from the
+schematic decks in doc/studies/review2, which run plain stand-ins of cells that have no CDL yet, without
+layout parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +202,9 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
      - The tests of the stages in tests/test_generator.py build tests/cases/pad_bound_case, the planted
        Metal2 fault of tests/test_pin_access.py redraws the solution that ``make cells`` left, and only
        test_cell_builds_without_its_keeper still solves the OR4. ``make test`` runs the Python tests side
-       by side with pytest-xdist, one worker a core, and prints the five longest. CI's stage times at eight
-       cores and pinned to two are in the closing note of this work.
+       by side with pytest-xdist, one worker a core, and prints the five longest. On a clean clone with an
+       empty HOME, CI took 8 min 11 s on eight cores, 223 s of it in tests (.ci/run at 1d965c0), and 14 min
+       21 s pinned to two cores, 504 s of it in tests (.ci/run under taskset at 9eceeff).
    * - R24
      - The pin-access test made Metal2 tracks at the LEF pitch, while a block's router has them 0.42 um apart,
        so a row meets them at seven offsets and the test tried one.
@@ -220,8 +221,9 @@ stand-ins of cells that have no CDL yet, without layout parasitics.
      - serious
      - One check at 30 sites with the committed count asserts the bridge's message for it, and the full
        build moves to a target outside CI.
-     - A check made alone at 30 sites refuted that width within the count, so the width where the build
-       gives up depends on the checks made before it. A run that starts at 31 sites leaves 31 undecided, and
+     - Run alone from 30 sites (``domino solve --min-sites 30``, in the first version of the test), z3
+       refuted 30 within the count and gave up at 31, so the width where the build gives up depends on the
+       checks made before it. A run that starts at 31 sites leaves 31 undecided, and
        tests/test_generator.py, test_or16_places_at_thirty_one_sites, makes that one check and fails for
        that reason only. test_or16_miss_names_its_width shows that a run stopped at the floor by a tiny
        count does not match it. ``make study-or16`` builds the case and runs DRC and LVS on it.
