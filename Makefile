@@ -12,12 +12,12 @@ KIT_CELLS := sg13g2_or4_1
 # working folder.
 export DOMINO_PYTHON := $(if $(findstring /,$(PYTHON)),$(abspath $(PYTHON)),$(PYTHON))
 
-.PHONY: all tools venv build cells cell extract char signoff test lef lib
+.PHONY: all tools venv build cells cell extract char block signoff test lef lib
 
 # The steps of all run one after another, in the order given.
 .NOTPARALLEL:
 
-all: tools venv build cells extract char signoff
+all: tools venv build cells extract char block signoff
 
 # Stops at once, naming what is missing, when the user has not provided a tool that the README lists.
 tools:
@@ -49,6 +49,12 @@ extract:
 # Characterises every cell at both corners into build/lib/, from the netlists that extract wrote.
 char: build
 	$(DOMINO) char all
+
+# Places, clocks and routes blocks/every_cell in ORFS with the committed LEF and Liberty and the GDS
+# that cells built. Its 6_final.odb and 6_final.gds are signoff's [routed] entry.
+BLOCK_WORK ?= build/block
+block: venv
+	$(PYTHON) blocks/every_cell/block.py --work $(BLOCK_WORK) --cores 2
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)

@@ -1,5 +1,5 @@
 #!/bin/sh
-# The Makefile passes SIGNOFF, CARGO and BASE_PYTHON. PDK_ROOT comes from the environment.
+# The Makefile passes SIGNOFF, CARGO and BASE_PYTHON. PDK_ROOT and FLOW_HOME come from the environment.
 set -u
 
 missing() {
@@ -37,4 +37,10 @@ esac
 "$BASE_PYTHON" -c 'import venv, ensurepip' 2>/dev/null ||
     missing "$BASE_PYTHON (Python $python_version) has no venv module with ensurepip. On Debian install python3-venv, or name another Python with make BASE_PYTHON=<command>."
 
-echo "set-up: signoff, ihp-sg13g2 in $PDK_ROOT, ${cargo_version%% (*} and Python $python_version"
+# OpenROAD-flow-scripts, for make block
+[ -n "${FLOW_HOME:-}" ] ||
+    missing "FLOW_HOME is not set. Set it to the flow folder of OpenROAD-flow-scripts, which holds its Makefile."
+[ -f "$FLOW_HOME/Makefile" ] && [ -d "$FLOW_HOME/platforms/ihp-sg13g2" ] ||
+    missing "FLOW_HOME ($FLOW_HOME) holds no OpenROAD-flow-scripts with the ihp-sg13g2 platform. Set it to the flow folder of an installation that has it."
+
+echo "set-up: signoff, ihp-sg13g2 in $PDK_ROOT, ${cargo_version%% (*}, Python $python_version and ORFS in $FLOW_HOME"

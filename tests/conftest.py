@@ -1,4 +1,10 @@
+import sys
+from pathlib import Path
+
 import pytest
+
+# The Liberty reader lives with the block checks, which use it too.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "blocks"))
 
 
 def pytest_configure(config):

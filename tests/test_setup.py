@@ -88,3 +88,18 @@ def test_all_found():
     result = tools(dict(os.environ))
     assert result.returncode == 0, result.stderr
     assert result.stdout.startswith("set-up: signoff, ihp-sg13g2 in ")
+
+
+def test_flow_home_unset(fresh, tmp_path):
+    stand_in(tmp_path / "bin", "cargo", "echo 'cargo 1.70.0 (stand-in)'\n")
+    result = tools(fresh)
+    assert result.returncode != 0
+    assert "FLOW_HOME is not set. Set it to the flow folder of OpenROAD-flow-scripts" in result.stderr
+
+
+def test_flow_home_without_flow(fresh, tmp_path):
+    stand_in(tmp_path / "bin", "cargo", "echo 'cargo 1.70.0 (stand-in)'\n")
+    fresh["FLOW_HOME"] = str(tmp_path / "home")
+    result = tools(fresh)
+    assert result.returncode != 0
+    assert "holds no OpenROAD-flow-scripts with the ihp-sg13g2 platform" in result.stderr

@@ -20,13 +20,13 @@ are listed in signoff/pending.
 
 ## Set-up
 
-    make        # builds, extracts and characterises every cell, then runs signoff run signoff/domino.toml
+    make        # builds, extracts and characterises every cell, routes the every-cell block, then runs signoff
     make test   # the Rust and Python tests, then the list of open items
 
 Only a last line of `SIGNOFF PASS` from signoff means the library is signed off. `SIGNOFF OPEN` means that
 every failing item is on signoff/pending, which `make test` prints.
 
-You provide four things, and the project builds its venv and generator from them.
+You provide five things, and the project builds its venv and generator from them.
 
 | what you provide | used for | where `make` looks |
 |---|---|---|
@@ -34,6 +34,7 @@ You provide four things, and the project builds its venv and generator from them
 | IHP SG13G2 kit | rules, layer map, device models and the kit cells | $PDK_ROOT/ihp-sg13g2 |
 | Rust toolchain | building the `domino` generator | `cargo` on PATH, or `make CARGO=command` |
 | Python 3.11 or newer with its venv module | the venv in .venv (`make venv`), with z3-solver, klayout and pytest from requirements.txt | `python3` on PATH, or `make BASE_PYTHON=command` |
+| OpenROAD-flow-scripts with the ihp-sg13g2 platform | placing and routing the every-cell block (`make block`) | the flow folder in $FLOW_HOME |
 
 Both commands first run `make tools` (setup/check-tools.sh), which checks these in the order of the table and
 prints the cargo and Python versions it found. The first one missing stops `make` at once with a line that
@@ -51,8 +52,8 @@ also pass in a fresh shell with an empty HOME, only the system's bin folders and
 RUSTUP_HOME set, where python3 is Debian's 3.13.5 (the run of issue 14's repairs, 128 Python tests).
 
 Beyond these, signoff calls ngspice, KLayout, Magic and Netgen, and `make access` and the pin access tests
-call OpenROAD (`openroad` on PATH, or $OPENROAD) and read the ihp-sg13g2 platform of OpenROAD-flow-scripts
-under $FLOW_HOME. `make tools` does not check them.
+call OpenROAD (`openroad` on PATH, or $OPENROAD). ORFS finds its own OpenROAD, Yosys and KLayout. `make tools`
+does not check these programs.
 
 Other targets are `make cells`, which rebuilds every cell, and `make lef`, which copies build/lef/ to lef/
 after a deliberate rebuild. The rebuilt check compares the committed LEF with the one just built. In the same
@@ -82,6 +83,7 @@ has built, so run `make` first.
 | doc/ | the user guide (cells.md), our design review table, and studies/ with the sizing studies and the second review's schematic cases |
 | setup/ | the tool check that `make` and `make test` run first |
 | blocks/pin_access/ | the OpenROAD check that every LEF reads and every pin has an access point |
+| blocks/every_cell/ | the every-cell block: its netlist and generator, ORFS configuration, SDC, runner and clock-tree check |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | unit tests, cases, fixtures and fault patches |
 | build/ | everything generated, never committed |
@@ -160,6 +162,41 @@ minutes (plan:generator:joint_objectives on signoff/pending).
 
 Draw realises the solution. Every shape follows from the placement and the stretches, and a solution that it
 cannot realise fails the build with the net and the place named, as a defect of the model.
+
+## Every-cell block
+
+blocks/every_cell places eight of each row cell between kit flip-flops, synthesises, places, clocks and
+routes them in ORFS, and hands the routed block to signoff's routed check, which runs the kit's DRC and LVS
+on it. netlist.py writes every_cell.v from the library's cells and their Verilog models. Each domino cell has
+its inputs from a chain of sg13g2_dfrbp_1 launched on the rising clock, so that they are stable while the
+domino CLK is high, and its Z captured by a flip-flop on the next rising clock. The domino CLK pins are
+driven from one sg13g2_inv_1 on the block clock, so the cells precharge while the clock is high and evaluate
+while it is low. A static cone of the OR4's shape, e & (a | b | c | d), gives synthesis something to map.
+
+`make block` runs ORFS into build/block, emptied first, with two cores. It stops before synthesis, naming
+the cell, when a cell of the netlist has no LEF, a domino cell has no Liberty at either corner, or a domino
+cell is missing from DONT_USE_CELLS. It then runs synth, floorplan, place, cts, route and finish one at a
+time and prints each stage's time. After synthesis it fails unless every domino cell has as many instances
+as in the netlist. After clock-tree synthesis, cts_report.tcl reports at the typical corner the worst hold
+slack, and for every domino CLK pin its arrival, slew and the hold slack at Z, where the precharge races the
+capturing flip-flop. check_cts.py fails on a negative hold slack or on a slew outside the CLK index of the
+cell's Liberty tables, naming the pin.
+
+To use the cells in an ORFS design of your own, give the platform our views and keep synthesis off them.
+The ihp-sg13g2 platform ignores ADDITIONAL_LIBS and reads Liberty only through the lines below. We have no
+fast-corner Liberty yet, so ADDITIONAL_FAST_LIBS stays unset and a flow that reads the fast corner does not
+see our cells.
+
+    export ADDITIONAL_LEFS = $(DOMINO)/lef/domino_or4_fdl_1.lef
+    export ADDITIONAL_GDS = $(DOMINO)/build/gds/domino_or4_fdl_1.gds
+    export ADDITIONAL_TYP_LIBS = $(DOMINO)/lib/domino_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS = $(DOMINO)/lib/domino_slow_1p08V_125C.lib
+    export DONT_USE_CELLS = domino_or4_fdl_1
+
+Instantiate the domino cells in your netlist. Without DONT_USE_CELLS, ABC maps ordinary AND-OR logic onto
+a domino cell with a data signal on its CLK pin, which tests/test_every_cell.py shows on the block's static
+cone. The CLK arcs are edge-typed, so clock-tree synthesis takes the domino CLK pins as sinks and balances
+them with the flip-flops.
 
 ## Departures from the plan
 
