@@ -90,8 +90,13 @@ layout parasitics.
      - serious
      - Our views go in through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, every
        domino cell is in DONT_USE_CELLS, and the static flow never reads the domino Liberty.
-     - Not built yet: synthesis of blocks/every_cell and blocks/tagcmp with a count of domino instances in
-       each netlist.
+     - ``make block`` stops before synthesis when a domino cell is missing from DONT_USE_CELLS or has no
+       Liberty, and fails after ORFS's synthesis of blocks/every_cell unless each domino cell has as many
+       instances as in the netlist. In tests/test_every_cell.py, test_synthesis_kept_every_domino_instance
+       reads the block's synthesised netlist, test_one_domino_cell_fewer_fails covers a lost instance, and
+       test_abc_maps_the_static_cone_onto_the_or4_when_allowed synthesises the block with DONT_USE_CELLS
+       empty, where ABC maps the static cone onto a ninth OR4 and the count fails. Not built yet: the count
+       in the netlists of blocks/tagcmp.
    * - R8
      - Once the complement and hit inverters and realistic flip-flop figures are counted, the dual-rail AO22
        mapping of the tag compare falls short of the 15 % period target.
@@ -116,8 +121,17 @@ layout parasitics.
      - Edge-typed CLK arcs make the pins sinks. A two-flip-flop netlist with many domino loads goes through
        clock-tree synthesis first, and the period script fails on negative hold slack at typical or on a
        domino CLK slew outside the Liberty index.
-     - Not built yet: that netlist's min-delay report and slew check after ORFS clock-tree synthesis, and
-       the period script of blocks/tagcmp.
+     - The every-cell block stands in for that netlist, with 41 flip-flops and eight OR4 on one clock
+       inverter. After ORFS's clock-tree synthesis in ``make block``, blocks/every_cell/cts_report.tcl
+       reports the worst hold slack at typical and, for every domino CLK pin, its arrival, its slew, whether
+       it is a register clock pin reached by the block clock, and the hold slack at Z. check_cts.py fails on
+       a negative slack, on a pin that is no clock-tree sink, or on a slew outside the CLK index of the
+       cell's Liberty tables. tests/test_cts_check.py covers it on made-up reports and compares the block's
+       own report with hand calculations of the spacing of the two CLK edges, the hold slack at Z and the
+       CLK slew. In ``make block`` at e215006 the worst hold slack was 0.2203 ns, the least at a domino Z
+       0.2531 ns, and the greatest domino CLK slew 0.0328 ns against the OR4's index of 0.0186 to
+       0.3294 ns. Not built
+       yet: the period script of blocks/tagcmp.
    * - R11
      - The first count of characterisation transients alone did not fit the CI budget on two cores, and
        set-up, generator, faults and the N-FOOT study had no budget line.

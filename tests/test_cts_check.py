@@ -5,10 +5,12 @@ from decimal import Decimal
 from pathlib import Path
 
 import pytest
+from liberty_file import read_liberty
 
 REPO = Path(__file__).resolve().parents[1]
 SCRIPT = REPO / "blocks" / "every_cell" / "check_cts.py"
 CASES = REPO / "tests" / "cases" / "cts_report"
+# The report of blocks/every_cell/cts_report.tcl from `make block` at e215006
 REAL = CASES / "every_cell.txt"
 AXES = CASES / "clock_axes.lib"
 LIBERTY = REPO / "lib" / "domino_typ_1p20V_25C.lib"
@@ -34,7 +36,8 @@ def hold_line(slack="0.2203", endpoint="launch_reg_18/D"):
 def pin_line(instance="domino_or4_fdl_1_0", cell=OR4, rise="1.2271", slew="0.0324", z_slack="0.2561",
              register_clock="1", clock="core_clock"):
     return (f"clk_pin {instance}/CLK cell {cell} rise_arrival_ns {rise} fall_arrival_ns 0.2672 "
-            f"slew_ns {slew} z_hold_slack_ns {z_slack} register_clock {register_clock} clock {clock}")
+            f"slew_ns {slew} z_hold_slack_ns {z_slack} capture_clock_ns 0.2276 register_clock {register_clock} "
+            f"clock {clock}")
 
 
 def write(tmp_path, *lines):
@@ -245,3 +248,53 @@ def test_a_cell_missing_from_the_liberty_fails_with_the_cell_named(capsys, tmp_p
 def test_a_cell_without_a_table_on_the_clock_slew_fails_with_the_cell_named(capsys, tmp_path):
     returncode, lines = check(capsys, report(tmp_path, pin_line(cell="axes_unindexed")), AXES)
     assert (returncode, lines) == (1, ["cell axes_unindexed has no table indexed by the slew of CLK", "CTS FAIL"])
+
+
+# Hand calculations on the block's report
+
+HALF_PERIOD = Decimal("1.0")  # constraint.sdc: 2.0 ns
+
+
+def interpolate(axis, point):
+    """The bracketing pair of an axis and the weight of the upper one."""
+    upper = next(number for number, entry in enumerate(axis) if entry >= point) or 1
+    return upper - 1, upper, (point - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+
+
+def table_value(table, slew, load):
+    rows = table.rows()
+    low_row, high_row, row_weight = interpolate(table.index(1), slew)
+    low_column, high_column, column_weight = interpolate(table.index(2), load)
+    low = rows[low_row][low_column] + column_weight * (rows[low_row][high_column] - rows[low_row][low_column])
+    high = rows[high_row][low_column] + column_weight * (rows[high_row][high_column] - rows[high_row][low_column])
+    return low + row_weight * (high - low)
+
+
+def test_domino_clock_edges_are_half_a_period_apart():
+    # The domino CLK is the inverted block clock, so it rises half a period after it falls, give or take the
+    # difference between its inverter's two delays.
+    for sink in check_cts.read_report(REAL).sinks:
+        assert abs(sink.rise_arrival - sink.fall_arrival - HALF_PERIOD) < Decimal("0.05"), sink.pin
+
+
+def test_z_hold_slack_matches_a_hand_calculation():
+    # The precharge edge reaches D at the CLK fall plus the OR4's CLK to Z fall, from our Liberty at the pin's
+    # slew and 2.7 fF (the flip-flop's D, 1.7 fF, and about 1 fF of wire). It must come after the capture
+    # clock plus the hold time, -0.0318 ns in the kit's sg13g2_dfrbp_1 table for D falling at the smallest
+    # slews.
+    library = read_liberty(LIBERTY)
+    cell = library.child("cell", OR4)
+    timing = cell.child("pin", "Z").child("timing", related_pin="CLK", timing_type="falling_edge")
+    table = timing.child("cell_fall")
+    for sink in check_cts.read_report(REAL).sinks:
+        delay = table_value(table, float(sink.slew), 0.0027)
+        expected = float(sink.fall_arrival) + delay - float(sink.capture_clock) + 0.0318
+        assert abs(expected - float(sink.z_hold_slack)) < 0.02, (sink.pin, expected)
+
+
+def test_clock_slew_matches_a_hand_calculation():
+    # ORFS gives each domino CLK pin its own sg13g2_inv_1, loaded by the pin's 4.4 fF and about 1 fF of wire.
+    # The kit's rise_transition of sg13g2_inv_1 at 5.4 fF runs from 0.030 ns to 0.045 ns over input slews of
+    # 0.0186 ns to 0.0966 ns.
+    for sink in check_cts.read_report(REAL).sinks:
+        assert Decimal("0.027") <= sink.slew <= Decimal("0.050"), sink.pin

@@ -19,7 +19,7 @@ FAIL = "CTS FAIL"
 
 HOLD_KEYS = ("hold_slack_ns", "endpoint")
 PIN_KEYS = ("clk_pin", "cell", "rise_arrival_ns", "fall_arrival_ns", "slew_ns", "z_hold_slack_ns",
-            "register_clock", "clock")
+            "capture_clock_ns", "register_clock", "clock")
 NO_CLOCK = "none"
 NUMBER = re.compile(r"-?\d+(\.\d+)?")
 INFINITE = ("inf", "-inf", "infinity", "-infinity")
@@ -44,6 +44,7 @@ class Sink:
     fall_arrival: Decimal
     slew: Decimal
     z_hold_slack: Decimal
+    capture_clock: Decimal
     register_clock: bool
     clock: str
 
@@ -112,10 +113,10 @@ def read_report(given):
             pin = words[1]
             if pin in sinks:
                 raise CheckError(f"{where}: pin {pin} is listed twice")
-            numbers = [value(word, key, where) for key, word in zip(words[4:12:2], words[5:12:2])]
-            if words[13] not in ("0", "1"):
-                raise CheckError(f"{where}: register_clock {words[13]} is neither 0 nor 1")
-            sinks[pin] = Sink(pin, words[3], *numbers, words[13] == "1", words[15])
+            numbers = [value(word, key, where) for key, word in zip(words[4:14:2], words[5:14:2])]
+            if words[15] not in ("0", "1"):
+                raise CheckError(f"{where}: register_clock {words[15]} is neither 0 nor 1")
+            sinks[pin] = Sink(pin, words[3], *numbers, words[15] == "1", words[17])
         else:
             raise CheckError(f"{where}: unparsed line: {line.strip() or '(blank)'}")
 

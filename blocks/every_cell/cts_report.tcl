@@ -30,14 +30,17 @@ foreach cell [get_cells *] {
   set name [get_full_name $cell]
   set clock [get_pins $name/CLK]
   set output [get_pins $name/Z]
+  # The capture flip-flop's clock, from the hold path through Z
+  set capture [get_property [find_timing_paths -path_delay min -through $output] endpoint_clock_pin]
+
   set clocks [lmap found [get_property $clock clocks] { get_full_name $found }]
   if { $clocks == {} } {
     set clocks none
   }
-  puts $report [format "clk_pin %s cell %s rise_arrival_ns %.4f fall_arrival_ns %.4f slew_ns %.4f z_hold_slack_ns %.4f register_clock %d clock %s" \
+  puts $report [format "clk_pin %s cell %s rise_arrival_ns %.4f fall_arrival_ns %.4f slew_ns %.4f z_hold_slack_ns %.4f capture_clock_ns %.4f register_clock %d clock %s" \
     $name/CLK $master \
     [get_property $clock arrival_max_rise] [get_property $clock arrival_max_fall] \
-    [get_property $clock slew_max] [get_property $output slack_min] \
+    [get_property $clock slew_max] [get_property $output slack_min] [get_property $capture arrival_max_rise] \
     [get_property $clock is_register_clock] [join $clocks ,]]
 }
 
