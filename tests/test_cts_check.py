@@ -10,7 +10,7 @@ from liberty_file import read_liberty
 REPO = Path(__file__).resolve().parents[1]
 SCRIPT = REPO / "blocks" / "every_cell" / "check_cts.py"
 CASES = REPO / "tests" / "cases" / "cts_report"
-# The report of blocks/every_cell/cts_report.tcl from `make block` at e215006
+# build/block/cts_report.txt as `make block` writes it at 27fd193
 REAL = CASES / "every_cell.txt"
 AXES = CASES / "clock_axes.lib"
 LIBERTY = REPO / "lib" / "domino_typ_1p20V_25C.lib"
