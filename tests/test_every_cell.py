@@ -171,15 +171,10 @@ def test_route_log_gives_iterations_and_violations(tmp_path):
     assert block.route_summary(log) == (2, 3)
 
 
-def test_final_report_without_area_fails(tmp_path):
+@pytest.mark.parametrize("text", ['{"finish__design__core__area": 5806.08}', '{"finish__design__core__area": '],
+                         ids=["without area", "garbled"])
+def test_bad_final_report_fails(tmp_path, text):
     report = tmp_path / "6_report.json"
-    report.write_text('{"finish__design__core__area": 5806.08}')
-    with pytest.raises(block.BlockError, match=f"{report}: no area or utilisation"):
-        block.final_summary(report)
-
-
-def test_garbled_final_report_fails(tmp_path):
-    report = tmp_path / "6_report.json"
-    report.write_text('{"finish__design__core__area": ')
+    report.write_text(text)
     with pytest.raises(block.BlockError, match=f"{report}: no area or utilisation"):
         block.final_summary(report)
