@@ -62,15 +62,13 @@ def test_cell_without_clock_is_refused(tmp_path):
 
 # Views that ORFS reads
 
-def values(tmp_path, **changes):
-    """What ORFS resolves for the block, with the GDS named by a file that exists."""
-    gds = tmp_path / f"{OR4}.gds"
-    gds.write_bytes(b"")
+def values(**changes):
+    """What ORFS resolves for the block."""
     result = {
         "VERILOG_FILES": [str(NETLIST)],
         "SC_LEF": [os.path.join(os.environ["FLOW_HOME"], "platforms", "ihp-sg13g2", "lef", "sg13g2_stdcell.lef")],
         "ADDITIONAL_LEFS": [str(REPO / "lef" / f"{OR4}.lef")],
-        "ADDITIONAL_GDS": [str(gds)],
+        "ADDITIONAL_GDS": [str(REPO / "build" / "gds" / f"{OR4}.gds")],
         "ADDITIONAL_TYP_LIBS": [str(REPO / "lib" / "domino_typ_1p20V_25C.lib")],
         "ADDITIONAL_SLOW_LIBS": [str(REPO / "lib" / "domino_slow_1p08V_125C.lib")],
         "DONT_USE_CELLS": [OR4, "sg13g2_lgcp_1"],
@@ -79,8 +77,8 @@ def values(tmp_path, **changes):
     return result
 
 
-def test_views_pass(tmp_path):
-    domino, counts = block.check_views(values(tmp_path))
+def test_views_pass():
+    domino, counts = block.check_views(values())
     assert domino == [OR4]
     assert counts[OR4] == 8
 
@@ -89,23 +87,31 @@ def test_views_pass(tmp_path):
     ("ADDITIONAL_LEFS", f"{OR4} has no LEF in ADDITIONAL_LEFS"),
     ("ADDITIONAL_TYP_LIBS", f"{OR4} has no Liberty in ADDITIONAL_TYP_LIBS"),
     ("ADDITIONAL_SLOW_LIBS", f"{OR4} has no Liberty in ADDITIONAL_SLOW_LIBS"),
+    ("ADDITIONAL_GDS", f"{OR4} has no layout in ADDITIONAL_GDS"),
     ("DONT_USE_CELLS", f"{OR4} is not in DONT_USE_CELLS"),
 ])
-def test_missing_view_is_named(tmp_path, name, message):
+def test_missing_view_is_named(name, message):
     with pytest.raises(block.BlockError, match=message):
-        block.check_views(values(tmp_path, **{name: []}))
+        block.check_views(values(**{name: []}))
 
 
 def test_missing_gds_is_named(tmp_path):
     missing = tmp_path / "nosuch.gds"
     with pytest.raises(block.BlockError, match=f"ADDITIONAL_GDS names {missing}, which does not exist"):
-        block.check_views(values(tmp_path, ADDITIONAL_GDS=[str(missing)]))
+        block.check_views(values(ADDITIONAL_GDS=[str(missing)]))
+
+
+def test_garbled_gds_is_named(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    with pytest.raises(block.BlockError, match=f"GDS {garbled} does not read"):
+        block.check_views(values(ADDITIONAL_GDS=[str(garbled)]))
 
 
 def test_missing_lef_file_is_named(tmp_path):
     missing = tmp_path / "nosuch.lef"
     with pytest.raises(block.BlockError, match=f"LEF {missing}"):
-        block.check_views(values(tmp_path, ADDITIONAL_LEFS=[str(missing)]))
+        block.check_views(values(ADDITIONAL_LEFS=[str(missing)]))
 
 
 def test_missing_lef_stops_make_block(tmp_path):

@@ -12,6 +12,8 @@ import time
 from collections import Counter
 from pathlib import Path
 
+import klayout.db
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 CONFIG = HERE / "config.mk"
@@ -61,6 +63,20 @@ def macros(paths):
     return names
 
 
+def gds_cells(paths):
+    names = set()
+    for path in paths:
+        if not Path(path).is_file():
+            raise BlockError(f"ADDITIONAL_GDS names {path}, which does not exist")
+        layout = klayout.db.Layout()
+        try:
+            layout.read(str(path))
+        except RuntimeError as error:
+            raise BlockError(f"GDS {path} does not read: {error}") from None
+        names.update(cell.name for cell in layout.each_cell())
+    return names
+
+
 def liberty_cells(paths):
     names = set()
     for path in paths:
@@ -102,8 +118,8 @@ class Flow:
 
 
 def check_views(values):
-    """Every master of the netlist has a LEF; each of ours also a Liberty at both corners, a GDS and a
-    place in DONT_USE_CELLS. Returns the names of our cells in the netlist."""
+    """Every master of the netlist has a LEF, and each of ours also a Liberty at both corners, a GDS and a
+    place in DONT_USE_CELLS. Returns our cells in the netlist and the count of every master."""
     netlist = values["VERILOG_FILES"]
     if len(netlist) != 1:
         raise BlockError(f"VERILOG_FILES names {len(netlist)} files, not one structural netlist")
@@ -113,9 +129,7 @@ def check_views(values):
     ours = macros(values["ADDITIONAL_LEFS"])
     typical = liberty_cells(values["ADDITIONAL_TYP_LIBS"])
     slow = liberty_cells(values["ADDITIONAL_SLOW_LIBS"])
-    for path in values["ADDITIONAL_GDS"]:
-        if not Path(path).is_file():
-            raise BlockError(f"ADDITIONAL_GDS names {path}, which does not exist")
+    layouts = gds_cells(values["ADDITIONAL_GDS"])
 
     problems = []
     domino = []
@@ -130,6 +144,8 @@ def check_views(values):
             problems.append(f"{master} has no Liberty in ADDITIONAL_TYP_LIBS")
         if master not in slow:
             problems.append(f"{master} has no Liberty in ADDITIONAL_SLOW_LIBS")
+        if master not in layouts:
+            problems.append(f"{master} has no layout in ADDITIONAL_GDS")
         if master not in values["DONT_USE_CELLS"]:
             problems.append(f"{master} is not in DONT_USE_CELLS, so synthesis may map logic onto it")
     if problems:

@@ -170,22 +170,23 @@ routes them in ORFS, and hands the routed block to signoff's routed check, which
 on it. netlist.py writes every_cell.v from the library's cells and their Verilog models. Each domino cell has
 its inputs from a chain of sg13g2_dfrbp_1 launched on the rising clock, so that they are stable while the
 domino CLK is high, and its Z captured by a flip-flop on the next rising clock. The domino CLK pins are
-driven from one sg13g2_inv_1 on the block clock, so the cells precharge while the clock is high and evaluate
-while it is low. A static cone of the OR4's shape, e & (a | b | c | d), gives synthesis something to map.
+driven from one sg13g2_inv_1 on the block clock, which ORFS copies into one inverter for each domino cell,
+so the cells precharge while the clock is high and evaluate while it is low. A static cone of the OR4's
+shape, e & (a | b | c | d), gives synthesis something to map.
 
 `make block` runs ORFS into build/block, emptied first, with two cores. It stops before synthesis, naming
-the cell, when a cell of the netlist has no LEF, a domino cell has no Liberty at either corner, or a domino
-cell is missing from DONT_USE_CELLS. It then runs synth, floorplan, place, cts, route and finish one at a
-time and prints each stage's time. After synthesis it fails unless every domino cell has as many instances
-as in the netlist. After clock-tree synthesis, cts_report.tcl reports at the typical corner the worst hold
-slack, and for every domino CLK pin its arrival, slew and the hold slack at Z, where the precharge races the
-capturing flip-flop. check_cts.py fails on a negative hold slack or on a slew outside the CLK index of the
-cell's Liberty tables, naming the pin.
+the cell, when a cell of the netlist has no LEF, or a domino cell has no Liberty at either corner, no layout
+in the GDS files or no place in DONT_USE_CELLS. It then runs synth, floorplan, place, cts, route and finish
+one at a time and prints each stage's time. After synthesis it fails unless every domino cell has as many
+instances as in the netlist. After clock-tree synthesis, cts_report.tcl reports at the typical corner the
+worst hold slack, and for every domino CLK pin its arrival, slew and clock, and the hold slack at Z, where
+the precharge races the capturing flip-flop. check_cts.py fails on a negative hold slack, on a CLK pin that
+is no clock-tree sink, or on a slew outside the CLK index of the cell's Liberty tables, naming the pin.
 
-To use the cells in an ORFS design of your own, give the platform our views and keep synthesis off them.
-The ihp-sg13g2 platform ignores ADDITIONAL_LIBS and reads Liberty only through the lines below. We have no
-fast-corner Liberty yet, so ADDITIONAL_FAST_LIBS stays unset and a flow that reads the fast corner does not
-see our cells.
+To use the cells in an ORFS design of your own, give the platform our views and keep synthesis off them,
+with DOMINO set to the folder of this project in your config.mk. The ihp-sg13g2 platform ignores
+ADDITIONAL_LIBS and reads Liberty only through the lines below. We have no fast-corner Liberty yet, so
+ADDITIONAL_FAST_LIBS stays unset and a flow that reads the fast corner does not see our cells.
 
     export ADDITIONAL_LEFS = $(DOMINO)/lef/domino_or4_fdl_1.lef
     export ADDITIONAL_GDS = $(DOMINO)/build/gds/domino_or4_fdl_1.gds
