@@ -95,23 +95,17 @@ def test_missing_view_is_named(name, message):
         block.check_views(values(**{name: []}))
 
 
-def test_missing_gds_is_named(tmp_path):
-    missing = tmp_path / "nosuch.gds"
-    with pytest.raises(block.BlockError, match=f"ADDITIONAL_GDS names {missing}, which does not exist"):
-        block.check_views(values(ADDITIONAL_GDS=[str(missing)]))
-
-
-def test_garbled_gds_is_named(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"not a stream file")
-    with pytest.raises(block.BlockError, match=f"GDS {garbled} does not read"):
-        block.check_views(values(ADDITIONAL_GDS=[str(garbled)]))
-
-
-def test_missing_lef_file_is_named(tmp_path):
-    missing = tmp_path / "nosuch.lef"
-    with pytest.raises(block.BlockError, match=f"LEF {missing}"):
-        block.check_views(values(ADDITIONAL_LEFS=[str(missing)]))
+@pytest.mark.parametrize("name, file, text, message", [
+    ("ADDITIONAL_GDS", "nosuch.gds", None, "ADDITIONAL_GDS names {path}, which does not exist"),
+    ("ADDITIONAL_GDS", "garbled.gds", b"not a stream file", "GDS {path} does not read"),
+    ("ADDITIONAL_LEFS", "nosuch.lef", None, "LEF {path}: No such file"),
+], ids=["missing GDS", "garbled GDS", "missing LEF"])
+def test_bad_view_file_is_named(tmp_path, name, file, text, message):
+    path = tmp_path / file
+    if text is not None:
+        path.write_bytes(text)
+    with pytest.raises(block.BlockError, match=message.format(path=path)):
+        block.check_views(values(**{name: [str(path)]}))
 
 
 def test_missing_lef_stops_make_block(tmp_path):

@@ -11,7 +11,7 @@ export VERILOG_FILES = $(BLOCK_DIR)/every_cell.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
 # Our cells reach the platform only through these variables. There is no fast Liberty of ours yet.
-DOMINO_CELLS = domino_or4_fdl_1
+DOMINO_CELLS = $(sort $(basename $(notdir $(wildcard $(PROJECT)/lef/*.lef))))
 export ADDITIONAL_LEFS = $(foreach cell,$(DOMINO_CELLS),$(PROJECT)/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(DOMINO_CELLS),$(PROJECT)/build/gds/$(cell).gds)
 export ADDITIONAL_TYP_LIBS = $(PROJECT)/lib/domino_typ_1p20V_25C.lib
