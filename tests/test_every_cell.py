@@ -99,7 +99,9 @@ def test_missing_view_is_named(name, message):
     ("ADDITIONAL_GDS", "nosuch.gds", None, "ADDITIONAL_GDS names {path}, which does not exist"),
     ("ADDITIONAL_GDS", "garbled.gds", b"not a stream file", "GDS {path} does not read"),
     ("ADDITIONAL_LEFS", "nosuch.lef", None, "LEF {path}: No such file"),
-], ids=["missing GDS", "garbled GDS", "missing LEF"])
+    ("ADDITIONAL_TYP_LIBS", "nosuch.lib", None, "Liberty {path} does not read"),
+    ("ADDITIONAL_SLOW_LIBS", "garbled.lib", b"library (garbled) {\n  cell (", "Liberty {path} does not read"),
+], ids=["missing GDS", "garbled GDS", "missing LEF", "missing Liberty", "garbled Liberty"])
 def test_bad_view_file_is_named(tmp_path, name, file, text, message):
     path = tmp_path / file
     if text is not None:

@@ -16,18 +16,21 @@ import klayout.db
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE.parent))
+
+from liberty_file import LibertyError, read_liberty  # noqa: E402
+
 CONFIG = HERE / "config.mk"
 CTS_REPORT_SCRIPT = HERE / "cts_report.tcl"
 CTS_CHECK = HERE / "check_cts.py"
 
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
-VARIABLES = ["DESIGN_NAME", "VERILOG_FILES", "SC_LEF", "ADDITIONAL_LEFS", "ADDITIONAL_GDS",
+VARIABLES = ["VERILOG_FILES", "SC_LEF", "ADDITIONAL_LEFS", "ADDITIONAL_GDS",
              "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SLOW_LIBS", "DONT_USE_CELLS", "RESULTS_DIR", "LOG_DIR"]
 
 KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule", "supply0", "supply1"}
 INSTANCE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_$]*)\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$\[\]]*)\s*\(")
 MACRO = re.compile(r"^\s*MACRO\s+(\S+)", re.MULTILINE)
-LIBERTY_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)", re.MULTILINE)
 ITERATION = re.compile(r"Start \d+(?:st|nd|rd|th) optimization iteration")
 VIOLATIONS = re.compile(r"Number of violations = (\d+)")
 
@@ -56,11 +59,7 @@ def cell_counts(path):
 
 
 def macros(paths):
-    names = {}
-    for path in paths:
-        for name in MACRO.findall(read(path, "LEF")):
-            names.setdefault(name, path)
-    return names
+    return {name for path in paths for name in MACRO.findall(read(path, "LEF"))}
 
 
 def gds_cells(paths):
@@ -80,7 +79,11 @@ def gds_cells(paths):
 def liberty_cells(paths):
     names = set()
     for path in paths:
-        names.update(LIBERTY_CELL.findall(read(path, "Liberty")))
+        try:
+            library = read_liberty(path)
+        except (LibertyError, OSError) as error:
+            raise BlockError(f"Liberty {path} does not read: {error}") from None
+        names.update(cell.name for cell in library.children("cell"))
     return names
 
 
