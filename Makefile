@@ -85,7 +85,7 @@ access: venv
 	$(PYTHON) blocks/pin_access/pin_access.py lef/*.lef
 
 # Builds tests/cases/or16_cmf_case, the sixteen-input stand-in, with the committed count, then runs DRC
-# and LVS on it. It stays out of CI, since z3 gives up at 30 sites after about 12 minutes
+# and LVS on it. It stays out of CI, since z3 gives up at 23 sites after about 6 minutes
 # (plan:generator:or16_case on signoff/pending).
 .PHONY: study-or16
 study-or16: build

@@ -14,9 +14,9 @@ import sys
 
 import z3
 
-# Calibrated on domino_or4_fdl_1, whose largest check, the refutation of 12 sites, takes 497
-# million units. The sixteen-input stand-in in tests/cases needs more than this and does not
-# build (signoff/pending).
+# Calibrated on domino_or4_fdl_1, whose largest check, its placement at its floor of 10 sites, takes
+# 628 million units. The sixteen-input stand-in in tests/cases needs more than this and does not build
+# (signoff/pending).
 DEFAULT_RLIMIT = 650_000_000
 
 

@@ -67,9 +67,12 @@ impl Layout {
 
         // Pin shapes and labels: signal pins at their windows, rails over the whole rail.
         let mut texts = Vec::new();
-        for (net, rect) in &drawn.pins {
-            shapes.push(("Metal1.pin", *rect, net.clone()));
-            texts.push(("Metal1.text", net.clone(), (rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2));
+        for (net, rects) in &drawn.pins {
+            for rect in rects {
+                shapes.push(("Metal1.pin", *rect, net.clone()));
+            }
+            let label = rects.iter().max_by_key(|r| r.area()).ok_or_else(|| format!("port {net} has no pin"))?;
+            texts.push(("Metal1.text", net.clone(), (label.x0 + label.x1) / 2, (label.y0 + label.y1) / 2));
         }
         let half = template.rail_width / 2;
         for (net, y) in [(&problem.ground, 0), (&problem.power, height)] {

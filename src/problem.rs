@@ -260,6 +260,14 @@ pub fn build(
         if device.w_nm / count < narrowest {
             return Err(format!("{cell}: device {} has fingers of {} nm, narrower than a contacted {} nm", device.name, device.w_nm / count, narrowest));
         }
+        let finger_w = device.w_nm / count;
+        let (bottom, top) = match device.polarity {
+            Polarity::Nmos => (geometry.n_activ_bottom, geometry.n_activ_bottom + finger_w),
+            Polarity::Pmos => (geometry.p_activ_top - finger_w, geometry.p_activ_top),
+        };
+        if !tracks::contacts_below_row_cut(&geometry, device.polarity, bottom, top) {
+            return Err(format!("{cell}: device {} has fingers of {finger_w} nm, which hold no contact below the row level", device.name));
+        }
         if device.w_nm % (5 * count) != 0 {
             return Err(format!("{cell}: device {} of {} nm does not fold into {} fingers on the 5 nm grid", device.name, device.w_nm, count));
         }
@@ -530,7 +538,7 @@ pub(crate) mod tests {
             p_activ_top: 3300,
             n_max_finger: 515,
             p_max_finger: 515,
-            levels: vec![1260, 1680, 2100, 2520],
+            levels: vec![1680, 2100],
             metal1_pitch: 420,
             metal2_pitch: 480,
         }

@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use crate::cdl::Polarity;
 use crate::problem::{Geometry, Problem};
 use crate::shapes::{access_points, pieces, union_area, Layer, Rect, Shape, GRID, MIN_ACCESS};
-use crate::tracks::{self, level_y, node_half_width, wire_half, Level, Nets, Site, LEVELS};
+use crate::tracks::{self, level_y, node_half_width, wire_half, Level, Nets, LEVELS, VIA_LEVELS};
 
 /// The solver's answer, read back by name.
 #[derive(Debug, Clone)]
@@ -13,10 +13,10 @@ pub struct Solved {
     pub width: i64,
     pub origin: i64,
     pub fingers: Vec<(i64, bool)>,
+    pub pads: Vec<Level>,
     pub stretches: BTreeMap<(String, Level), (i64, i64)>,
-    pub pins: BTreeMap<String, Level>,
-    pub access: BTreeMap<String, i64>,
-    pub risers: Vec<(String, i64, Site, Site)>,
+    pub risers: Vec<(String, i64, Level, Level)>,
+    pub jogs: Vec<(String, usize, i64)>,
     occupancy: BTreeMap<(Level, i64), i64>,
 }
 
@@ -28,6 +28,7 @@ impl Solved {
         let g = &problem.geometry;
         let nets = Nets::of(problem);
         let uses = tracks::net_uses(problem, &nets);
+        let level = |index: i64| -> Result<Level, String> { LEVELS.get(index as usize).copied().ok_or_else(|| format!("solution names level {index}, which the cell does not have")) };
 
         let (slots, sites) = (int("slots")?, int("sites")?);
         let width = sites * g.site;
@@ -36,13 +37,13 @@ impl Solved {
         }
         let origin = ((width - g.slot_pitch * slots) / 2).div_euclid(GRID) * GRID;
         let mut fingers = Vec::new();
+        let mut pads = Vec::new();
         for i in 0..problem.fingers.len() {
             fingers.push((int(&format!("pos{i}"))?, boolean(&format!("flip{i}"))?));
+            pads.push(level(int(&format!("pad{i}"))?)?);
         }
 
         let mut stretches = BTreeMap::new();
-        let mut pins = BTreeMap::new();
-        let mut access = BTreeMap::new();
         let mut risers = Vec::new();
         for (index, use_) in uses.iter().enumerate() {
             if !use_.routed() {
@@ -55,15 +56,13 @@ impl Solved {
                     stretches.insert((name.clone(), level), (int(&format!("lo{n}_{l}"))?, int(&format!("hi{n}_{l}"))?));
                 }
             }
-            if use_.port {
-                pins.insert(name.clone(), if boolean(&format!("pin{n}"))? { Level::Lower } else { Level::Upper });
-                access.insert(name.clone(), int(&format!("access{n}"))?);
-            }
-            for (low, high) in tracks::riser_pairs() {
-                for k in 0..=2 * slots {
-                    let var = format!("r{n}_{}{}_{k}", low.tag(), high.tag());
-                    if values.get(&var).and_then(|v| v.as_bool()) == Some(true) {
-                        risers.push((name.clone(), k, low, high));
+            for (a, &low) in VIA_LEVELS.iter().enumerate() {
+                for &high in VIA_LEVELS.iter().skip(a + 2) {
+                    for k in 0..=2 * slots {
+                        let var = format!("r{n}_{}_{}_{k}", low.index(), high.index());
+                        if values.get(&var).and_then(|v| v.as_bool()) == Some(true) {
+                            risers.push((name.clone(), k, low, high));
+                        }
                     }
                 }
             }
@@ -74,7 +73,17 @@ impl Solved {
                 occupancy.insert((level, k), int(&format!("o{}_{k}", level.index()))?);
             }
         }
-        Ok(Solved { slots, sites, width, origin, fingers, stretches, pins, access, risers, occupancy })
+        let mut jogs = Vec::new();
+        for gap in 0..LEVELS.len() - 1 {
+            for k in 0..=2 * slots {
+                if let Some(id) = values.get(&format!("v{gap}_{k}")).and_then(|v| v.as_i64()) {
+                    if id != 0 {
+                        jogs.push((nets.name(problem, id), gap, k));
+                    }
+                }
+            }
+        }
+        Ok(Solved { slots, sites, width, origin, fingers, pads, stretches, risers, jogs, occupancy })
     }
 
     /// x of a column: even columns hold contacts, odd ones gates.
@@ -101,7 +110,7 @@ struct Column {
 /// each pin.
 pub struct Drawn {
     pub shapes: Vec<Shape>,
-    pub pins: BTreeMap<String, Rect>,
+    pub pins: BTreeMap<String, Vec<Rect>>,
     pub labels: BTreeMap<String, (i64, i64)>,
     pub access: BTreeMap<String, usize>,
 }
@@ -136,9 +145,12 @@ pub fn draw(problem: &Problem, solved: &Solved) -> Result<Drawn, String> {
     builder.rails();
     builder.straps()?;
     builder.stretches();
+    builder.jogs()?;
     builder.gates()?;
     builder.risers()?;
-    builder.devices();
+    builder.devices()?;
+    builder.fill_notches()?;
+    builder.check_spacing()?;
     let pins = builder.pins()?;
     builder.check_areas()?;
     let access = builder.check_access(&pins)?;
@@ -193,75 +205,56 @@ impl<'a> Builder<'a> {
         }
     }
 
-    /// True where a column's strap reaches across its row's inner track: a rail strap, or one
-    /// whose contacts would not fit above the track.
-    fn full(&self, row: Polarity, info: &Column) -> bool {
-        info.net == self.rail(row) || !tracks::contacts_clear_inner_track(self.g, row, info.contact_bottom, info.contact_top)
-    }
-
-    /// A column's strap over its diffusion, before it is joined to anything.
-    fn strap(&self, row: Polarity, column: i64) -> Rect {
-        let g = self.g;
-        let info = &self.columns[&(row, column)];
-        let half = g.via / 2 + g.m1_via_enclosure;
-        let inset = g.activ_enclosure - g.m1_endcap;
-        let mut rect = Rect::new(self.x(column) - half, info.bottom + inset, self.x(column) + half, info.top - inset);
-        if !self.full(row, info) {
-            let end = tracks::short_strap_end(g, row);
-            match row {
-                Polarity::Nmos => rect.y0 = rect.y0.max(end),
-                Polarity::Pmos => rect.y1 = rect.y1.min(end),
-            }
-        }
-        rect
-    }
-
-    /// Straps, joined to their rail or to the tracks that the solution gives their net.
-    fn straps(&mut self) -> Result<(), String> {
-        let g = self.g;
-        let half = g.via / 2 + g.m1_via_enclosure;
-        let keys: Vec<(Polarity, i64)> = self.columns.keys().copied().collect();
-        for (row, column) in keys {
-            let net = self.columns[&(row, column)].net.clone();
-            let mut rect = self.strap(row, column);
-            let x = self.x(column);
-            if net == self.rail(row) {
-                match row {
-                    Polarity::Nmos => rect.y0 = 0,
-                    Polarity::Pmos => rect.y1 = g.height,
-                }
-                self.add(Layer::Metal1, rect, &net);
-                continue;
-            }
-            if net == self.problem.power || net == self.problem.ground {
-                return Err(format!("{net} reaches the wrong row at column {column}"));
-            }
-            self.add(Layer::Metal1, rect, &net);
-
-            // Down to the inner track, up to the near level, and through it to the far one.
-            let inner = Level::inner(row);
-            if self.solved.covers(&net, inner, column) {
-                let y = level_y(g, inner);
-                self.add(Layer::Metal1, Rect::new(x - half, y, x + half, if row == Polarity::Nmos { rect.y0 } else { rect.y1 }), &net);
-            }
-            let near_y = level_y(g, Level::near(row));
-            let edge = if row == Polarity::Nmos { rect.y1 } else { rect.y0 };
-            if self.solved.covers(&net, Level::near(row), column) {
-                self.add(Layer::Metal1, Rect::new(x - half, edge, x + half, near_y), &net);
-            }
-            if self.solved.covers(&net, Level::far(row), column) && self.occupant(Level::near(row), column) == Some(net.clone()) {
-                self.add(Layer::Metal1, Rect::new(x - half, edge, x + half, level_y(g, Level::far(row))), &net);
-            }
-        }
-        Ok(())
-    }
-
     fn occupant(&self, level: Level, column: i64) -> Option<String> {
         let id = *self.solved.occupancy.get(&(level, column))?;
         (id != 0).then(|| self.nets.name(self.problem, id))
     }
 
-    /// Every stretch as one wire, and a jog where the two channel levels of a net overlap.
+    fn holds(&self, net: &str, level: Level, column: i64) -> bool {
+        self.occupant(level, column).as_deref() == Some(net)
+    }
+
+    /// A column's strap: from its rail, or from the inner track where its net holds that node,
+    /// or else from just clear of it; up to its row level where its net holds that node, or
+    /// else to the end of its diffusion, cut back to clear the row level.
+    fn strap(&self, row: Polarity, column: i64) -> Rect {
+        let g = self.g;
+        let info = &self.columns[&(row, column)];
+        let half = tracks::strap_half(g);
+        let inset = g.activ_enclosure - g.m1_endcap;
+        let rail = info.net == self.rail(row);
+        let crosses = rail || self.holds(&info.net, Level::inner(row), column);
+        let reaches = self.holds(&info.net, Level::row(row), column);
+        let (level, cut) = (level_y(g, Level::row(row)), tracks::row_cut(g, row));
+        let reach = wire_half(g, Level::row(row));
+        let (y0, y1) = match row {
+            Polarity::Nmos => (
+                if rail { 0 } else if crosses { info.bottom + inset } else { tracks::short_strap_end(g, row) },
+                if reaches { (info.top - inset).max(level + reach) } else { (info.top - inset).min(cut) },
+            ),
+            Polarity::Pmos => (
+                if reaches { (info.bottom + inset).min(level - reach) } else { (info.bottom + inset).max(cut) },
+                if rail { g.height } else if crosses { info.top - inset } else { tracks::short_strap_end(g, row) },
+            ),
+        };
+        Rect::new(self.x(column) - half, y0, self.x(column) + half, y1)
+    }
+
+    /// Straps of every diffusion column.
+    fn straps(&mut self) -> Result<(), String> {
+        let keys: Vec<(Polarity, i64)> = self.columns.keys().copied().collect();
+        for (row, column) in keys {
+            let net = self.columns[&(row, column)].net.clone();
+            if net != self.rail(row) && (net == self.problem.power || net == self.problem.ground) {
+                return Err(format!("{net} reaches the wrong row at column {column}"));
+            }
+            let rect = self.strap(row, column);
+            self.add(Layer::Metal1, rect, &net);
+        }
+        Ok(())
+    }
+
+    /// Every stretch as one wire.
     fn stretches(&mut self) {
         let g = self.g;
         let reach = node_half_width(g);
@@ -269,24 +262,29 @@ impl<'a> Builder<'a> {
         for ((net, level), (lo, hi)) in &stretches {
             let (y, half) = (level_y(g, *level), wire_half(g, *level));
             self.add(Layer::Metal1, Rect::new(self.x(*lo) - reach, y - half, self.x(*hi) + reach, y + half), net);
-            if *level == Level::Lower {
-                if let Some(&(up_lo, up_hi)) = self.solved.stretches.get(&(net.clone(), Level::Upper)) {
-                    let first = (*lo).max(up_lo);
-                    if first <= (*hi).min(up_hi) {
-                        let x = self.x(first);
-                        let half = g.via / 2 + g.m1_via_enclosure;
-                        self.add(Layer::Metal1, Rect::new(x - half, level_y(g, Level::Lower), x + half, level_y(g, Level::Upper)), net);
-                    }
-                }
-            }
         }
     }
 
-    /// Poly of every gate column and its pads. A split column's pads sit on both levels, and
-    /// one moves off its level toward its own row, on the side whose fingers are narrow.
+    /// A jog from one level's centre line to the next, where its net holds both nodes.
+    fn jogs(&mut self) -> Result<(), String> {
+        let g = self.g;
+        let half = tracks::strap_half(g);
+        for (net, gap, column) in self.solved.jogs.clone() {
+            let (low, high) = (LEVELS[gap], LEVELS[gap + 1]);
+            if !self.holds(&net, low, column) || !self.holds(&net, high, column) {
+                return Err(format!("a jog of {net} in column {column} joins {} and {}, which {net} does not hold there", low.name(), high.name()));
+            }
+            let x = self.x(column);
+            self.add(Layer::Metal1, Rect::new(x - half, level_y(g, low), x + half, level_y(g, high)), &net);
+        }
+        Ok(())
+    }
+
+    /// Poly of every gate column and its pads. Two gates of different nets on the two channel
+    /// levels move one pad off its level, toward its own row, on the side whose fingers are
+    /// narrow and whose row level is clear.
     fn gates(&mut self) -> Result<(), String> {
         let g = self.g;
-        let (lower, upper) = (level_y(g, Level::Lower), level_y(g, Level::Upper));
         let pad = g.contact / 2 + g.poly_enclosure;
         let offset = tracks::split_offset(g);
         for slot in 0..self.solved.slots {
@@ -295,47 +293,62 @@ impl<'a> Builder<'a> {
             let n = self.gates.get(&(Polarity::Nmos, column)).copied();
             let p = self.gates.get(&(Polarity::Pmos, column)).copied();
             let finger = |i: usize| &self.problem.fingers[i];
-            let place = |what: &str| format!("the gate of {what} in column {column}");
             let bottom = g.n_activ_bottom - g.gate_endcap;
             let top = g.p_activ_top + g.gate_endcap;
+
+            // Each gate's pad on the level that the solution gives it, on its net's stretch.
+            for i in [n, p].into_iter().flatten() {
+                let (net, level) = (&finger(i).gate, self.solved.pads[i]);
+                if !self.solved.covers(net, level, column) {
+                    return Err(format!("the gate of {} in column {column} reaches no stretch of {net} on {}", finger(i).device, level.name()));
+                }
+                let row = finger(i).polarity;
+                if level == Level::row(row) && !self.narrow_around(row, slot, tracks::row_pad_max_finger(g, row)) {
+                    return Err(format!("the pad of {} on {} in column {column} lies beside a finger too wide for it", finger(i).device, level.name()));
+                }
+            }
+
             let mut pads: Vec<(i64, String)> = Vec::new();
             let mut poly: Vec<(i64, i64, i64, String)> = Vec::new();
+            let y = |i: usize| level_y(g, self.solved.pads[i]);
             match (n, p) {
                 (None, None) => continue,
                 (Some(a), Some(b)) if finger(a).gate == finger(b).gate => {
-                    let net = finger(a).gate.clone();
-                    let y = self.pad_level(&net, column, &[Level::Lower, Level::Upper]).ok_or_else(|| format!("{} reaches no stretch of {net}", place(&finger(a).device)))?;
-                    pads.push((y, net.clone()));
-                    poly.push((bottom, top, finger(a).l.max(finger(b).l), net));
+                    if self.solved.pads[a] != self.solved.pads[b] {
+                        return Err(format!("the gates of {} and {} in column {column} share a net but not a pad", finger(a).device, finger(b).device));
+                    }
+                    pads.push((y(a), finger(a).gate.clone()));
+                    poly.push((bottom, top, finger(a).l.max(finger(b).l), finger(a).gate.clone()));
                 }
                 (Some(a), Some(b)) => {
                     let (na, nb) = (finger(a).gate.clone(), finger(b).gate.clone());
-                    if !self.solved.covers(&na, Level::Lower, column) || !self.solved.covers(&nb, Level::Upper, column) {
-                        return Err(format!("split column {column}: {na} needs the lower level and {nb} the upper"));
+                    let (la, lb) = (self.solved.pads[a], self.solved.pads[b]);
+                    if la > Level::Lower || lb < Level::Upper {
+                        return Err(format!("the pads of {na} and {nb} in column {column} cross, on {} and {}", la.name(), lb.name()));
                     }
-                    let (n_y, p_y) = if self.narrow_around(Polarity::Pmos, slot) {
-                        (lower, upper + offset)
-                    } else if self.narrow_around(Polarity::Nmos, slot) {
-                        (lower - offset, upper)
-                    } else {
-                        return Err(format!("split column {column} between {na} and {nb} has wide fingers on both sides"));
-                    };
+                    let (mut n_y, mut p_y) = (y(a), y(b));
+                    if (la, lb) == (Level::Lower, Level::Upper) {
+                        let clear = |level: Level| (column - 1..=column + 1).all(|k| self.occupant(level, k).is_none());
+                        if self.narrow_around(Polarity::Pmos, slot, tracks::split_max_finger(g, Polarity::Pmos)) && clear(Level::PmosRow) {
+                            p_y += offset;
+                        } else if self.narrow_around(Polarity::Nmos, slot, tracks::split_max_finger(g, Polarity::Nmos)) && clear(Level::NmosRow) {
+                            n_y -= offset;
+                        } else {
+                            return Err(format!("split column {column} between {na} and {nb} has no side to move a pad to"));
+                        }
+                    }
                     pads.push((n_y, na.clone()));
                     pads.push((p_y, nb.clone()));
                     poly.push((bottom, n_y, finger(a).l, na));
                     poly.push((p_y, top, finger(b).l, nb));
                 }
                 (Some(a), None) => {
-                    let net = finger(a).gate.clone();
-                    let y = self.pad_level(&net, column, &[Level::Lower, Level::Upper]).ok_or_else(|| format!("{} reaches no stretch of {net}", place(&finger(a).device)))?;
-                    pads.push((y, net.clone()));
-                    poly.push((bottom, y, finger(a).l, net));
+                    pads.push((y(a), finger(a).gate.clone()));
+                    poly.push((bottom, y(a), finger(a).l, finger(a).gate.clone()));
                 }
                 (None, Some(b)) => {
-                    let net = finger(b).gate.clone();
-                    let y = self.pad_level(&net, column, &[Level::Upper, Level::Lower]).ok_or_else(|| format!("{} reaches no stretch of {net}", place(&finger(b).device)))?;
-                    pads.push((y, net.clone()));
-                    poly.push((y, top, finger(b).l, net));
+                    pads.push((y(b), finger(b).gate.clone()));
+                    poly.push((y(b), top, finger(b).l, finger(b).gate.clone()));
                 }
             }
             for (y0, y1, length, net) in poly {
@@ -350,54 +363,24 @@ impl<'a> Builder<'a> {
         Ok(())
     }
 
-    fn pad_level(&self, net: &str, column: i64, order: &[Level]) -> Option<i64> {
-        order.iter().find(|&&level| self.solved.covers(net, level, column)).map(|&level| level_y(self.g, level))
-    }
-
-    /// True where the fingers of a row in a slot and its two neighbours are all narrow enough
-    /// for a moved pad.
-    fn narrow_around(&self, row: Polarity, slot: i64) -> bool {
-        let limit = tracks::split_max_finger(self.g, row);
+    /// True where the fingers of a row in a slot and its two neighbours are all at most the
+    /// given width.
+    fn narrow_around(&self, row: Polarity, slot: i64, limit: i64) -> bool {
         self.problem.fingers.iter().zip(&self.solved.fingers).all(|(f, &(s, _))| f.polarity != row || (s - slot).abs() > 1 || f.w <= limit)
     }
 
-    /// Metal2 risers with a Via1 at each end, and a via bump where one lands on an inner track.
+    /// Metal2 risers with a Via1 at each end, on nodes that their net holds.
     fn risers(&mut self) -> Result<(), String> {
         let g = self.g;
-        let risers = self.solved.risers.clone();
-        for (net, column, low, high) in risers {
+        for (net, column, low, high) in self.solved.risers.clone() {
             let x = self.x(column);
-            let clear = g.via / 2 + g.m2_via_endcap + g.m2_space + g.via / 2 + g.m2_via_enclosure;
-            let blocked = self.solved.access.iter().find(|(_, &track)| (track * g.metal2_pitch - x).abs() < clear);
-            if let Some((pin, _)) = blocked {
-                return Err(format!("a riser of {net} in column {column} passes the access track of pin {pin}"));
-            }
             let mut ys = Vec::new();
-            for place in [low, high] {
-                let y = match place {
-                    Site::Track(level) => {
-                        if !self.solved.covers(&net, level, column) {
-                            return Err(format!("a riser of {net} in column {column} lands off its stretch on {}", level.name()));
-                        }
-                        if matches!(level, Level::NmosInner | Level::PmosInner) {
-                            self.add(Layer::Metal1, Rect::around(x, level_y(g, level), node_half_width(g), g.node_half_height), &net);
-                        }
-                        level_y(g, level)
-                    }
-                    Site::Strap(row) => {
-                        let info = self.columns.get(&(row, column)).filter(|info| info.net == net);
-                        if info.is_none() {
-                            return Err(format!("a riser of {net} in column {column} lands on no strap of its net"));
-                        }
-                        let strap = self.strap(row, column);
-                        let y = ((strap.y0 + strap.y1) / 2).div_euclid(GRID) * GRID;
-                        let reach = g.via / 2 + g.m1_via_endcap;
-                        if y - reach < strap.y0 || y + reach > strap.y1 {
-                            return Err(format!("the strap of {net} in column {column} is too short for a via"));
-                        }
-                        y
-                    }
-                };
+            for level in [low, high] {
+                if !self.holds(&net, level, column) {
+                    return Err(format!("a riser of {net} in column {column} lands on {}, which {net} does not hold there", level.name()));
+                }
+                let y = level_y(g, level);
+                self.add(Layer::Metal1, Rect::around(x, y, node_half_width(g), g.node_half_height), &net);
                 self.add(Layer::Via1, Rect::around(x, y, g.via / 2, g.via / 2), &net);
                 ys.push(y);
             }
@@ -413,7 +396,7 @@ impl<'a> Builder<'a> {
     }
 
     /// Diffusion of every finger and the contacts of every diffusion column.
-    fn devices(&mut self) {
+    fn devices(&mut self) -> Result<(), String> {
         let g = self.g;
         let half = g.contact / 2 + g.activ_enclosure;
         let problem = self.problem;
@@ -452,6 +435,9 @@ impl<'a> Builder<'a> {
             let strap = self.strap(row, column);
             let (low, high) = (info.contact_bottom + g.activ_enclosure, info.contact_top - g.activ_enclosure);
             let (low, high) = (low.max(strap.y0 + g.m1_endcap), high.min(strap.y1 - g.m1_endcap));
+            if high - low < g.contact {
+                return Err(format!("the strap of {} in column {column} holds no contact", info.net));
+            }
             let count = (high - low - g.contact) / (g.contact + g.contact_space) + 1;
             let used = count * g.contact + (count - 1) * g.contact_space;
             let start = (low + (high - low - used) / 2).div_euclid(GRID) * GRID;
@@ -464,25 +450,36 @@ impl<'a> Builder<'a> {
         for (layer, rect, net) in shapes {
             self.add(layer, rect, &net);
         }
+        Ok(())
     }
 
-    /// Each pin is its stretch on the pin level, which a Metal2 track crosses where a via fits.
-    fn pins(&mut self) -> Result<BTreeMap<String, Rect>, String> {
-        let g = self.g;
-        let mut pins = BTreeMap::new();
-        for (net, &level) in &self.solved.pins {
-            let &(lo, hi) = self.solved.stretches.get(&(net.clone(), level)).ok_or_else(|| format!("pin {net} has no stretch on {}", level.name()))?;
-            let track = self.solved.access[net] * g.metal2_pitch;
-            if track < self.x(lo) || track > self.x(hi) {
-                return Err(format!("pin {net} is not crossed by the Metal2 track at {track} nm where a via fits"));
-            }
-            let (y, half) = (level_y(g, level), wire_half(g, level));
-            pins.insert(net.clone(), Rect::new(self.x(lo) - node_half_width(g), y - half, self.x(hi) + node_half_width(g), y + half));
+    fn metal1(&self) -> Vec<(Rect, String)> {
+        self.shapes.iter().filter(|s| s.layer == Layer::Metal1).map(|s| (s.rect, s.net.clone())).collect()
+    }
+
+    fn fill_notches(&mut self) -> Result<(), String> {
+        for (rect, net) in notch_fills(&self.metal1(), self.g.m1_space)? {
+            self.add(Layer::Metal1, rect, &net);
         }
+        Ok(())
+    }
+
+    fn check_spacing(&self) -> Result<(), String> {
+        check_spacing(&self.metal1(), self.g.m1_space)
+    }
+
+    /// Each pin is all of its net's Metal1: stretches, straps, jogs and pads.
+    fn pins(&mut self) -> Result<BTreeMap<String, Vec<Rect>>, String> {
+        let mut pins = BTreeMap::new();
         for port in &self.problem.ports {
-            if *port != self.problem.power && *port != self.problem.ground && !pins.contains_key(port) {
+            if *port == self.problem.power || *port == self.problem.ground {
+                continue;
+            }
+            let rects: Vec<Rect> = self.shapes.iter().filter(|s| s.layer == Layer::Metal1 && &s.net == port).map(|s| s.rect).collect();
+            if rects.is_empty() {
                 return Err(format!("port {port} has no pin"));
             }
+            pins.insert(port.clone(), rects);
         }
         Ok(pins)
     }
@@ -504,11 +501,11 @@ impl<'a> Builder<'a> {
     }
 
     /// Via1 positions of every signal pin, clear of the cell's Metal2.
-    fn check_access(&self, pins: &BTreeMap<String, Rect>) -> Result<BTreeMap<String, usize>, String> {
+    fn check_access(&self, pins: &BTreeMap<String, Vec<Rect>>) -> Result<BTreeMap<String, usize>, String> {
         let metal2: Vec<Rect> = self.shapes.iter().filter(|s| s.layer == Layer::Metal2).map(|s| s.rect).collect();
         let mut access = BTreeMap::new();
         for (port, pin) in pins {
-            let count = access_points(self.g, &[*pin], &metal2);
+            let count = access_points(self.g, pin, &metal2);
             if count < MIN_ACCESS {
                 return Err(format!("pin {port} keeps {count} Via1 positions clear of Metal2, fewer than {MIN_ACCESS}"));
             }
@@ -526,5 +523,109 @@ impl<'a> Builder<'a> {
             labels.insert(label.clone(), ((strap.x0 + strap.x1) / 2, (strap.y0 + strap.y1) / 2));
         }
         Ok(labels)
+    }
+}
+
+/// Two pieces of one net's Metal1 closer than the Metal1 space, such as a strap and a jog in
+/// neighbouring columns, leave a notch that the space rule refuses, so the gap between them is
+/// filled. Nothing of another net can lie there, since it would be as close to both.
+fn notch_fills(metal: &[(Rect, String)], space: i64) -> Result<Vec<(Rect, String)>, String> {
+    let mut fills = Vec::new();
+    for (i, (a, net)) in metal.iter().enumerate() {
+        for (b, other) in &metal[i + 1..] {
+            if net != other || a.touches(b) || a.distance(b) >= space as f64 {
+                continue;
+            }
+            let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+            let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+
+            // The gap may lie inside a third piece of the net, which joins the two already.
+            let gap = Rect::new(x0.min(x1), y0.min(y1), x0.max(x1), y0.max(y1));
+            if metal.iter().any(|(r, n)| n == net && r.contains(&gap)) {
+                continue;
+            }
+            let fill = if y0 < y1 {
+                Rect::new(a.x1.min(b.x1), y0, a.x0.max(b.x0), y1)
+            } else if x0 < x1 {
+                Rect::new(x0, a.y1.min(b.y1), x1, a.y0.max(b.y0))
+            } else {
+                return Err(format!("two pieces of {net} meet only at their corners, {a:?} and {b:?}"));
+            };
+            if let Some((_, foreign)) = metal.iter().find(|(r, n)| n != net && r.distance(&fill) < space as f64) {
+                return Err(format!("the notch between two pieces of {net} near ({}, {}) lies within the Metal1 space of {foreign}", fill.x0, fill.y0));
+            }
+            fills.push((fill, net.clone()));
+        }
+    }
+    Ok(fills)
+}
+
+/// No two nets' Metal1 comes within the Metal1 space, which the model's nodes promise.
+fn check_spacing(metal: &[(Rect, String)], space: i64) -> Result<(), String> {
+    for (i, (a, net)) in metal.iter().enumerate() {
+        for (b, other) in &metal[i + 1..] {
+            let distance = a.distance(b);
+            if net != other && distance < space as f64 {
+                let (x, y) = (a.x0.max(b.x0), a.y0.max(b.y0));
+                return Err(format!("Metal1 of {net} and {other} comes within {} nm of each other at ({x}, {y})", distance.round()));
+            }
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn piece(x0: i64, y0: i64, x1: i64, y1: i64, net: &str) -> (Rect, String) {
+        (Rect::new(x0, y0, x1, y1), net.to_string())
+    }
+
+    #[test]
+    fn nets_apart_by_the_space_pass_and_a_step_closer_fail() {
+        // A strap 210 nm wide and a wire 180 nm to its right, then 175 nm, in both orders.
+        let strap = piece(0, 0, 210, 900, "DYN");
+        assert!(check_spacing(&[strap.clone(), piece(390, 0, 600, 210, "Z")], 180).is_ok());
+        let close = piece(385, 0, 600, 210, "Z");
+        for metal in [vec![strap.clone(), close.clone()], vec![close.clone(), strap.clone()]] {
+            let error = check_spacing(&metal, 180).unwrap_err();
+            assert!(error.contains("DYN") && error.contains("Z") && error.contains("175 nm"), "{error}");
+        }
+        // One net may come as close as it likes.
+        assert!(check_spacing(&[strap, piece(215, 0, 600, 210, "DYN")], 180).is_ok());
+    }
+
+    #[test]
+    fn a_notch_between_pieces_of_one_net_is_filled() {
+        // A strap and a jog in neighbouring columns, 45 nm apart over 300 nm of height.
+        let strap = piece(0, 500, 210, 1390, "DYN");
+        let jog = piece(255, 1090, 465, 1680, "DYN");
+        assert_eq!(notch_fills(&[strap.clone(), jog.clone()], 180).unwrap(), vec![piece(210, 1090, 255, 1390, "DYN")]);
+
+        // Pieces a full space apart, and pieces of two nets, are left alone.
+        assert!(notch_fills(&[strap.clone(), piece(390, 1090, 600, 1680, "DYN")], 180).unwrap().is_empty());
+        assert!(notch_fills(&[strap.clone(), piece(255, 1090, 465, 1680, "Z")], 180).unwrap().is_empty());
+    }
+
+    #[test]
+    fn a_notch_inside_a_third_piece_needs_no_fill() {
+        // Two jogs leave a level's wire in opposite directions from neighbouring columns.
+        let wire = piece(0, 1155, 800, 1365, "DYN");
+        let down = piece(255, 520, 465, 1260, "DYN");
+        let up = piece(0, 1260, 210, 1680, "DYN");
+        assert!(notch_fills(&[down.clone(), up.clone(), wire], 180).unwrap().is_empty());
+
+        // Without the wire they meet only at their corners, which draw refuses.
+        assert!(notch_fills(&[down, up], 180).unwrap_err().contains("corners"));
+    }
+
+    #[test]
+    fn a_fill_near_another_net_is_refused() {
+        let strap = piece(0, 500, 210, 1390, "DYN");
+        let jog = piece(255, 1090, 465, 1680, "DYN");
+        let foreign = piece(0, 1500, 150, 1700, "Z");
+        let error = notch_fills(&[strap, jog, foreign], 180).unwrap_err();
+        assert!(error.contains("Metal1 space of Z"), "{error}");
     }
 }

@@ -70,9 +70,14 @@ pub const MIN_ACCESS: usize = 2;
 /// The manufacturing grid of the kit, on which every shape and via lies.
 pub const GRID: i64 = 5;
 
-/// Via1 positions on the 5 nm grid that a pin's Metal1 encloses and whose Metal2 pad keeps its
-/// spacing to the given Metal2. Both enclosures take the wide side either way, as the kit's
-/// Via1 definitions do.
+/// Via1 positions on the 5 nm grid that a pin's Metal1 encloses and whose Metal2 pad, lengthened
+/// along y to the Metal2 area rule, keeps its spacing to the given Metal2. The Metal1 enclosure
+/// takes the wide side either way, as the kit's Via1 definitions do. The Metal2 pad takes the
+/// narrow enclosure across x and the endcap along y, as a vertical Metal2 wire does.
+///
+/// The block router's wire or fill may lengthen the pad up or down, so we judge each side whose
+/// lengthened pad stays inside the cell's height and require all of them to be clear. A position
+/// with neither side inside counts nothing.
 pub fn access_points(g: &Geometry, metal1: &[Rect], metal2: &[Rect]) -> usize {
     let Some(first) = metal1.first() else { return 0 };
     let bounds = metal1.iter().fold(*first, |b, r| Rect::new(b.x0.min(r.x0), b.y0.min(r.y0), b.x1.max(r.x1), b.y1.max(r.y1)));
@@ -102,18 +107,32 @@ pub fn access_points(g: &Geometry, metal1: &[Rect], metal2: &[Rect]) -> usize {
         total == ((i1 - i0) * (j1 - j0)) as i64
     };
 
+    // Via and pad sizes
     let half = g.via / 2;
     let (m1_narrow, m1_wide) = (half + g.m1_via_enclosure, half + g.m1_via_endcap);
-    let (m2_narrow, m2_wide) = (half + g.m2_via_enclosure, half + g.m2_via_endcap);
-    let clear = |pad: &Rect| metal2.iter().all(|r| r.distance(pad) >= g.m2_space as f64);
+    let (m2_side, m2_end) = (half + g.m2_via_enclosure, half + g.m2_via_endcap);
+
+    // Length for the area rule
+    let area_length = (g.m2_area + g.m2_width - 1) / g.m2_width;
+    let length = ((area_length + GRID - 1) / GRID * GRID).max(2 * m2_end);
+
     let mut count = 0;
     let mut x = x0;
     while x <= bounds.x1 {
+        // Metal2 near this column
+        let near: Vec<Rect> = metal2.iter().filter(|r| (r.x0 - (x + m2_side)).max(x - m2_side - r.x1) < g.m2_space).copied().collect();
+        let clear = |pad: &Rect| near.iter().all(|r| r.distance(pad) >= g.m2_space as f64);
+
         let mut y = y0;
         while y <= bounds.y1 {
             let enclosed = full(&Rect::around(x, y, m1_wide, m1_narrow)) || full(&Rect::around(x, y, m1_narrow, m1_wide));
-            if enclosed && (clear(&Rect::around(x, y, m2_wide, m2_narrow)) || clear(&Rect::around(x, y, m2_narrow, m2_wide))) {
-                count += 1;
+            if enclosed {
+                let up = Rect::new(x - m2_side, y - m2_end, x + m2_side, y - m2_end + length);
+                let down = Rect::new(x - m2_side, y + m2_end - length, x + m2_side, y + m2_end);
+                let (up_inside, down_inside) = (up.y0 >= 0 && up.y1 <= g.height, down.y0 >= 0 && down.y1 <= g.height);
+                if (up_inside || down_inside) && (!up_inside || clear(&up)) && (!down_inside || clear(&down)) {
+                    count += 1;
+                }
             }
             y += GRID;
         }
@@ -196,28 +215,93 @@ mod tests {
     use crate::problem::tests::test_geometry;
 
     // A bar 210 nm high holds a Via1 only with the wide enclosure along it: 290 nm gives one
-    // position, 295 nm two.
+    // position, 295 nm two. The bars start at y = 1000 rather than at the cell's bottom edge, so
+    // that both lengthened pads of the via at y = 1105 (960 to 1680 and 530 to 1250) fit in the cell.
     #[test]
     fn access_counts_positions_along_a_bar() {
         let g = test_geometry();
-        assert_eq!(access_points(&g, &[Rect::new(0, 0, 290, 210)], &[]), 1);
-        assert_eq!(access_points(&g, &[Rect::new(0, 0, 295, 210)], &[]), 2);
-        assert_eq!(access_points(&g, &[Rect::new(0, 0, 285, 210)], &[]), 0);
-        assert_eq!(access_points(&g, &[Rect::new(0, 0, 145, 210), Rect::new(145, 0, 295, 210)], &[]), 2);
-        assert_eq!(access_points(&g, &[], &[]), 0);
+        assert_eq!(access_points(&g, &[Rect::new(0, 1000, 290, 1210)], &[]), 1);
+        assert_eq!(access_points(&g, &[Rect::new(0, 1000, 295, 1210)], &[]), 2);
+        assert_eq!(access_points(&g, &[Rect::new(0, 1000, 285, 1210)], &[]), 0);
+        assert_eq!(access_points(&g, &[Rect::new(0, 1000, 145, 1210), Rect::new(145, 1000, 295, 1210)], &[]), 2);
     }
 
-    // The narrow side of the pad of a via at x = 150 reaches x = 250, so Metal2 from x = 460
-    // clears both positions and Metal2 from x = 455 only the one at x = 145.
+    // The side of the pad of a via at x = 150 reaches x = 250, so Metal2 from x = 460 clears both
+    // positions and Metal2 from x = 455 only the one at x = 145.
     #[test]
     fn access_needs_metal2_spacing_from_the_pad() {
         let g = test_geometry();
-        let bar = [Rect::new(0, 0, 295, 210)];
-        assert_eq!(access_points(&g, &bar, &[Rect::new(460, -500, 700, 700)]), 2);
-        assert_eq!(access_points(&g, &bar, &[Rect::new(455, -500, 700, 700)]), 1);
-        assert_eq!(access_points(&g, &bar, &[Rect::new(-700, -500, -160, 700), Rect::new(460, -500, 700, 700)]), 1);
-        assert_eq!(access_points(&g, &bar, &[Rect::new(460, -500, 700, 700), Rect::new(-700, -500, -160, 700)]), 1);
-        assert_eq!(access_points(&g, &bar, &[Rect::new(0, 0, 295, 210)]), 0);
+        let bar = [Rect::new(0, 1000, 295, 1210)];
+        assert_eq!(access_points(&g, &bar, &[Rect::new(460, 0, 700, 3780)]), 2);
+        assert_eq!(access_points(&g, &bar, &[Rect::new(455, 0, 700, 3780)]), 1);
+        assert_eq!(access_points(&g, &bar, &[Rect::new(-700, 0, -160, 3780), Rect::new(460, 0, 700, 3780)]), 1);
+        assert_eq!(access_points(&g, &bar, &[Rect::new(460, 0, 700, 3780), Rect::new(-700, 0, -160, 3780)]), 1);
+        assert_eq!(access_points(&g, &bar, &[Rect::new(0, 1000, 295, 1210)]), 0);
+    }
+
+    // The via at (145, 1105) has its pad from y = 960 to 1250. Lengthened upward to 720 nm it
+    // reaches y = 1680, so Metal2 from y = 1890 keeps the 210 nm space and from y = 1885 does not,
+    // although both clear the short pad by more than 600 nm.
+    #[test]
+    fn access_judges_the_pad_lengthened_upward() {
+        let g = test_geometry();
+        let bar = [Rect::new(0, 1000, 290, 1210)];
+        assert_eq!(access_points(&g, &bar, &[Rect::new(45, 1890, 245, 2400)]), 1);
+        assert_eq!(access_points(&g, &bar, &[Rect::new(45, 1885, 245, 2400)]), 0);
+    }
+
+    // Lengthened downward, the same pad reaches y = 530, so Metal2 up to y = 320 keeps the space
+    // and Metal2 up to y = 325 does not.
+    #[test]
+    fn access_judges_the_pad_lengthened_downward() {
+        let g = test_geometry();
+        let bar = [Rect::new(0, 1000, 290, 1210)];
+        assert_eq!(access_points(&g, &bar, &[Rect::new(45, 0, 245, 320)]), 1);
+        assert_eq!(access_points(&g, &bar, &[Rect::new(45, 0, 245, 325)]), 0);
+    }
+
+    // A via at y = 570 lengthened downward would reach y = -5, outside the cell, so only its
+    // upward pad from y = 425 is judged. Metal2 up to y = 215 keeps the space to it and Metal2
+    // up to y = 220 does not. Five nanometres higher, at y = 575, the downward pad reaches y = 0,
+    // stays inside and runs over the Metal2 below.
+    #[test]
+    fn access_skips_a_side_that_leaves_the_cell() {
+        let g = test_geometry();
+        let low = [Rect::new(0, 465, 290, 675)];
+        assert_eq!(access_points(&g, &low, &[Rect::new(45, 0, 245, 215)]), 1);
+        assert_eq!(access_points(&g, &low, &[Rect::new(45, 0, 245, 220)]), 0);
+        assert_eq!(access_points(&g, &[Rect::new(0, 470, 290, 680)], &[Rect::new(45, 0, 245, 215)]), 0);
+    }
+
+    // In a cell 1000 nm high a via at y = 500 would reach y = 1075 upward and y = -75 downward.
+    // At the kit's height a via at y = 105 already has its short pad below the cell, from y = -40.
+    #[test]
+    fn access_needs_one_side_inside_the_cell() {
+        let mut g = test_geometry();
+        assert_eq!(access_points(&g, &[Rect::new(0, 0, 290, 210)], &[]), 0);
+        g.height = 1000;
+        assert_eq!(access_points(&g, &[Rect::new(0, 395, 290, 605)], &[]), 0);
+    }
+
+    // The wide Metal2 from y = 1890 clears the upward pad of the via at (145, 1105). The narrow
+    // Metal2 below clears the downward pad when it ends at y = 320 and spoils it at y = 325,
+    // whichever shape comes first.
+    #[test]
+    fn access_is_independent_of_the_order_of_metal2() {
+        let g = test_geometry();
+        let bar = [Rect::new(0, 1000, 290, 1210)];
+        let above = Rect::new(-700, 1890, 900, 3780);
+        for (below, count) in [(Rect::new(100, 0, 190, 320), 1), (Rect::new(100, 0, 190, 325), 0)] {
+            assert_eq!(access_points(&g, &bar, &[above, below]), count);
+            assert_eq!(access_points(&g, &bar, &[below, above]), count);
+        }
+    }
+
+    #[test]
+    fn access_of_no_metal1_is_zero() {
+        let g = test_geometry();
+        assert_eq!(access_points(&g, &[], &[]), 0);
+        assert_eq!(access_points(&g, &[], &[Rect::new(0, 0, 200, 720)]), 0);
     }
 
     #[test]

@@ -1,19 +1,23 @@
-use std::collections::BTreeMap;
-
 use crate::cdl::Polarity;
 use crate::problem::{Finger, Geometry, Problem};
 
-/// The four horizontal Metal1 tracks that nets may run along: one over each row's diffusion,
-/// next to its rail, and the two channel levels between the rows.
+/// The six horizontal Metal1 levels of a cell, from the bottom: the inner track beside the VSS
+/// rail, the level over the NMOS row's inner edge (j = 3), the two channel levels (j = 4 and
+/// j = 5), the level over the PMOS row's inner edge (j = 6) and the inner track beside VDD.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Level {
     NmosInner,
+    NmosRow,
     Lower,
     Upper,
+    PmosRow,
     PmosInner,
 }
 
-pub const LEVELS: [Level; 4] = [Level::NmosInner, Level::Lower, Level::Upper, Level::PmosInner];
+pub const LEVELS: [Level; 6] = [Level::NmosInner, Level::NmosRow, Level::Lower, Level::Upper, Level::PmosRow, Level::PmosInner];
+
+/// The levels that hold a Via1 along their whole length, and so a pin or a riser's end.
+pub const VIA_LEVELS: [Level; 4] = [Level::NmosRow, Level::Lower, Level::Upper, Level::PmosRow];
 
 impl Level {
     pub fn index(self) -> usize {
@@ -23,8 +27,10 @@ impl Level {
     pub fn name(self) -> &'static str {
         match self {
             Level::NmosInner => "the NMOS inner track",
+            Level::NmosRow => "the NMOS row level",
             Level::Lower => "the lower channel level",
             Level::Upper => "the upper channel level",
+            Level::PmosRow => "the PMOS row level",
             Level::PmosInner => "the PMOS inner track",
         }
     }
@@ -36,74 +42,28 @@ impl Level {
         }
     }
 
-    /// The channel level next to a row, which its straps reach first.
-    pub fn near(row: Polarity) -> Level {
+    /// The level over a row's inner edge, which a strap reaches or ends short of.
+    pub fn row(row: Polarity) -> Level {
         match row {
-            Polarity::Nmos => Level::Lower,
-            Polarity::Pmos => Level::Upper,
+            Polarity::Nmos => Level::NmosRow,
+            Polarity::Pmos => Level::PmosRow,
         }
     }
 
-    pub fn far(row: Polarity) -> Level {
-        match row {
-            Polarity::Nmos => Level::Upper,
-            Polarity::Pmos => Level::Lower,
-        }
+    /// The gap between this level and the next one up, or None for the top level.
+    pub fn gap_above(self) -> Option<usize> {
+        (self.index() + 1 < LEVELS.len()).then(|| self.index())
     }
 }
 
-/// The places in one column where a vertical Metal2 riser may land, from bottom to top: the
-/// NMOS inner track, the NMOS strap, the two channel levels, the PMOS strap and the PMOS inner
-/// track.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Site {
-    Track(Level),
-    Strap(Polarity),
-}
-
-pub const SITES: [Site; 6] = [
-    Site::Track(Level::NmosInner),
-    Site::Strap(Polarity::Nmos),
-    Site::Track(Level::Lower),
-    Site::Track(Level::Upper),
-    Site::Strap(Polarity::Pmos),
-    Site::Track(Level::PmosInner),
-];
-
-impl Site {
-    pub fn tag(self) -> &'static str {
-        match self {
-            Site::Track(Level::NmosInner) => "ni",
-            Site::Strap(Polarity::Nmos) => "ns",
-            Site::Track(Level::Lower) => "lo",
-            Site::Track(Level::Upper) => "up",
-            Site::Strap(Polarity::Pmos) => "ps",
-            Site::Track(Level::PmosInner) => "pi",
-        }
+/// The gaps between neighbouring levels over a row's diffusion, where only a strap or a jog in
+/// a column without diffusion may run.
+pub fn diffusion_gap(gap: usize) -> Option<Polarity> {
+    match gap {
+        0 => Some(Polarity::Nmos),
+        g if g == LEVELS.len() - 2 => Some(Polarity::Pmos),
+        _ => None,
     }
-}
-
-/// The pairs of sites that a riser joins. A riser between the two channel levels would be
-/// under the Metal2 area rule, and Metal1 joins them anyway. A strap meets its row's inner
-/// track and its near level in Metal1, through the same nodes that a riser would need.
-pub fn riser_pairs() -> Vec<(Site, Site)> {
-    let mut pairs = Vec::new();
-    for (i, &low) in SITES.iter().enumerate() {
-        for &high in &SITES[i + 1..] {
-            let skip = matches!(
-                (low, high),
-                (Site::Track(Level::Lower), Site::Track(Level::Upper))
-                    | (Site::Track(Level::NmosInner), Site::Strap(Polarity::Nmos))
-                    | (Site::Strap(Polarity::Pmos), Site::Track(Level::PmosInner))
-                    | (Site::Strap(Polarity::Nmos), Site::Track(Level::Lower))
-                    | (Site::Track(Level::Upper), Site::Strap(Polarity::Pmos))
-            );
-            if !skip {
-                pairs.push((low, high));
-            }
-        }
-    }
-    pairs
 }
 
 /// Whole-cell facts that the model and draw must agree on.
@@ -149,6 +109,13 @@ impl Nets {
             self.names[(id - 1) as usize].clone()
         }
     }
+
+    pub fn rail(&self, row: Polarity) -> i64 {
+        match row {
+            Polarity::Nmos => self.ground,
+            Polarity::Pmos => self.power,
+        }
+    }
 }
 
 /// What the model knows of one signal net before placement.
@@ -178,18 +145,17 @@ impl NetUse {
         !self.stack_node() && (self.port || self.gates.len() + self.nmos_terminals + self.pmos_terminals > 1)
     }
 
-    /// The levels that the net may use. The inner tracks are reached through straps only.
+    /// The levels that the net may use. An inner track only serves a net with diffusion in its
+    /// row.
     pub fn levels(&self) -> Vec<Level> {
-        let mut levels = Vec::new();
-        if self.diffusion(Polarity::Nmos) {
-            levels.push(Level::NmosInner);
-        }
-        levels.push(Level::Lower);
-        levels.push(Level::Upper);
-        if self.diffusion(Polarity::Pmos) {
-            levels.push(Level::PmosInner);
-        }
-        levels
+        LEVELS
+            .into_iter()
+            .filter(|&level| match level {
+                Level::NmosInner => self.diffusion(Polarity::Nmos),
+                Level::PmosInner => self.diffusion(Polarity::Pmos),
+                _ => true,
+            })
+            .collect()
     }
 }
 
@@ -220,12 +186,14 @@ pub fn net_uses(problem: &Problem, nets: &Nets) -> Vec<NetUse> {
     uses
 }
 
-/// The y of each level's centre line.
+/// The y of each level's centre line. The row levels lie one Metal1 pitch outside the channel.
 pub fn level_y(g: &Geometry, level: Level) -> i64 {
     match level {
         Level::NmosInner => inner_offset(g),
+        Level::NmosRow => g.levels[0] - g.metal1_pitch,
         Level::Lower => g.levels[0],
-        Level::Upper => *g.levels.last().expect("two channel levels"),
+        Level::Upper => g.levels[1],
+        Level::PmosRow => g.levels[1] + g.metal1_pitch,
         Level::PmosInner => g.height - inner_offset(g),
     }
 }
@@ -237,11 +205,11 @@ pub fn inner_offset(g: &Geometry) -> i64 {
     g.rail_half + g.m1_wide_space + g.m1_wire_half
 }
 
-/// Half the height of a wire on a level.
+/// Half the height of a wire on a level. Every level but the inner tracks holds a Via1.
 pub fn wire_half(g: &Geometry, level: Level) -> i64 {
     match level {
         Level::NmosInner | Level::PmosInner => g.m1_wire_half,
-        Level::Lower | Level::Upper => g.node_half_height,
+        _ => g.node_half_height,
     }
 }
 
@@ -250,12 +218,23 @@ pub fn node_half_width(g: &Geometry) -> i64 {
     g.via / 2 + g.m1_via_endcap
 }
 
+/// Half the width of a strap or a jog, a Via1 with its narrow enclosure.
+pub fn strap_half(g: &Geometry) -> i64 {
+    g.via / 2 + g.m1_via_enclosure
+}
+
 /// The activ span of a finger.
 pub fn finger_span(g: &Geometry, f: &Finger) -> (i64, i64) {
     match f.polarity {
         Polarity::Nmos => (g.n_activ_bottom, g.n_activ_bottom + f.w),
         Polarity::Pmos => (g.p_activ_top - f.w, g.p_activ_top),
     }
+}
+
+/// How far a strap's Metal1 stays inside its diffusion: the contact enclosure less the Metal1
+/// end cap.
+fn strap_inset(g: &Geometry) -> i64 {
+    g.activ_enclosure - g.m1_endcap
 }
 
 /// Where a strap that leaves its row's inner track free ends: the track's wire, then the
@@ -268,14 +247,17 @@ pub fn short_strap_end(g: &Geometry, row: Polarity) -> i64 {
     }
 }
 
-/// True where a finger's contacts still fit on a strap that stops short of the inner track.
-pub fn strap_stops_short(g: &Geometry, f: &Finger) -> bool {
-    let (bottom, top) = finger_span(g, f);
-    contacts_clear_inner_track(g, f.polarity, bottom, top)
+/// Where a strap that leaves its row level free ends: the level's wire, then the Metal1 space.
+pub fn row_cut(g: &Geometry, row: Polarity) -> i64 {
+    let clear = wire_half(g, Level::row(row)) + g.m1_space;
+    match row {
+        Polarity::Nmos => level_y(g, Level::NmosRow) - clear,
+        Polarity::Pmos => level_y(g, Level::PmosRow) + clear,
+    }
 }
 
 /// True where diffusion shared from bottom to top still holds a contact on a strap that stops
-/// short of its row's inner track.
+/// short of its row's inner track and runs to the diffusion's far edge.
 pub fn contacts_clear_inner_track(g: &Geometry, row: Polarity, bottom: i64, top: i64) -> bool {
     let (low, high) = (bottom + g.activ_enclosure, top - g.activ_enclosure);
     let end = short_strap_end(g, row);
@@ -286,23 +268,44 @@ pub fn contacts_clear_inner_track(g: &Geometry, row: Polarity, bottom: i64, top:
     room >= g.contact
 }
 
-/// True where a Via1 fits on the strap over a finger's diffusion, for a strap that crosses the
-/// inner track (full) or one that stops short of it.
-pub fn strap_holds_via(g: &Geometry, f: &Finger, full: bool) -> bool {
+/// True where a finger's contacts still fit on a strap that stops short of the inner track.
+pub fn strap_stops_short(g: &Geometry, f: &Finger) -> bool {
     let (bottom, top) = finger_span(g, f);
-    let inset = g.activ_enclosure - g.m1_endcap;
-    let (low, high) = (bottom + inset, top - inset);
-    let length = match (f.polarity, full) {
-        (_, true) => high - low,
-        (Polarity::Nmos, false) => high - short_strap_end(g, f.polarity),
-        (Polarity::Pmos, false) => short_strap_end(g, f.polarity) - low,
-    };
-    length >= g.via + 2 * g.m1_via_endcap
+    contacts_clear_inner_track(g, f.polarity, bottom, top)
 }
 
-/// A split gate column holds an NMOS and a PMOS gate of different nets. The two pads cannot
-/// both sit on the channel levels, which are closer than two pads and the poly space, so one
-/// pad moves off its level, away from the other, by this much.
+/// True where a strap from the inner track to the row level's cut holds a contact on diffusion
+/// shared from bottom to top.
+pub fn contacts_below_row_cut(g: &Geometry, row: Polarity, bottom: i64, top: i64) -> bool {
+    let (low, high) = (bottom + g.activ_enclosure, top - g.activ_enclosure);
+    let cut = row_cut(g, row);
+    let room = match row {
+        Polarity::Nmos => high.min(cut - g.m1_endcap) - low,
+        Polarity::Pmos => high - low.max(cut + g.m1_endcap),
+    };
+    room >= g.contact
+}
+
+/// True where a finger's strap, drawn over its diffusion alone, holds two Via1 positions
+/// along it, as a pin needs.
+pub fn strap_holds_pin(g: &Geometry, f: &Finger) -> bool {
+    f.w - 2 * strap_inset(g) >= g.via + 2 * g.m1_via_endcap + crate::shapes::GRID
+}
+
+/// The widest finger beside a gate pad on a row level: the pad's poly keeps Gat.d and its
+/// contact Cnt.e from the diffusion.
+pub fn row_pad_max_finger(g: &Geometry, row: Polarity) -> i64 {
+    let pad_half = g.contact / 2 + g.poly_enclosure;
+    let y = level_y(g, Level::row(row));
+    match row {
+        Polarity::Nmos => (y - pad_half - g.poly_to_activ).min(y - g.contact / 2 - g.contact_to_gate_activ) - g.n_activ_bottom,
+        Polarity::Pmos => g.p_activ_top - (y + pad_half + g.poly_to_activ).max(y + g.contact / 2 + g.contact_to_gate_activ),
+    }
+}
+
+/// A split gate column holds an NMOS and a PMOS gate of different nets on the two channel
+/// levels. The levels are closer than two pads and the poly space, so one pad moves off its
+/// level, away from the other, by this much.
 pub fn split_offset(g: &Geometry) -> i64 {
     let pad = 2 * (g.contact / 2 + g.poly_enclosure);
     let levels = level_y(g, Level::Upper) - level_y(g, Level::Lower);
@@ -314,60 +317,77 @@ pub fn split_offset(g: &Geometry) -> i64 {
 /// space short of it; the poly and contact rules to the diffusion also hold at this width.
 pub fn split_max_finger(g: &Geometry, row: Polarity) -> i64 {
     let pad_half = g.contact / 2 + g.poly_enclosure;
-    let inset = g.activ_enclosure - g.m1_endcap;
+    let inset = strap_inset(g);
     let offset = split_offset(g);
     match row {
         Polarity::Pmos => {
             let y = level_y(g, Level::Upper) + offset;
             let bottom = (y + g.node_half_height + g.m1_space - inset)
                 .max(y + pad_half + g.poly_to_activ)
-                .max(y + g.contact / 2 + rule_cnt_e(g));
+                .max(y + g.contact / 2 + g.contact_to_gate_activ);
             g.p_activ_top - bottom
         }
         Polarity::Nmos => {
             let y = level_y(g, Level::Lower) - offset;
             let top = (y - g.node_half_height - g.m1_space + inset)
                 .min(y - pad_half - g.poly_to_activ)
-                .min(y - g.contact / 2 - rule_cnt_e(g));
+                .min(y - g.contact / 2 - g.contact_to_gate_activ);
             top - g.n_activ_bottom
         }
     }
 }
 
-fn rule_cnt_e(g: &Geometry) -> i64 {
-    g.contact_to_gate_activ
+/// True where an NMOS and a PMOS gate of different nets may share a gate column: on the two
+/// channel levels with a moved pad, or with one pad on its row level, each of which asks for a
+/// narrow finger on one side. The neighbours' widths are left out, so this only bounds.
+pub fn may_share_column(g: &Geometry, nmos: &Finger, pmos: &Finger) -> bool {
+    nmos.gate == pmos.gate
+        || nmos.w <= split_max_finger(g, Polarity::Nmos)
+        || pmos.w <= split_max_finger(g, Polarity::Pmos)
+        || nmos.w <= row_pad_max_finger(g, Polarity::Nmos)
+        || pmos.w <= row_pad_max_finger(g, Polarity::Pmos)
 }
 
-/// The fewest slots that the gate columns need. A column holds one net's gates, or in a split
-/// column an NMOS and a PMOS gate of different nets where the fingers around the moved pad are
-/// narrow enough. Each PMOS gate either shares a column with an NMOS gate of its own net, or,
-/// if narrow, splits a column with any NMOS gate, or has a column of its own (R12 of the design
-/// review: the pads, not the fingers, bind a wide OR).
+/// The fewest slots that the gate columns need. A column holds at most one NMOS and one PMOS
+/// gate, and only pairs that may share a column do, so the columns are the gates less the
+/// largest set of pairs, found as a bipartite matching. A wide finger that no gate of the other
+/// row can join, such as the second finger of the OR4's output PMOS once MNOUT has the first,
+/// takes a column of its own.
 pub fn pad_bound(problem: &Problem) -> i64 {
     let g = &problem.geometry;
-    let narrow_p = split_max_finger(g, Polarity::Pmos);
-    let narrow_n = split_max_finger(g, Polarity::Nmos);
     let row = |p: Polarity| -> Vec<&Finger> { problem.fingers.iter().filter(|f| f.polarity == p).collect() };
     let (nmos, pmos) = (row(Polarity::Nmos), row(Polarity::Pmos));
+    let pairs: Vec<Vec<usize>> = nmos.iter().map(|n| (0..pmos.len()).filter(|&j| may_share_column(g, n, pmos[j])).collect()).collect();
 
-    // Same-net pairs first, then splits, which any narrow finger on either side can make.
-    let mut gates: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
-    for f in &nmos {
-        gates.entry(&f.gate).or_default().0 += 1;
+    // Augmenting paths from each NMOS gate in turn.
+    let mut partner: Vec<Option<usize>> = vec![None; pmos.len()];
+    fn augment(i: usize, pairs: &[Vec<usize>], partner: &mut [Option<usize>], seen: &mut [bool]) -> bool {
+        for &j in &pairs[i] {
+            if seen[j] {
+                continue;
+            }
+            seen[j] = true;
+            if partner[j].map_or(true, |k| augment(k, pairs, partner, seen)) {
+                partner[j] = Some(i);
+                return true;
+            }
+        }
+        false
     }
-    for f in &pmos {
-        gates.entry(&f.gate).or_default().1 += 1;
+    let mut matched = 0;
+    for i in 0..nmos.len() {
+        let mut seen = vec![false; pmos.len()];
+        if augment(i, &pairs, &mut partner, &mut seen) {
+            matched += 1;
+        }
     }
-    let same: i64 = gates.values().map(|(n, p)| n.min(p)).sum();
-    let (n_total, p_total) = (nmos.len() as i64, pmos.len() as i64);
-    let p_narrow = pmos.iter().filter(|f| f.w <= narrow_p).count() as i64;
-    let n_narrow = nmos.iter().filter(|f| f.w <= narrow_n).count() as i64;
-    let splits = (p_narrow + n_narrow).min((n_total - same).min(p_total - same));
-    n_total.max(p_total).max(n_total + p_total - same - splits)
+    (nmos.len() + pmos.len() - matched) as i64
 }
 
 #[cfg(test)]
 mod tests {
+    use std::collections::BTreeMap;
+
     use super::*;
     use crate::problem::tests::test_geometry;
 
@@ -401,6 +421,50 @@ mod tests {
     }
 
     #[test]
+    fn levels_and_cuts_match_a_hand_count() {
+        let g = channel_geometry();
+        // The inner tracks: rail half 220, M1.e 220 and a 160 nm wire, centred 520 nm in.
+        // The row levels lie one 420 nm pitch outside the channel levels at 1680 and 2100.
+        let ys: Vec<i64> = LEVELS.iter().map(|&l| level_y(&g, l)).collect();
+        assert_eq!(ys, vec![520, 1260, 1680, 2100, 2520, 3260]);
+
+        // Neighbouring wires keep M1.b: the row level's 210 nm wire ends 1365, the lower
+        // channel level starts 1575, and the inner track ends 600 against 1155.
+        for pair in LEVELS.windows(2) {
+            let space = level_y(&g, pair[1]) - wire_half(&g, pair[1]) - level_y(&g, pair[0]) - wire_half(&g, pair[0]);
+            assert!(space >= g.m1_space, "{:?} to {:?}: {space}", pair[0], pair[1]);
+        }
+
+        // A strap clear of the row level ends at 1260 - 105 - 180 = 975 nm (2805 for PMOS), and a
+        // strap clear of the inner track starts at 520 + 80 + 180 = 780 nm (3000 for PMOS).
+        assert_eq!(row_cut(&g, Polarity::Nmos), 975);
+        assert_eq!(row_cut(&g, Polarity::Pmos), 2805);
+        assert_eq!(short_strap_end(&g, Polarity::Nmos), 780);
+        assert_eq!(short_strap_end(&g, Polarity::Pmos), 3000);
+
+        // Between the two there is no contact: 830 to 925 nm is under the 160 nm contact, so a
+        // strap leaves at most one of the two levels beside its row free.
+        assert!(!(row_cut(&g, Polarity::Nmos) - g.m1_endcap - (short_strap_end(&g, Polarity::Nmos) + g.m1_endcap) >= g.contact));
+
+        // From the inner track to the cut: contacts from 550 to 925 nm hold one contact, on a
+        // 0.93 um finger and on the narrowest one alike.
+        for w in [300, 930] {
+            let (bottom, top) = (g.n_activ_bottom, g.n_activ_bottom + w);
+            assert!(contacts_below_row_cut(&g, Polarity::Nmos, bottom, top));
+            assert!(contacts_below_row_cut(&g, Polarity::Pmos, g.p_activ_top - w, g.p_activ_top));
+        }
+    }
+
+    #[test]
+    fn row_pad_limit_matches_a_hand_count() {
+        let g = channel_geometry();
+        // The pad on y = 1260 has poly from 1110 nm and its contact from 1180 nm, so Gat.d (70)
+        // and Cnt.e (140) both end the diffusion at 1040 nm: 1040 - 480 = 560 nm.
+        assert_eq!(row_pad_max_finger(&g, Polarity::Nmos), 560);
+        assert_eq!(row_pad_max_finger(&g, Polarity::Pmos), 560);
+    }
+
+    #[test]
     fn moved_pad_limits_match_a_hand_count() {
         let g = channel_geometry();
         // Pads of 300 nm and the 180 nm poly space need 480 nm, and the levels are 420 apart.
@@ -411,30 +475,58 @@ mod tests {
         assert_eq!(split_max_finger(&g, Polarity::Nmos), 875);
     }
 
-    #[test]
-    fn pad_bound_counts_the_or4_by_hand() {
-        // The OR4: seven NMOS gates (A to D, two footer fingers on CLK, the inverter on DYN) and
-        // four PMOS (precharge on CLK, keeper on Z, two inverter fingers on DYN). DYN and CLK
-        // pair one PMOS gate each with an NMOS gate of their own net. The precharge (500 nm) and
-        // keeper (300 nm) are narrow and the inverter NMOS (500 nm) too, so the two PMOS gates left
-        // may split columns: 7 + 4 - 2 - 2 = 7.
+    fn or4_fingers(inverter_nmos: i64) -> Vec<Finger> {
         let mut fingers = Vec::new();
         for gate in ["A", "B", "C", "D", "CLK", "CLK"] {
             fingers.push(finger(Polarity::Nmos, 930, gate));
         }
-        fingers.push(finger(Polarity::Nmos, 500, "DYN"));
+        fingers.push(finger(Polarity::Nmos, inverter_nmos, "DYN"));
         fingers.push(finger(Polarity::Pmos, 500, "CLK"));
         fingers.push(finger(Polarity::Pmos, 300, "Z"));
         fingers.push(finger(Polarity::Pmos, 930, "DYN"));
         fingers.push(finger(Polarity::Pmos, 930, "DYN"));
-        assert_eq!(pad_bound(&problem(fingers.clone())), 7);
+        fingers
+    }
 
-        // Wide fingers everywhere leave no split: the second inverter finger and the keeper need
-        // columns of their own, 7 + 4 - 2 = 9.
-        for f in fingers.iter_mut() {
-            f.w = 930;
-        }
-        assert_eq!(pad_bound(&problem(fingers)), 9);
+    #[test]
+    fn pad_bound_counts_the_or4_by_hand() {
+        // The OR4: seven NMOS gates (A to D, two footer fingers on CLK, MNOUT on DYN) and four
+        // PMOS (precharge on CLK, keeper on Z, two output fingers on DYN). The precharge and the
+        // keeper are narrow and may join any NMOS gate. The first output finger joins MNOUT, its
+        // own net, but the second is 930 nm and every NMOS gate left is 930 nm of another net,
+        // so it takes a column of its own: 7 + 4 - 3 = 8.
+        assert_eq!(pad_bound(&problem(or4_fingers(500))), 8);
+    }
+
+    #[test]
+    fn pad_bound_counts_the_ao22_stand_in_by_hand() {
+        // The AO22 stand-in has the OR4's rows with A1, A2, B1 and B2 for A to D, and the same
+        // count of 8. With MNOUT at 0.93 um as well nothing narrow is left in the NMOS row, and
+        // the precharge and keeper still pair: 8 again, since MNOUT pairs with the first output
+        // finger by net.
+        let rename = |mut fingers: Vec<Finger>| {
+            for (f, name) in fingers.iter_mut().zip(["A1", "A2", "B1", "B2"]) {
+                f.gate = name.into();
+            }
+            fingers
+        };
+        assert_eq!(pad_bound(&problem(rename(or4_fingers(500)))), 8);
+        assert_eq!(pad_bound(&problem(rename(or4_fingers(930)))), 8);
+    }
+
+    #[test]
+    fn pad_bound_pairs_a_wide_finger_with_a_narrow_one_of_another_net() {
+        // A 930 nm PMOS gate beside a narrow NMOS gate of another net shares its column: one
+        // column. The NMOS finger just past both narrow limits cannot, so two.
+        let g = channel_geometry();
+        let limit = split_max_finger(&g, Polarity::Nmos).max(row_pad_max_finger(&g, Polarity::Nmos));
+        let fingers = |w: i64| vec![finger(Polarity::Nmos, w, "A"), finger(Polarity::Pmos, 930, "B")];
+        assert_eq!(pad_bound(&problem(fingers(limit))), 1);
+        assert_eq!(pad_bound(&problem(fingers(limit + 5))), 2);
+        // And with the rows' roles swapped.
+        let swapped = |w: i64| vec![finger(Polarity::Pmos, w, "A"), finger(Polarity::Nmos, 930, "B")];
+        assert_eq!(pad_bound(&problem(swapped(limit))), 1);
+        assert_eq!(pad_bound(&problem(swapped(limit + 5))), 2);
     }
 
     #[test]
@@ -449,11 +541,23 @@ mod tests {
     }
 
     #[test]
-    fn a_finger_just_past_the_limit_cannot_split() {
-        let limit = split_max_finger(&channel_geometry(), Polarity::Pmos);
-        let fingers = |w: i64| vec![finger(Polarity::Nmos, 930, "A"), finger(Polarity::Pmos, w, "B")];
-        assert_eq!(pad_bound(&problem(fingers(limit))), 1);
-        assert_eq!(pad_bound(&problem(fingers(limit + 5))), 2);
+    fn pad_bound_finds_the_matching_that_a_greedy_pairing_misses() {
+        // The narrow PMOS gate P1 may join either NMOS gate and the wide P2 only N1, by net.
+        // Taking N1 for P1 first would leave P2 alone; the matching gives two pairs in either
+        // order of the PMOS fingers.
+        let n = vec![finger(Polarity::Nmos, 930, "N1"), finger(Polarity::Nmos, 930, "N2")];
+        let p1 = finger(Polarity::Pmos, 300, "P1");
+        let p2 = finger(Polarity::Pmos, 930, "N1");
+        assert_eq!(pad_bound(&problem(n.iter().cloned().chain([p1.clone(), p2.clone()]).collect())), 2);
+        assert_eq!(pad_bound(&problem(n.iter().cloned().chain([p2, p1]).collect())), 2);
+    }
+
+    #[test]
+    fn strap_holds_a_pin_from_its_limit_on() {
+        let g = test_geometry();
+        // 335 nm less two 20 nm insets leaves 295 nm, a 290 nm via span and one grid step more.
+        assert!(strap_holds_pin(&g, &finger(Polarity::Nmos, 335, "A")));
+        assert!(!strap_holds_pin(&g, &finger(Polarity::Nmos, 330, "A")));
     }
 
     #[test]
@@ -465,18 +569,5 @@ mod tests {
         assert!(!strap_stops_short(&g, &finger(Polarity::Nmos, 575, "A")));
         assert!(strap_stops_short(&g, &finger(Polarity::Pmos, 580, "A")));
         assert!(!strap_stops_short(&g, &finger(Polarity::Pmos, 575, "A")));
-    }
-
-    #[test]
-    fn strap_holds_a_via_from_its_limit_on() {
-        let g = test_geometry();
-        // From 780 nm to the activ top less 20 nm: a 610 nm finger leaves the 290 nm a via needs.
-        for polarity in [Polarity::Nmos, Polarity::Pmos] {
-            assert!(strap_holds_via(&g, &finger(polarity, 610, "A"), false));
-            assert!(!strap_holds_via(&g, &finger(polarity, 605, "A"), false));
-            // A strap over the whole finger loses only the two 20 nm insets.
-            assert!(strap_holds_via(&g, &finger(polarity, 330, "A"), true));
-            assert!(!strap_holds_via(&g, &finger(polarity, 325, "A"), true));
-        }
     }
 }

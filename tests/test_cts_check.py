@@ -10,7 +10,7 @@ from liberty_file import read_liberty
 REPO = Path(__file__).resolve().parents[1]
 SCRIPT = REPO / "blocks" / "every_cell" / "check_cts.py"
 CASES = REPO / "tests" / "cases" / "cts_report"
-# build/block/cts_report.txt as `make block` writes it at 27fd193
+# build/block/cts_report.txt as `make block` writes it with domino_or4_fdl_1 at 10 sites
 REAL = CASES / "every_cell.txt"
 AXES = CASES / "clock_axes.lib"
 LIBERTY = REPO / "lib" / "domino_typ_1p20V_25C.lib"
@@ -58,10 +58,10 @@ def test_the_real_report_passes_from_another_folder(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines() == [
         f"report {REAL}: 8 domino CLK pins",
-        "hold slack worst 0.2203 ns at launch_reg_18/D",
-        "CLK rise arrival 1.2240 to 1.2272 ns",
-        "CLK slew greatest 0.0328 ns at domino_or4_fdl_1_3/CLK, range 0.0186 to 0.3294 ns",
-        "Z hold slack least 0.2531 ns at domino_or4_fdl_1_3/Z",
+        "hold slack worst 0.2177 ns at launch_reg_14/D",
+        "CLK rise arrival 1.2195 to 1.2243 ns",
+        "CLK slew greatest 0.0327 ns at domino_or4_fdl_1_4/CLK, range 0.0186 to 0.3294 ns",
+        "Z hold slack least 0.2384 ns at domino_or4_fdl_1_1/Z",
         "CTS PASS",
     ]
 
@@ -293,8 +293,9 @@ def test_z_hold_slack_matches_a_hand_calculation():
 
 
 def test_clock_slew_matches_a_hand_calculation():
-    # ORFS gives each domino CLK pin its own sg13g2_inv_1, loaded by the pin's 4.4 fF and about 1 fF of wire.
-    # The kit's rise_transition of sg13g2_inv_1 at 5.4 fF runs from 0.030 ns to 0.045 ns over input slews of
-    # 0.0186 ns to 0.0966 ns.
+    # ORFS gives each domino CLK pin its own sg13g2_inv_1, loaded by the pin's 3.6 fF and about 1 fF of wire.
+    # The kit's rise_transition of sg13g2_inv_1 at 4.6 fF, read linearly between its 1 fF and 23.4 fF
+    # columns, runs from 0.027 ns to 0.042 ns over input slews of 0.0186 ns to 0.0966 ns, widened here by
+    # a tenth each way.
     for sink in check_cts.read_report(REAL).sinks:
-        assert Decimal("0.027") <= sink.slew <= Decimal("0.050"), sink.pin
+        assert Decimal("0.024") <= sink.slew <= Decimal("0.047"), sink.pin

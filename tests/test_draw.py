@@ -46,6 +46,10 @@ def test_solution_draws_as_committed(tmp_path):
     assert (build / "lef" / f"{OR4}.lef").read_text() == (REPO / "lef" / f"{OR4}.lef").read_text()
 
 
+LEVEL_NAMES = ["the NMOS inner track", "the NMOS row level", "the lower channel level", "the upper channel level",
+               "the PMOS row level", "the PMOS inner track"]
+
+
 def test_gate_off_its_stretch_names_the_gate(tmp_path):
     # Pin A's stretch moved off A's gate column: draw must refuse rather than leave the gate open.
     build = solved_copy(tmp_path)
@@ -54,7 +58,8 @@ def test_gate_off_its_stretch_names_the_gate(tmp_path):
     values = json.loads((build / OR4 / "solution.json").read_text())["values"]
     finger = next(i for i, f in enumerate(problem["fingers"]) if f["device"] == "MNA")
     column = 2 * values[f"pos{finger}"] + 1
-    level = next(l for l in (1, 2) if values.get(f"u{a}_{l}") and values[f"lo{a}_{l}"] <= column <= values[f"hi{a}_{l}"])
+    level = values[f"pad{finger}"]
+    assert values[f"lo{a}_{level}"] <= column <= values[f"hi{a}_{level}"]
 
     def away(v):
         v[f"lo{a}_{level}"], v[f"hi{a}_{level}"] = column + 1, column + 2
@@ -62,28 +67,39 @@ def test_gate_off_its_stretch_names_the_gate(tmp_path):
     edit(build, away)
     result = draw(build)
     assert result.returncode == 1
-    assert f"{OR4}: draw: the gate of MNA in column {column} reaches no stretch of A" in result.stderr, result.stderr
+    assert f"{OR4}: draw: the gate of MNA in column {column} reaches no stretch of A on {LEVEL_NAMES[level]}" in result.stderr, result.stderr
     assert not (build / "gds" / f"{OR4}.gds").exists()
 
 
-def test_riser_off_its_stretch_names_the_net_and_column(tmp_path):
+def test_strap_over_another_nets_stretch_names_both(tmp_path):
+    # A strap edited to reach its row level where another net's stretch runs: draw must refuse,
+    # naming both nets and the place, rather than short them.
     build = solved_copy(tmp_path)
+    problem = json.loads((build / OR4 / "problem.json").read_text())
     values = json.loads((build / OR4 / "solution.json").read_text())["values"]
-    risers = sorted(name for name, value in values.items() if name.startswith("r") and "_" in name and value is True)
-    if not risers:
-        pytest.fail("the committed OR4 has no Metal2 riser to move")
-    name = risers[0]
-    net, pair, column = name[1:].split("_")
-    moved = f"r{net}_{pair}_{int(column) + 2}"
+    nets = sorted({net for f in problem["fingers"] for net in (f["drain"], f["gate"], f["source"])} - {"VDD", "VSS"})
+    found = None
+    for row, level in (("N", 1), ("P", 4)):
+        for column in range(0, 2 * values["slots"] + 1, 2):
+            strap, held = values[f"c{row}{column // 2}"], values[f"o{level}_{column}"]
+            if 0 < strap <= len(nets) and 0 < held <= len(nets) and held != strap:
+                found = (level, column, nets[strap - 1], nets[held - 1], strap)
+                break
+        if found:
+            break
+    if found is None:
+        pytest.fail("the committed OR4 has no strap under another net's stretch on a row level")
+    level, column, strap_net, stretch_net, strap = found
 
-    def shift(v):
-        v[name] = False
-        v[moved] = True
+    def reach(v):
+        v[f"o{level}_{column}"] = strap
 
-    edit(build, shift)
+    edit(build, reach)
     result = draw(build)
     assert result.returncode == 1
-    assert f"in column {int(column) + 2}" in result.stderr and "riser" in result.stderr, result.stderr
+    assert f"{OR4}: draw: Metal1 of " in result.stderr and strap_net in result.stderr and stretch_net in result.stderr, result.stderr
+    assert "comes within" in result.stderr, result.stderr
+    assert not (build / "gds" / f"{OR4}.gds").exists()
 
 
 def test_incomplete_solution_fails_draw_with_the_file_named(tmp_path):

@@ -199,10 +199,10 @@ def test_floor_is_at_most_the_width(cell):
     assert floor <= sites, f"{cell}: floor {floor} sites over its width of {sites} sites"
 
 
-# The listed miss of plan:generator:or16_case, one check at the first width that z3 leaves undecided
-# when it starts there. The build's climb gives up one site earlier, at 30, but a run that starts at 30
-# refutes it within the count, so the check alone is made at 31. The full build of the case, with DRC
-# and LVS, is `make study-or16`, which CI does not run.
+# The listed miss of plan:generator:or16_case, one check at a width that z3 leaves undecided when it
+# starts there. The build's climb refutes the floor of 22 sites and gives up at 23, after more than five
+# minutes; the check at 31 alone costs about as much and keeps the message that the row names. The full
+# build of the case, with DRC and LVS, is `make study-or16`, which CI does not run.
 OR16_WIDTH = 31
 OR16_MISS = f"{OR16}: solve: sites <= {OR16_WIDTH}: solver returned unknown"
 

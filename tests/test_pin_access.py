@@ -63,6 +63,28 @@ def test_open_probe_passes(tmp_path):
     assert returncode == 0
 
 
+def test_pin_on_a_strap_passes(tmp_path):
+    # A pin that is one strap, 0.21 um wide, holds its Via1 positions in one column only, off the
+    # router's tracks at most offsets.
+    lef = CASES / "lef_strap_pin" / "pin_probe_strap.lef"
+    returncode, lines, stderr = check(tmp_path, lef)
+    assert lines == [f"lef {lef}: read, macro pin_probe_strap",
+                     "cell pin_probe_strap: pins A Z, access pass at 7 offsets in 4 orientations",
+                     pin_access.PASS], "\n".join(lines) + stderr
+    assert returncode == 0
+
+
+def test_stacked_pins_find_no_pattern(tmp_path):
+    # Each of A and B has access points, but two vias over the same columns on the channel levels
+    # cannot both be placed, which is why the model keeps two pins' access points two columns apart.
+    lef = CASES / "lef_stacked_pins" / "pin_probe_stacked.lef"
+    returncode, lines, stderr = check(tmp_path, lef)
+    assert lines[:2] == [f"lef {lef}: read, macro pin_probe_stacked",
+                         "cell pin_probe_stacked: pins A B Z, no access pattern at 14 places"], "\n".join(lines) + stderr
+    assert lines[-1] == pin_access.FAIL
+    assert returncode == 1
+
+
 def test_pin_under_metal2_fails_at_every_offset(tmp_path):
     lef = CASES / "lef_one_covered" / "pin_probe_1.lef"
     returncode, lines, stderr = check(tmp_path, lef)

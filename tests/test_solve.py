@@ -135,9 +135,9 @@ def test_sixteen_into_fifteen_refuted(or16):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "unsat in 3.4 million units, and at every width up to the model's 24 slots: the 0.50u fingers' straps "
-    "cross the NMOS inner track, where DYN and N_FOOT alternate, so both need a channel level along the row "
-    "and the sixteen gate pads find no room (with 0.60u fingers, whose straps stop short, 24 slots place)"))
+    "unsat in 143 million units with six levels: the 0.50u fingers' straps cross the NMOS inner track, where "
+    "DYN and N_FOOT alternate, so sixteen slots leave no room for both nets and the sixteen gate pads "
+    "(signoff/pending, plan:test:r2_sixteen_placed)"))
 def test_sixteen_into_sixteen_placed(tmp_path):
     # The OR16's NMOS row also holds the footer and the inverter, nineteen fingers in all, so
     # the sixteen-slot case uses the evaluation network on its own.
@@ -252,17 +252,18 @@ def test_unset_pdk_root_is_refused(tmp_path):
 
 # OR4 floor by hand
 
-def test_or4_floor_is_seven_slots_and_nine_sites(tmp_path):
-    # R21. The NMOS row holds each 0.93 um evaluation device as one finger, the footer as two and
-    # the inverter NMOS as one: one diffusion chain of seven fingers, so seven slots. The pads
-    # need seven too (tracks::pad_bound counts them by hand). Seven slots and half a slot on
-    # each side are eight contacted pitches of Gat.a 130 + 2 Cnt.f 110 + Cnt.a 160 nm, rounded
-    # up to whole 480 nm sites.
+def test_or4_floor_is_eight_slots_and_ten_sites(tmp_path):
+    # R21 and R29. The NMOS row holds each 0.93 um evaluation device as one finger, the footer as
+    # two and the inverter NMOS as one: one diffusion chain of seven fingers, so seven slots. The
+    # pads need eight: the second 0.93 um finger of the output PMOS can share a gate column only
+    # with MNOUT, which the first takes (tracks::pad_bound counts them by hand). Eight slots and
+    # half a slot on each side are nine contacted pitches of Gat.a 130 + 2 Cnt.f 110 + Cnt.a 160
+    # nm, rounded up to whole 480 nm sites.
     pitch = 130 + 2 * 110 + 160
-    sites = math.ceil(8 * pitch / 480)
-    assert (pitch, sites) == (510, 9)
+    sites = math.ceil(9 * pitch / 480)
+    assert (pitch, sites) == (510, 10)
 
     problem, model = build_model(OR4, tmp_path)
     bounds = {key: problem[key] for key in ("row_bound_slots", "pad_bound_slots", "lower_bound_slots", "lower_bound_sites")}
-    assert bounds == {"row_bound_slots": 7, "pad_bound_slots": 7, "lower_bound_slots": 7, "lower_bound_sites": sites}
+    assert bounds == {"row_bound_slots": 7, "pad_bound_slots": 8, "lower_bound_slots": 8, "lower_bound_sites": sites}
     assert f"; lower-bound-sites {sites}\n" in model
