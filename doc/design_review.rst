@@ -2,7 +2,7 @@ Design review
 =============
 
 This is our own table for the design review of the plan. It has one row for each finding of the plan's design
-review that the work so far touches, R1 to R14, R17, R20, R21 and R23 to R25, and one row for each case of the
+review that the work so far touches, R1 to R14, R17 and R20 to R30, and one row for each case of the
 second review, S1 to S4. Each row says what covers the finding today and which later part of the plan covers
 the rest. The plan's review counts every R finding as serious. An S case is serious where its schematic run
 showed that it holds and minor where it did not hold for the stand-in sizing. The S figures come from the
@@ -109,11 +109,10 @@ layout parasitics.
        and the dual-rail mapping costs more logic area than the static one.
      - serious
      - The XOR mapping of R8, and an area line in the budget.
-     - tests/test_solve.py, test_or4_floor_is_seven_slots_and_nine_sites, checks the model's floor of 9
-       sites against the hand count, and the track model proves 13 sites for the OR4 with every pin on a
-       Metal2 track of its own and clear of the cell's Metal2. The miss against the OR4's 10-site target is on
-       signoff/pending. Not built yet: the routed cell-area reports of both tag-compare flows, and the
-       widths of the AO22 and OR8, which are not drawn.
+     - tests/test_solve.py, test_or4_floor_is_eight_slots_and_ten_sites, checks the model's floor of 10
+       sites against the hand count, and ``make cells`` places the OR4 at that floor, its 10-site target.
+       Not built yet: the routed cell-area reports of both tag-compare flows, and the widths of the AO22 and
+       OR8, which are not drawn.
    * - R10
      - With combinational CLK arcs the domino CLK pins are not clock-tree sinks, so their insertion delay is
        unbalanced and the precharge can beat the capturing flip-flop's hold.
@@ -157,11 +156,12 @@ layout parasitics.
        rows against the kit's rules. domino_or4_fdl_1 is drawn at that split with the sizing picked in
        doc/studies/or4_sizing, passes drc, lvs, pex, lef, original, abutment and rebuilt, and its kit bench
        kit_or4_fdl_1 runs in ``signoff run`` at both corners. The track model places every pad on a channel
-       level, lets an NMOS and a PMOS pad of different nets share a column only where the fingers beside the
-       moved pad are narrow, and bounds the width by the gate columns as well as the rows (src/tracks.rs).
-       The cargo tests moved_pad_limits_match_a_hand_count, pad_bound_counts_the_or4_by_hand,
-       pad_bound_takes_the_fuller_row_in_either_order and a_finger_just_past_the_limit_cannot_split check
-       that bound, and tests/test_solve.py has test_pad_bound_binds_and_is_reached and
+       level or, beside narrow fingers, on a row level, lets an NMOS and a PMOS pad of different nets share a
+       column only where one of them may sit apart, and bounds the width by the gate columns as well as the
+       rows (src/tracks.rs). The cargo tests moved_pad_limits_match_a_hand_count,
+       pad_bound_counts_the_or4_by_hand, pad_bound_takes_the_fuller_row_in_either_order and
+       pad_bound_pairs_a_wide_finger_with_a_narrow_one_of_another_net check that bound, and
+       tests/test_solve.py has test_pad_bound_binds_and_is_reached and
        test_pads_that_cannot_fit_fail_the_solve. Not built yet: the kit's split with one shared pad row.
    * - R13
      - The N-FOOT sweep from 400 nm to 1 um crosses the row's finger limit, where each evaluation device folds
@@ -188,7 +188,9 @@ layout parasitics.
      - The faults come after the track model, under which draw does not search, and a test builds every
        keeper cell without its keeper in a copy.
      - tests/test_generator.py, test_cell_builds_without_its_keeper, removes the keeper from the CDL and
-       from cell.toml in a copy of each keeper cell and builds it. Not built yet: the keeper-deletion
+       from cell.toml in a copy of each keeper cell and builds it, and tests/test_standins.py,
+       test_standin_builds_without_its_keeper, does the same for the AO22 and CKL OR8 stand-ins (the OR8 a
+       listed miss, as it does not build with its keeper either). Not built yet: the keeper-deletion
        [[fault]] itself, which comes with the hold bench.
    * - R20
      - Each fault rebuilt the whole library, eleven times the generator's time.
@@ -205,9 +207,10 @@ layout parasitics.
        area.
      - ``domino build`` prints each cell's width beside its floor, and report.json holds both.
        tests/test_generator.py, test_floor_is_at_most_the_width, compares them for every cell, and
-       tests/test_solve.py, test_or4_floor_is_seven_slots_and_nine_sites, checks the program's floor of the
-       OR4 against the hand count of the cargo test pad_bound_counts_the_or4_by_hand. Not built yet: the
-       OR8, the AO22 and the goal on the tree's area.
+       tests/test_solve.py, test_or4_floor_is_eight_slots_and_ten_sites, checks the program's floor of the
+       OR4 against the hand count of the cargo test pad_bound_counts_the_or4_by_hand, which now counts the
+       output inverter's second finger (R29). Not built yet: the OR8, the AO22 and the goal on the tree's
+       area.
    * - R23
      - Several tests rebuilt the OR4 at about 290 s each and a strict xfail ran for 13 minutes, so the test
        stage took 29 of CI's 35 minutes on eight cores.
@@ -241,6 +244,63 @@ layout parasitics.
        tests/test_generator.py, test_or16_places_at_thirty_one_sites, makes that one check and fails for
        that reason only. test_or16_miss_names_its_width shows that a run stopped at the floor by a tiny
        count does not match it. ``make study-or16`` builds the case and runs DRC and LVS on it.
+   * - R22
+     - The track model gave every pin a channel level and a Metal2 track of its own, so the pins bound the
+       OR4 four sites above its floor and made the proof of 12 sites cost 497 M z3 units.
+     - serious
+     - More places for a pin: six levels, straps of variable extent, jogs, and pins on any of their net's
+       Metal1 (the plan's Routing resources section).
+     - ``make cells`` places domino_or4_fdl_1 at its floor of 10 sites, and tests/test_standins.py,
+       test_case_passes_drc_lvs_and_extraction, builds the AO22 stand-in and the pad bound case and runs DRC,
+       LVS and extraction on them. The CKL OR8 stand-in is a listed miss there, on signoff/pending with the sixteen-input case.
+   * - R26
+     - Only six of the row's eight Metal1 tracks can carry a wire, and a rail strap or a contacted column
+       cuts some of them.
+     - serious
+     - Six levels a cell, each with its height and cuts derived from the rail width, M1.b, M1.e and Cnt.c.
+     - The cargo test levels_and_cuts_match_a_hand_count in src/tracks.rs works the six heights, the cuts
+       at 0.78, 0.975, 2.805 and 3.00 um and the one contact between them by hand.
+       tests/test_resources.py, test_row_level_stretch_over_a_wide_strap, shows a stretch of the NMOS row
+       level passing a wide strap that is cut back and crosses the inner track, and refused where that strap
+       holds the row level or leaves the inner track.
+   * - R27
+     - An access rule on the router's tracks measures the wrong thing, and OpenROAD ignores the Metal2 area
+       rule in its own via check.
+     - serious
+     - A pin's access points are the Via1 positions that it encloses whose pad, lengthened to M2.d, keeps the
+       Metal2 space. The model names no router offset and keeps two pins' access points two columns apart.
+       OpenROAD's pin access at the seven offsets and the every-cell block judge.
+     - In src/shapes.rs the cargo tests access_judges_the_pad_lengthened_upward and
+       access_judges_the_pad_lengthened_downward, access_skips_a_side_that_leaves_the_cell and
+       access_needs_one_side_inside_the_cell check draw's count. tests/test_pin_access.py,
+       test_pin_on_a_strap_passes, passes a pin that is one strap at all seven offsets, and
+       test_stacked_pins_find_no_pattern shows why two pins' access points stay apart.
+       test_committed_lefs_pass runs the OR4 and ``signoff run``'s routed check judges the every-cell block.
+   * - R28
+     - A gate pad on a level beside the diffusion lands on a neighbour's Activ where that finger is wide.
+     - serious
+     - A pad on a row level needs every finger of that row in the slot and its neighbours at most 0.56 um
+       wide, and the straps beside it clear of its Metal1.
+     - The cargo test row_pad_limit_matches_a_hand_count works the 0.56 um limit from Gat.d and Cnt.e.
+       tests/test_resources.py, test_row_level_pad_beside_the_footer, places MNOUT's pad on the NMOS row
+       level beside a 0.56 um footer and refuses it beside one of 0.565 um.
+   * - R29
+     - The floor missed the output inverter's second finger, so the OR4's and the AO22's floors were 9 sites
+       where both need 10.
+     - serious
+     - The pad bound is the gates less a maximum matching of NMOS and PMOS gates that may share a column.
+     - The cargo tests pad_bound_counts_the_or4_by_hand, pad_bound_counts_the_ao22_stand_in_by_hand and
+       pad_bound_finds_the_matching_that_a_greedy_pairing_misses in src/tracks.rs, and
+       tests/test_solve.py, test_or4_floor_is_eight_slots_and_ten_sites. tests/test_resources.py,
+       test_floor_matches_a_hand_count, compares two more cases with hand counts, and
+       test_wide_or2_is_placed_at_its_floor places one at its floor.
+   * - R30
+     - Per-cell time targets of minutes overrun the generator's budget line.
+     - serious
+     - Targets from the budget, 60 M z3 units for the OR4 and AO22 and 180 M for the OR8 and OR16, and a
+       cell that cannot fit is a reason to change the model.
+     - CI prints the generator stage's time. The targets are not met, and signoff/pending,
+       plan:generator:budget, gives each cell's count and time.
    * - S1
      - After an evaluate that drains the inner nodes of an AND4 or AO22 stack while its top device is off,
        the next evaluate turns on all but the bottom device and DYN shares its charge with the drained nodes.

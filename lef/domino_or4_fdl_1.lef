@@ -6,7 +6,7 @@ MACRO domino_or4_fdl_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN domino_or4_fdl_1 0 0 ;
-  SIZE 6.24 BY 3.78 ;
+  SIZE 4.8 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Z
@@ -15,11 +15,10 @@ MACRO domino_or4_fdl_1
     ANTENNADIFFAREA 0.5234 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.505 1.575 5.56 1.785 ;
-        RECT 5.27 0.44 5.56 0.6 ;
-        RECT 5.31 0.5 5.52 0.96 ;
-        RECT 5.31 0.96 5.52 1.68 ;
-        RECT 5.31 2.39 5.52 3 ;
+        RECT 2.51 2.415 4.585 2.625 ;
+        RECT 3.825 2.39 4.035 3 ;
+        RECT 4.295 1.155 4.585 1.365 ;
+        RECT 4.335 0.5 4.545 1.365 ;
     END
   END Z
   PIN A
@@ -29,7 +28,9 @@ MACRO domino_or4_fdl_1
       ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.17 1.995 1.225 2.205 ;
+        RECT 1.49 1.995 1.78 2.205 ;
+        RECT 1.49 2.415 1.78 2.625 ;
+        RECT 1.53 2.1 1.74 2.52 ;
     END
   END A
   PIN B
@@ -39,7 +40,9 @@ MACRO domino_or4_fdl_1
       ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.445 1.995 2.245 2.205 ;
+        RECT 2 1.995 2.29 2.205 ;
+        RECT 2 2.415 2.29 2.625 ;
+        RECT 2.04 2.1 2.25 2.52 ;
     END
   END B
   PIN C
@@ -49,7 +52,9 @@ MACRO domino_or4_fdl_1
       ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.72 1.995 3.265 2.205 ;
+        RECT 2.51 1.575 2.8 1.785 ;
+        RECT 2.51 1.995 2.8 2.205 ;
+        RECT 2.55 1.68 2.76 2.1 ;
     END
   END C
   PIN D
@@ -59,7 +64,9 @@ MACRO domino_or4_fdl_1
       ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.485 1.995 4.03 2.205 ;
+        RECT 3.02 1.575 3.31 1.785 ;
+        RECT 3.02 1.995 3.31 2.205 ;
+        RECT 3.06 1.68 3.27 2.1 ;
     END
   END D
   PIN CLK
@@ -69,7 +76,9 @@ MACRO domino_or4_fdl_1
       ANTENNAGATEAREA 0.3068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.425 1.575 4.285 1.785 ;
+        RECT 0.47 1.575 0.76 1.785 ;
+        RECT 0.47 1.995 1.27 2.205 ;
+        RECT 0.51 1.68 0.72 2.1 ;
     END
   END CLK
   PIN VDD
@@ -78,10 +87,11 @@ MACRO domino_or4_fdl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 6.24 4 ;
-        RECT 0.21 2.82 0.42 3.78 ;
-        RECT 4.8 2.39 5.01 3.78 ;
-        RECT 5.82 2.39 6.03 3.78 ;
+        RECT 0 3.56 4.8 4 ;
+        RECT 0.255 2.415 0.465 3.78 ;
+        RECT 2.805 3.02 3.015 3.78 ;
+        RECT 3.315 2.805 3.525 3.78 ;
+        RECT 4.335 2.805 4.545 3.78 ;
     END
   END VDD
   PIN VSS
@@ -90,42 +100,38 @@ MACRO domino_or4_fdl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 6.24 0.22 ;
-        RECT 0.21 0 0.42 1.39 ;
-        RECT 4.29 0 4.5 1.39 ;
-        RECT 5.82 0 6.03 0.96 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.765 0 0.975 0.975 ;
+        RECT 3.825 0 4.035 0.96 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.68 0.44 4.03 0.6 ;
-      RECT 0.68 3.18 4.54 3.34 ;
-      RECT 0.72 0.52 0.93 0.78 ;
-      RECT 0.72 0.78 0.93 1.39 ;
-      RECT 0.72 2.82 0.93 3.28 ;
-      RECT 1.19 3.155 1.48 3.365 ;
-      RECT 1.23 0.78 1.44 1.39 ;
-      RECT 1.74 0.52 1.95 0.78 ;
-      RECT 1.74 0.78 1.95 1.39 ;
-      RECT 2.76 0.52 2.97 0.78 ;
-      RECT 2.76 0.78 2.97 1.39 ;
-      RECT 3.23 3.155 3.52 3.365 ;
-      RECT 3.27 0.78 3.48 1.39 ;
-      RECT 3.78 0.52 3.99 0.78 ;
-      RECT 3.78 0.78 3.99 1.39 ;
-      RECT 4.25 1.995 5.815 2.205 ;
-      RECT 4.29 2.1 4.5 3.02 ;
-      RECT 4.29 3.02 4.5 3.28 ;
+      RECT 0.215 1.155 1.525 1.365 ;
+      RECT 0.255 0.78 0.465 1.39 ;
+      RECT 0.725 2.415 1.27 2.625 ;
+      RECT 0.725 3.18 2.545 3.34 ;
+      RECT 0.765 2.415 0.975 3.28 ;
+      RECT 0.98 1.575 2.035 1.785 ;
+      RECT 1.235 0.44 3.565 0.6 ;
+      RECT 1.275 0.5 1.485 1.39 ;
+      RECT 1.745 1.155 3.82 1.365 ;
+      RECT 1.785 0.78 1.995 1.39 ;
+      RECT 1.785 1.26 1.995 1.68 ;
+      RECT 2.295 0.5 2.505 0.975 ;
+      RECT 2.295 3.02 2.505 3.28 ;
+      RECT 2.805 0.78 3.015 1.39 ;
+      RECT 3.315 0.5 3.525 0.975 ;
+      RECT 3.53 1.995 4.33 2.205 ;
+      RECT 3.57 1.26 3.78 1.68 ;
+      RECT 3.57 1.68 3.78 2.1 ;
     LAYER Metal2 ;
-      RECT 1.19 0.985 1.48 1.185 ;
-      RECT 1.19 3.16 1.48 3.36 ;
-      RECT 1.235 1.085 1.435 3.26 ;
-      RECT 3.23 0.985 3.52 1.185 ;
-      RECT 3.23 3.16 3.52 3.36 ;
-      RECT 3.275 1.085 3.475 3.26 ;
-      RECT 5.27 1.58 5.56 1.78 ;
-      RECT 5.27 2.595 5.56 2.795 ;
-      RECT 5.315 1.68 5.515 2.695 ;
+      RECT 0.98 1.58 1.27 1.78 ;
+      RECT 0.98 2.42 1.27 2.62 ;
+      RECT 1.025 1.68 1.225 2.52 ;
+      RECT 4.295 1.16 4.585 1.36 ;
+      RECT 4.295 2.42 4.585 2.62 ;
+      RECT 4.34 1.26 4.54 2.52 ;
   END
 END domino_or4_fdl_1
 

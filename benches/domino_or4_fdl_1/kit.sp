@@ -32,8 +32,9 @@ VLEAK_KIT_HIGH VDD_LEAK_KIT_HIGH 0 {vdd}
 XLEAK_KIT_HIGH X_LEAK_KIT_HIGH HIGH LOW LOW LOW VDD_LEAK_KIT_HIGH 0 sg13g2_or4_1
 
 * With CLK high and every input low, DYN is held by the keeper alone, and the operating point could
-* settle with DYN low as well.
-.nodeset v(xleak_evaluate_low.dyn)={vdd}
+* settle with DYN low as well. A nodeset is only a first guess, from which an 11-site layout of this
+* cell settled low, so the operating point holds DYN at VDD and the transient lets it go.
+.ic v(xleak_evaluate_low.dyn)={vdd}
 
 .tran 1p 9n
 

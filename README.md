@@ -6,13 +6,13 @@ domino gate evaluates such a function in one stage with an NMOS network, a clock
 it is faster and smaller at wide fan-in, at the cost of a clock and of inputs that only rise during
 evaluation. The cells abut sg13g2_stdcell and share its row frame.
 
-| cell | function of Z | style | nearest kit gate | width |
+| cell | function of Z | style | nearest kit gate | width (`make cells`) |
 |---|---|---|---|---|
-| domino_or4_fdl_1 | CLK & (A \| B \| C \| D) | footed domino, PMOS keeper | sg13g2_or4_1 | 13 sites |
+| domino_or4_fdl_1 | CLK & (A \| B \| C \| D) | footed domino, PMOS keeper | sg13g2_or4_1 | 10 sites |
 
 The kit bench of domino_or4_fdl_1 (benches/domino_or4_fdl_1/README.md) compares it with sg13g2_or4_1 on
 extracted netlists at the same load and input edge. In `signoff run signoff/domino.toml` its evaluate edge
-takes 0.94 times the kit gate's rising edge at both corners, and 0.42 to 0.43 times its slower falling edge.
+takes 0.90 times the kit gate's rising edge at both corners, and 0.40 to 0.41 times its slower falling edge.
 
 CLK low precharges the dynamic node and holds Z low. CLK high evaluates. doc/cells.md says how the cells
 are timed and what their Liberty and Verilog views hold. The cells, benches, blocks and studies still to come
@@ -113,55 +113,96 @@ diffusion that its contacts reach, both measured on the drawn layout. For domino
 
 The rows are laid out for the devices. The channel between them keeps two Metal1 levels and sits where the
 narrower of the two rows' finger limits is widest (src/problem.rs). With the kit's rules and our template both
-rows then hold fingers of up to 0.935 um. Each row also has a Metal1 track over its diffusion, next to its
-rail. That track keeps the wide-line space (M1.e) from the rail, which it runs beside for more than a
-micrometre, and a strap stops short of it wherever the strap still holds a contact.
+rows then hold fingers of up to 0.935 um.
 
-The model works on half-slot columns, even ones for contacts and odd ones for gates, and on four levels:
-the two inner tracks and the two channel levels. Each net that needs wiring may run along one stretch of each
-level, from one column to another. A node, one column of one level, holds at most one net, and two nets never
-hold neighbouring nodes of a level, which keeps every pair of wires a Metal1 space apart by construction. A
-strap reaches its row's inner track and its near channel level in Metal1, and the far level by climbing
-through a node of its own net. A gate has its pad on the level whose stretch of its net covers its column.
-Where the two levels of a net overlap, a jog joins them. A Metal2 riser joins two places in one column, such
-as an NMOS strap and the upper level, with a Via1 at each end. Every strap and stretch of a net must reach the
-net's first stretch through these joins, which the model states with a depth for each of them.
+The model works on half-slot columns, even ones for contacts and odd ones for gates, and on six Metal1 levels
+(src/tracks.rs). Beside each rail runs an inner track, at y = 0.52 um and 3.26 um, which keeps the wide-line
+space (M1.e) from the rail that it follows for more than a micrometre. Over each row's inner edge lies its row
+level, the Metal1 track j = 3 at 1.26 um or j = 6 at 2.52 um, and between the rows lie the two channel levels,
+j = 4 at 1.68 um and j = 5 at 2.10 um. Every level but the inner tracks holds a Via1. The heights and the
+strap cuts below follow from the rail width, M1.b, M1.e and Cnt.c, and the cargo test
+levels_and_cuts_match_a_hand_count works them out by hand.
 
-A column may hold an NMOS and a PMOS gate of different nets. Two pads do not fit on the channel levels, which
-are 0.42 um apart against 0.48 um for two pads and the poly space, so one pad moves 60 nm toward its own row.
-That is allowed only where the fingers of that row around the column are at most 0.875 um wide, so that the
-neighbouring straps keep their Metal1 space to the moved pad. The cargo test
-moved_pad_limits_match_a_hand_count checks both figures against the kit's rules by hand.
+A node, one column of one level, holds at most one net, and two nets never hold neighbouring nodes of a level,
+which keeps every pair of wires a Metal1 space apart by construction. Each net that needs wiring may run along
+one stretch of each level. A jog joins two neighbouring levels in one column. Over the diffusion, between an
+inner track and its row level, a jog stands only in a contact column with no diffusion of that row. A net may
+jog through several levels in one column, and it then holds every node in between. A Metal2 riser joins two
+via levels that are not neighbours, in one column, with a Via1 at each end, and any net may have one. Every
+strap and stretch of a net must reach the net's first stretch through these joins, which the model states with
+a depth for each of them.
 
-Each pin is a stretch of a channel level at least one column long, crossed by a Metal2 track of its own
-at a point where a Via1 fits. No two pins share a track, and no riser comes within the Metal2 space of the
-block router's via on that track, because the LEF shows all of our Metal2 as an obstruction and OpenROAD
-lengthens the Metal2 over an access via along the track to meet the Metal2 area rule. Draw then counts the
-Via1 positions on the 5 nm grid that each pin's Metal1 encloses and whose Metal2 pad keeps its spacing to all
-of the cell's Metal2, and fails below two. build/CELL/report.json gives these counts, the Metal2 area of each
-net and the width beside the floor.
+A strap is a vertical Metal1 piece over its contact column, and its extent follows the nodes that its net
+holds. It crosses its row's inner track where its net holds that node, and elsewhere it stops a Metal1 space
+(M1.b, 0.18 um) short of the track, at 0.78 um in the NMOS row and 3.00 um in the PMOS row. A finger narrower
+than 0.58 um keeps no contact on such a short strap, so its net always holds the inner track there. In the
+same way the strap reaches its row level where its net holds that node, and is otherwise cut back the same
+space short of it, at 0.975 um or 2.805 um. No contact fits between the two cuts, so a strap always holds one
+of the two levels, and a wide finger whose strap is cut keeps one contact.
 
-The pin access test (blocks/pin_access) judges the pins with OpenROAD on the tracks of a block, not on the
-LEF pitches. It sources the platform's make_tracks.tcl, the file that ORFS's floorplan sources, which puts
-the Metal2 tracks 0.42 um apart while cells sit on the 0.48 um site grid. A cell therefore meets the router's
+A gate has its pad on a level whose stretch of its net covers its column. An NMOS gate may use the NMOS row
+level or either channel level, and a PMOS gate either channel level or the PMOS row level. A pad on a row
+level needs every finger of that row in its own slot and the slots beside it to be at most 0.56 um wide, so
+that the pad's poly and contact keep their spaces to the diffusion (Gat.d and Cnt.e). Two gates of one net in
+a column share a pad, and two of different nets sit apart with the NMOS pad below. The channel levels are
+0.42 um apart against 0.48 um for two pads and the poly space, so where the two pads take both channel levels,
+one of them moves 60 nm toward its own row. That side then needs fingers of at most 0.875 um around the
+column, so that the neighbouring straps keep their Metal1 space to the moved pad, and its row level clear in
+the three columns around it. The cargo tests row_pad_limit_matches_a_hand_count and
+moved_pad_limits_match_a_hand_count check these widths against the kit's rules by hand.
+
+A pin is all of its net's Metal1, in the LEF and in the GDS pin shapes alike. The model asks each pin for two
+Via1 positions, which a stretch of a via level at least one column long holds, as does a jog, or a strap that
+reaches its row level or stands on a finger at least 0.335 um wide, with no Metal2 riser in the next column.
+It states no router offset and no Metal2 track. Two pins keep two columns between their access points, since
+the router's vias on them could not both be placed closer (tests/cases/lef_stacked_pins), and no other pin's
+Metal1 comes within two columns of a riser. The LEF shows all of our Metal2
+as an obstruction, and OpenROAD lengthens the Metal2 over an access via to meet the Metal2 area rule. Draw
+therefore counts the Via1 positions on the 5 nm grid that each pin's Metal1 encloses and whose Metal2 pad
+keeps the Metal2 space to every Metal2 shape of the cell, with the pad lengthened to 0.72 um, the Metal2
+minimum area at 0.20 um width, on each side that stays inside the cell. It fails below two.
+build/CELL/report.json gives these counts, the Metal2 area of each net and the width beside the floor. For
+domino_or4_fdl_1 `make cells` counts 71 on A to D, 82 on CLK and 332 on Z.
+
+The pin access test (blocks/pin_access) judges the pins with OpenROAD on the tracks of a block, not on the LEF
+pitches. It sources the platform's make_tracks.tcl, the file that ORFS's floorplan sources, which puts the
+Metal2 tracks 0.42 um apart while cells sit on the 0.48 um site grid. A cell therefore meets the router's
 Metal2 tracks at seven offsets across a row, and a pin that the router reaches at one of them may have no
-access point at another. The test places every cell at all seven offsets, in both kinds of row and mirrored
-in each, and fails for any pin that misses at any of them, naming the offset. The kit's sg13g2_or4_1 passes
-the same test as its control.
+access point at another. The test places every cell at all seven offsets, in both kinds of row and mirrored in
+each, and fails for any pin that misses at any of them, naming the offset. The kit's sg13g2_or4_1 passes the
+same test as its control, and domino_or4_fdl_1 passes it at every offset and orientation in `make access`.
 
 ### Objectives and bounds
 
-The objectives are the width in sites, then the number of Metal2 risers, then the wire length, the sum of
-the stretches in columns. The model fixes the order of interchangeable devices and of the fingers of one
-device, breaks the sideways shift of a cell with spare slots, and states its own lower bound on slots, as the
-plan's design review asked. The bound is the larger of the fuller row with its diffusion breaks and the gate
-columns that the pads need, counting same-net pairs and the splits that narrow fingers allow. The width is
-proved over every placement. The Metal2 count and the wire length are proved with the placement held at the
-one that the width proof found, because over every placement a single Metal2 proof of the OR4 ran for
-minutes (plan:generator:joint_objectives on signoff/pending).
+The objectives are the width in sites, then the number of Metal2 risers, then the wire length, which counts
+the stretches in columns and one for each jog. The model fixes the order of interchangeable devices and of the
+fingers of one device, breaks the sideways shift of a cell with spare slots, and states its own lower bound on
+slots, as the plan's design review asked. Every layout also has a mirror image, so the model keeps one finger
+that lies in no such order in the left half of the cell.
+
+The bound is the larger of the fuller row with its diffusion breaks and the gate columns. The gate columns are
+the gates less a maximum bipartite matching of the NMOS and PMOS gates that may share a column, because they
+are of one net or because one side is narrow enough for a moved pad or a row-level pad. In domino_or4_fdl_1
+the second 0.93 um finger of the output PMOS could share a column only with MNOUT, which the first finger
+takes, so it needs a column of its own and the floor is 8 slots, or 10 sites.
+
+The width is proved over every placement. The Metal2 count and the wire length are proved with the placement
+held at the one that the width proof found, because over every placement a single Metal2 proof of the OR4 ran
+for minutes (plan:generator:joint_objectives on signoff/pending).
+
+In `make cells`, with z3 5.5.0 through the bridge at the committed count of 650 M resource units a check, the
+OR4 came out as below. The earlier four-level model drew it at 13 sites (23.59 um²).
+
+| check of domino_or4_fdl_1 | result | z3 resource units |
+|---|---|---|
+| width at the floor of 10 sites | found, with 2 Metal2 risers, one on DYN and one on Z | 628 M |
+| Metal2 count and wire length | proved | 354 M |
+| all three objectives | 267 s on one core | 982 M |
 
 Draw realises the solution. Every shape follows from the placement and the stretches, and a solution that it
-cannot realise fails the build with the net and the place named, as a defect of the model.
+cannot realise fails the build with the net and the place named, as a defect of the model. Draw fills the
+notch between two pieces of one net that lie closer than M1.b, and checks that no two nets' Metal1 come within
+M1.b, naming both nets and the place.
 
 ## Every-cell block
 

@@ -5,9 +5,9 @@ dynamic node and holds Z low, and CLK high evaluates, so that Z rises once the N
 output of a static inverter, and one domino cell can drive another directly. This guide says how the cells are
 timed, what their Liberty and Verilog views hold, and how we made them.
 
-| cell | function of Z | style | nearest kit gate | area |
+| cell | function of Z | style | nearest kit gate | area (`make cells`) |
 |---|---|---|---|---|
-| domino_or4_fdl_1 | CLK & (A \| B \| C \| D) | footed domino, PMOS keeper | sg13g2_or4_1 | 23.59 um² |
+| domino_or4_fdl_1 | CLK & (A \| B \| C \| D) | footed domino, PMOS keeper | sg13g2_or4_1 | 18.14 um² |
 
 ## Clocking and inputs
 
@@ -77,13 +77,13 @@ of each constraint table (both slews 0.0186 ns), from `make lib` on the committe
 
 | figure of domino_or4_fdl_1 | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| CLK to Z, evaluate | 275.7 ps | 403.8 ps |
-| CLK to Z, precharge | 541.8 ps | 799.0 ps |
-| A to Z | 314.1 ps | 430.6 ps |
-| setup of a falling input, all four falling | −38.1 ps | −53.7 ps |
-| hold of a high input | 93.8 ps | 141.6 ps |
-| CLK capacitance | 4.40 fF | 4.25 fF |
-| A capacitance | 1.35 fF | 1.34 fF |
+| CLK to Z, evaluate | 271.2 ps | 397.3 ps |
+| CLK to Z, precharge | 532.5 ps | 784.3 ps |
+| A to Z | 311.5 ps | 427.0 ps |
+| setup of a falling input, all four falling | −36.1 ps | −50.8 ps |
+| hold of a high input | 89.8 ps | 134.8 ps |
+| CLK capacitance | 3.63 fF | 3.49 fF |
+| A capacitance | 1.34 fF | 1.33 fF |
 | leakage, mean of three states | 197.3 pW | 928.0 pW |
 
 A negative setup means that the inputs may still fall that long after CLK rises.

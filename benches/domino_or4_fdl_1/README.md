@@ -22,8 +22,9 @@ prints the ratios.
 
 Five more instances, never switched, hold the leakage states. They are the domino cell in precharge with
 every input low, in evaluate with every input low, and in evaluate with A high (Z high), and the kit gate
-with A low and with A high. The deck gives DYN of the evaluate instance with inputs low a nodeset at VDD,
-because the keeper alone holds it there and the operating point has a second solution with DYN low.
+with A low and with A high. The deck holds DYN of the evaluate instance with inputs low at VDD in the
+operating point (.ic), because the keeper alone holds it there and the operating point has a second
+solution with DYN low. A nodeset, which is only a starting guess, let an 11-site layout of this cell settle low.
 
 ## Definitions
 
@@ -53,28 +54,28 @@ way.
 
 ## Results
 
-From `signoff run signoff/domino.toml` on the cell as committed (0.93 um evaluation devices, 13 sites), with
+From `signoff run signoff/domino.toml` on the cell as committed (0.93 um evaluation devices, 10 sites), with
 the raw figures in build/signoff/domino/spec/kit_or4_fdl_1/CORNER/run.log and the ratios in post.log beside it.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| clk_z_rise | 90.0 ps | 140.2 ps |
-| clk_z_fall | 204.2 ps | 322.7 ps |
-| a_z_rise | 83.8 ps | 129.3 ps |
+| clk_z_rise | 87.2 ps | 135.6 ps |
+| clk_z_fall | 196.0 ps | 309.5 ps |
+| a_z_rise | 82.1 ps | 126.3 ps |
 | kit_rise | 96.9 ps | 150.4 ps |
 | kit_fall | 212.7 ps | 335.9 ps |
-| domino_energy | 47.5 fJ | 38.5 fJ |
+| domino_energy | 45.7 fJ | 37.1 fJ |
 | kit_energy | 33.6 fJ | 27.2 fJ |
 | domino leakage, precharge / evaluate low / evaluate high | 111 / 179 / 71 pA | 821 / 1368 / 364 pA |
 | kit leakage, A low / A high | 163 / 65 pA | 769 / 935 pA |
-| delay_ratio | 0.423 | 0.417 |
-| rise_ratio | 0.928 | 0.932 |
-| energy_ratio | 1.42 | 1.42 |
-| leakage_ratio | 1.06 | 1.00 |
+| delay_ratio | 0.410 | 0.404 |
+| rise_ratio | 0.899 | 0.901 |
+| energy_ratio | 1.36 | 1.36 |
+| leakage_ratio | 1.06 | 0.999 |
 
-The evaluate edge beats the kit gate's rising edge by about 7 % at both corners, and its slower falling edge,
+The evaluate edge beats the kit gate's rising edge by about 10 % at both corners, and its slower falling edge,
 through four series PMOS, by more than half. Over a cycle in which Z rises and falls, the domino cell with its
-CLK and A drivers takes 42 % more energy than the kit gate with its A driver. We have not split that energy
+CLK and A drivers takes 36 % more energy than the kit gate with its A driver. We have not split that energy
 between the clock and the rest.
 
 ## Check against a hand deck
