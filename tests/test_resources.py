@@ -1,11 +1,12 @@
-import json
 import math
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 import z3
+
+import test_solve as solve_tests
+from test_solve import decide, without_bound
 
 REPO = Path(__file__).resolve().parents[1]
 BINARY = REPO / "target" / "release" / "domino"
@@ -13,19 +14,12 @@ CASES = REPO / "tests" / "cases"
 STRAP = "strap_cut_case"
 WIDE_OR2 = "wide_or2_case"
 
-sys.path.insert(0, str(REPO / "solve"))
-import z3_bridge  # noqa: E402
-
 # Levels from the bottom, as the model numbers them.
 INNER, ROW, LOWER, UPPER = 0, 1, 2, 3
 
 # The NMOS row of the buffer cases as one chain in slots 0 to 2: contact columns 0 to 3 hold DYN,
 # N_FOOT, VSS and Z. The PMOS row is left to z3.
 NMOS_CHAIN = {"MNA": (0, False), "MNFOOT": (1, False), "MNOUT": (2, True)}
-
-
-def domino(*args):
-    return subprocess.run([str(BINARY), *map(str, args)], cwd=REPO, capture_output=True, text=True)
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -37,30 +31,7 @@ def binary():
 
 
 def build_model(cell, build):
-    for stage in ("parse", "model"):
-        result = domino(stage, cell, "--cells", CASES, "--build", build)
-        assert result.returncode == 0, result.stderr
-    problem = json.loads((build / cell / "problem.json").read_text())
-    return problem, (build / cell / "model.smt2").read_text()
-
-
-def without_bound(text):
-    lines = text.splitlines()
-    marker = lines.index("; own lower bound")
-    assert lines[marker + 1].startswith("(assert (>= slots "), lines[marker + 1]
-    return "\n".join(lines[:marker + 1] + lines[marker + 2:])
-
-
-def decide(text, rlimit=z3_bridge.DEFAULT_RLIMIT):
-    # A fresh context per check, with the bridge's seeds, as in test_solve.
-    z3.set_param("smt.random_seed", 1)
-    z3.set_param("sat.random_seed", 1)
-    context = z3.Context()
-    solver = z3.Solver(ctx=context)
-    solver.add(z3.parse_smt2_string(text, ctx=context))
-    log = []
-    result = z3_bridge.check(solver, rlimit, "test", log)
-    return result, log[0]["rlimit_used"]
+    return solve_tests.build_model(cell, build, CASES)
 
 
 def net(problem, name):
