@@ -324,7 +324,6 @@ impl<'a> Model<'a> {
             }
             let used: Vec<String> = levels.iter().map(|level| format!("u{n}_{}", level.index())).collect();
             self.line(format!("(assert (or {}))", used.join(" ")));
-
         }
     }
 
@@ -399,7 +398,7 @@ impl<'a> Model<'a> {
     fn connection(&mut self) {
         let columns = self.columns;
         let problem = self.problem;
-        let mut risers_at: Vec<Vec<(i64, String)>> = vec![Vec::new(); (columns + 1) as usize];
+        let mut risers_at: Vec<Vec<String>> = vec![Vec::new(); (columns + 1) as usize];
         let mut riser_ends: Vec<(i64, Level, i64, String)> = Vec::new();
         for index in 0..self.uses.len() {
             let use_ = self.uses[index].clone();
@@ -488,7 +487,7 @@ impl<'a> Model<'a> {
                         self.line(format!("(declare-const {var} Bool)"));
                         self.line(format!("(assert (=> {var} (and {} {})))", any(&ends_low.iter().map(|(_, c)| c.clone()).collect::<Vec<_>>()), any(&ends_high.iter().map(|(_, c)| c.clone()).collect::<Vec<_>>())));
                         self.metal2.push(format!("(ite {var} 1 0)"));
-                        risers_at[k as usize].push((n, var.clone()));
+                        risers_at[k as usize].push(var.clone());
                         riser_ends.push((n, low, k, var.clone()));
                         riser_ends.push((n, high, k, var.clone()));
                         for (pa, ca) in ends_low {
@@ -550,13 +549,12 @@ impl<'a> Model<'a> {
         // Risers keep the Metal2 pitch: one in any two neighbouring columns.
         for k in 0..risers_at.len() {
             let end = (k + 2).min(risers_at.len());
-            let terms: Vec<String> = risers_at[k..end].iter().flatten().map(|(_, v)| format!("(ite {v} 1 0)")).collect();
+            let terms: Vec<String> = risers_at[k..end].iter().flatten().map(|v| format!("(ite {v} 1 0)")).collect();
             if terms.len() > 1 {
                 self.line(format!("(assert (<= (+ {}) 1))", terms.join(" ")));
             }
         }
-
-        self.risers_at = risers_at.into_iter().map(|vars| vars.into_iter().map(|(_, var)| var).collect()).collect();
+        self.risers_at = risers_at;
 
         // A node holds a net only for a reason: a stretch over it, a strap that reaches it, a
         // jog or a riser that ends on it. Nodes held for no reason would only multiply the
