@@ -154,10 +154,10 @@ moved_pad_limits_match_a_hand_count check these widths against the kit's rules b
 A pin is all of its net's Metal1, in the LEF and in the GDS pin shapes alike. The model asks each pin for two
 Via1 positions, which a stretch of a via level at least one column long holds, as does a jog, or a strap that
 reaches its row level or stands on a finger at least 0.335 um wide, with no Metal2 riser in the next column.
-It states no router offset and no Metal2 track. Two pins keep two columns between their access points, since
-the router's vias on them could not both be placed closer (tests/cases/lef_stacked_pins). The LEF shows all of our Metal2
-as an obstruction, and OpenROAD lengthens the Metal2 over an access via to meet the Metal2 area rule. Draw
-therefore counts the Via1 positions on the 5 nm grid that each pin's Metal1 encloses and whose Metal2 pad
+It states no router offset and no Metal2 track. Two pins keep two columns between their access points,
+since the router's vias on them could not both be placed closer (tests/cases/lef_stacked_pins). The LEF
+shows all of our Metal2 as an obstruction, and OpenROAD lengthens the Metal2 over an access via to meet the
+Metal2 area rule. Draw therefore counts the Via1 positions on the 5 nm grid that each pin's Metal1 encloses and whose Metal2 pad
 keeps the Metal2 space to every Metal2 shape of the cell, with the pad lengthened to 0.72 um, the Metal2
 minimum area at 0.20 um width, on each side that stays inside the cell. It fails below two.
 build/CELL/report.json gives these counts, the Metal2 area of each net and the width beside the floor. For
