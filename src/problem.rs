@@ -261,10 +261,7 @@ pub fn build(
             return Err(format!("{cell}: device {} has fingers of {} nm, narrower than a contacted {} nm", device.name, device.w_nm / count, narrowest));
         }
         let finger_w = device.w_nm / count;
-        let (bottom, top) = match device.polarity {
-            Polarity::Nmos => (geometry.n_activ_bottom, geometry.n_activ_bottom + finger_w),
-            Polarity::Pmos => (geometry.p_activ_top - finger_w, geometry.p_activ_top),
-        };
+        let (bottom, top) = tracks::span(&geometry, device.polarity, finger_w);
         if !tracks::contacts_below_row_cut(&geometry, device.polarity, bottom, top) {
             return Err(format!("{cell}: device {} has fingers of {finger_w} nm, which hold no contact below the row level", device.name));
         }

@@ -225,9 +225,14 @@ pub fn strap_half(g: &Geometry) -> i64 {
 
 /// The activ span of a finger.
 pub fn finger_span(g: &Geometry, f: &Finger) -> (i64, i64) {
-    match f.polarity {
-        Polarity::Nmos => (g.n_activ_bottom, g.n_activ_bottom + f.w),
-        Polarity::Pmos => (g.p_activ_top - f.w, g.p_activ_top),
+    span(g, f.polarity, f.w)
+}
+
+/// The activ span of a finger of a given width in a row.
+pub fn span(g: &Geometry, row: Polarity, w: i64) -> (i64, i64) {
+    match row {
+        Polarity::Nmos => (g.n_activ_bottom, g.n_activ_bottom + w),
+        Polarity::Pmos => (g.p_activ_top - w, g.p_activ_top),
     }
 }
 
@@ -453,6 +458,19 @@ mod tests {
             assert!(contacts_below_row_cut(&g, Polarity::Nmos, bottom, top));
             assert!(contacts_below_row_cut(&g, Polarity::Pmos, g.p_activ_top - w, g.p_activ_top));
         }
+    }
+
+    #[test]
+    fn a_row_level_too_close_to_the_inner_track_leaves_no_contact() {
+        // With the channel one pitch lower, the NMOS row level lies at 840 nm and its cut at
+        // 555 nm, so contacts from 550 nm end at 505 nm: none fits, on any finger. The PMOS row
+        // level, now at 2100 nm, still leaves its row a contact. The kit's rows hold one (see above).
+        let g = Geometry { levels: vec![1260, 1680], ..channel_geometry() };
+        assert_eq!(row_cut(&g, Polarity::Nmos), 555);
+        let (bottom, top) = span(&g, Polarity::Nmos, 930);
+        assert!(!contacts_below_row_cut(&g, Polarity::Nmos, bottom, top));
+        let (bottom, top) = span(&g, Polarity::Pmos, 930);
+        assert!(contacts_below_row_cut(&g, Polarity::Pmos, bottom, top));
     }
 
     #[test]
