@@ -167,21 +167,30 @@ def test_one_cell_build_touches_only_its_own_files(elsewhere, tmp_path):
     assert changed == {path.relative_to(build) for path in views(build, "pad_bound_twin")}
 
 
-@pytest.mark.long
-@pytest.mark.parametrize("cell", KEEPER_CELLS)
-def test_cell_builds_without_its_keeper(generator, tmp_path, cell):
-    # R17: as the keeper-deletion fault builds it, with the keeper's device lines gone from a copy.
+def without_keeper(tmp_path, source, cell):
+    """A copy of a cell with its keeper devices gone from the CDL and cell.toml, as the keeper-deletion
+    fault builds it, and the devices' names."""
     cells = tmp_path / "cells"
-    shutil.copytree(REPO / "cells" / cell, cells / cell)
+    shutil.copytree(source / cell, cells / cell)
+
     toml = cells / cell / "cell.toml"
     keepers = tomllib.loads(toml.read_text())["keeper"]
     toml.write_text(re.sub(r"^keeper\s*=.*$", "keeper = []", toml.read_text(), flags=re.M))
     assert tomllib.loads(toml.read_text())["keeper"] == []
+
     cdl = cells / cell / f"{cell}.cdl"
     lines = cdl.read_text().splitlines()
     kept = [line for line in lines if line.split()[:1] not in [[name] for name in keepers]]
     assert len(lines) - len(kept) == len(keepers)
     cdl.write_text("\n".join(kept) + "\n")
+    return cells, keepers
+
+
+@pytest.mark.long
+@pytest.mark.parametrize("cell", KEEPER_CELLS)
+def test_cell_builds_without_its_keeper(generator, tmp_path, cell):
+    # R17
+    cells, keepers = without_keeper(tmp_path, REPO / "cells", cell)
 
     build = tmp_path / "build"
     result = domino("build", cell, "--cells", cells, "--build", build, cwd=tmp_path)

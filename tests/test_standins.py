@@ -1,12 +1,11 @@
 import json
 import os
-import re
-import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from test_generator import without_keeper
 
 REPO = Path(__file__).resolve().parents[1]
 BINARY = REPO / "target" / "release" / "domino"
@@ -75,27 +74,9 @@ def test_case_passes_drc_lvs_and_extraction(generator, tmp_path, cell):
         assert report["checks"][check]["status"] == "pass", f"{check}: {report['checks'][check]}"
 
 
-def without_keeper(tmp_path, cell):
-    """A copy of a case with its keeper devices gone from the CDL and cell.toml, and the devices' names."""
-    cells = tmp_path / "cells"
-    shutil.copytree(CASES / cell, cells / cell)
-
-    toml = cells / cell / "cell.toml"
-    keepers = tomllib.loads(toml.read_text())["keeper"]
-    toml.write_text(re.sub(r"^keeper\s*=.*$", "keeper = []", toml.read_text(), flags=re.M))
-    assert tomllib.loads(toml.read_text())["keeper"] == []
-
-    cdl = cells / cell / f"{cell}.cdl"
-    lines = cdl.read_text().splitlines()
-    kept = [line for line in lines if line.split()[:1] not in [[name] for name in keepers]]
-    assert len(lines) - len(kept) == len(keepers)
-    cdl.write_text("\n".join(kept) + "\n")
-    return cells, keepers
-
-
 @pytest.mark.parametrize("cell", STANDINS)
 def test_standin_builds_without_its_keeper(generator, tmp_path, cell):
-    cells, keepers = without_keeper(tmp_path, cell)
+    cells, keepers = without_keeper(tmp_path, CASES, cell)
     build = tmp_path / "build"
     result = domino("build", cell, "--cells", cells, "--build", build, cwd=tmp_path)
     expect_built(cell, result)
