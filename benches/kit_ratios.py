@@ -4,11 +4,11 @@ Run by signoff after each run of a kit deck (post = "python3 benches/kit_ratios.
 $SIGNOFF_DIR/run.log. A log given as the only argument is read instead.
 """
 
-import math
-import os
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import BenchError, log_path, parse_figures, read_log  # noqa: E402
 
 DELAYS = ("clk_z_rise", "clk_z_fall", "a_z_rise", "kit_rise", "kit_fall")
 ENERGIES = ("domino_energy", "kit_energy")
@@ -20,36 +20,6 @@ FIGURES = DELAYS + ENERGIES + DOMINO_LEAKAGE + KIT_LEAKAGE + LOW_LEVELS + HIGH_L
 
 # A leakage state counts only with its output within this share of VDD of the intended rail.
 LEVEL_MARGIN = 0.1
-
-NAMED_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)")
-
-
-class BenchError(Exception):
-    pass
-
-
-def parse_figures(text, names=FIGURES):
-    """Reads each name from its one 'name = number' line; ngspice's text after the number is ignored."""
-    found = {}
-    for line in text.splitlines():
-        match = NAMED_LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise BenchError(f"{name} is printed more than once")
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"{name} has no number: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise BenchError(f"{name} is not finite: {line.strip()!r}")
-        found[name] = number
-
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError("no value for " + ", ".join(missing) + " (a failed measure prints none)")
-    return found
 
 
 def slower_edge(rise, fall):
@@ -80,25 +50,10 @@ def ratios(figures):
     }
 
 
-def log_path(argv):
-    if len(argv) > 2:
-        raise BenchError("usage: kit_ratios.py [LOG]")
-    if len(argv) == 2:
-        return Path(argv[1])
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise BenchError("SIGNOFF_DIR is not set and no log was given")
-    return Path(folder) / "run.log"
-
-
 def main(argv):
     try:
-        path = log_path(argv)
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise BenchError(f"cannot read {path}: {error.strerror}") from None
-        results = ratios(parse_figures(text))
+        path = log_path(argv, "kit_ratios.py")
+        results = ratios(parse_figures(read_log(path), FIGURES, path.name))
     except BenchError as error:
         print(f"kit_ratios: {error}", file=sys.stderr)
         return 1

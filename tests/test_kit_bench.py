@@ -79,7 +79,7 @@ def test_slower_edge_of_equal_edges():
 
 
 def test_delay_ratio_divides_by_the_slower_kit_edge_in_either_order():
-    figures = kit_ratios.parse_figures(LOG)
+    figures = kit_ratios.parse_figures(LOG, kit_ratios.FIGURES)
     assert kit_ratios.ratios(figures)["delay_ratio"] == pytest.approx(1.432213e-10 / 2.126688e-10)
 
     swapped = dict(figures, kit_rise=figures["kit_fall"], kit_fall=figures["kit_rise"])
@@ -135,20 +135,20 @@ def test_measure_printed_twice_fails(tmp_path):
 
 
 def test_delay_of_zero_fails_and_the_least_positive_passes():
-    figures = kit_ratios.parse_figures(LOG)
+    figures = kit_ratios.parse_figures(LOG, kit_ratios.FIGURES)
     with pytest.raises(kit_ratios.BenchError, match="a_z_rise"):
         kit_ratios.ratios(dict(figures, a_z_rise=0.0))
     kit_ratios.ratios(dict(figures, a_z_rise=1e-15))
 
 
 def test_negative_leakage_fails():
-    figures = kit_ratios.parse_figures(LOG)
+    figures = kit_ratios.parse_figures(LOG, kit_ratios.FIGURES)
     with pytest.raises(kit_ratios.BenchError, match="leak_kit_high"):
         kit_ratios.ratios(dict(figures, leak_kit_high=-6.4e-11))
 
 
 def test_leakage_state_levels_at_and_past_the_margin():
-    figures = kit_ratios.parse_figures(LOG)
+    figures = kit_ratios.parse_figures(LOG, kit_ratios.FIGURES)
     kit_ratios.ratios(dict(figures, level_evaluate_low=0.1, level_kit_high=0.9))
     with pytest.raises(kit_ratios.BenchError, match="level_evaluate_low"):
         kit_ratios.ratios(dict(figures, level_evaluate_low=0.1001))
@@ -308,7 +308,7 @@ def typical_runs(tmp_path_factory):
     post = subprocess.run([sys.executable, str(POST), str(bench / "run.log")], cwd=REPO,
                           capture_output=True, text=True)
     assert post.returncode == 0, post.stderr
-    bench_figures = kit_ratios.parse_figures((bench / "run.log").read_text())
+    bench_figures = kit_ratios.parse_figures((bench / "run.log").read_text(), kit_ratios.FIGURES)
     return bench_figures, printed(post.stdout), hand_figures(hand)
 
 
