@@ -5,8 +5,8 @@ SIGNOFF ?= signoff
 SIGNOFF_FLAGS ?=
 CONFIG := signoff/domino.toml
 DOMINO := target/release/domino
-# Kit gates that the kit benches and their tests simulate beside our cells
-KIT_CELLS := sg13g2_or4_1
+# Kit cells that the kit benches and their tests simulate beside our cells
+KIT_CELLS := sg13g2_or4_1 sg13g2_buf_1
 
 # The solve stage runs the z3 bridge with this interpreter, named by a path that holds in any
 # working folder.

@@ -11,19 +11,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import BenchError, log_path, parse_figures, read_log  # noqa: E402
 
 DELAYS = ("clk_z_rise", "clk_z_fall", "a_z_rise", "kit_rise", "kit_fall")
-ENERGIES = ("domino_energy", "kit_energy")
+ENERGIES = ("domino_fire_energy", "domino_clock_energy", "kit_toggle_energy", "kit_idle_energy",
+            "clk_pin_energy", "twin_buffer_energy")
 DOMINO_LEAKAGE = ("leak_precharge", "leak_evaluate_low", "leak_evaluate_high")
 KIT_LEAKAGE = ("leak_kit_low", "leak_kit_high")
-LOW_LEVELS = ("level_precharge", "level_evaluate_low", "level_kit_low")
+LOW_LEVELS = ("level_precharge", "level_evaluate_low", "level_kit_low", "level_clock_only")
 HIGH_LEVELS = ("level_evaluate_high", "level_kit_high")
 FIGURES = DELAYS + ENERGIES + DOMINO_LEAKAGE + KIT_LEAKAGE + LOW_LEVELS + HIGH_LEVELS
 
-# A leakage state counts only with its output within this share of VDD of the intended rail.
+# Each domino leakage state and the kit state with the same inputs
+LEAKAGE_PAIRS = {
+    "precharge": ("leak_precharge", "leak_kit_low"),
+    "evaluate_low": ("leak_evaluate_low", "leak_kit_low"),
+    "evaluate_high": ("leak_evaluate_high", "leak_kit_high"),
+}
+
+# A leakage state counts only with its output within this share of VDD of the intended rail, and the
+# clock-only cycle only with Z below it.
 LEVEL_MARGIN = 0.1
 
 
 def slower_edge(rise, fall):
     return max(rise, fall)
+
+
+def worst_state(state_ratios):
+    return max(state_ratios, key=state_ratios.get)
 
 
 def check_figures(figures):
@@ -42,12 +55,18 @@ def ratios(figures):
     check_figures(figures)
     domino_leakage = sum(figures[name] for name in DOMINO_LEAKAGE) / len(DOMINO_LEAKAGE)
     kit_leakage = sum(figures[name] for name in KIT_LEAKAGE) / len(KIT_LEAKAGE)
-    return {
+    state_ratios = {state: figures[domino] / figures[kit] for state, (domino, kit) in LEAKAGE_PAIRS.items()}
+
+    results = {
         "delay_ratio": figures["clk_z_rise"] / slower_edge(figures["kit_rise"], figures["kit_fall"]),
         "rise_ratio": figures["clk_z_rise"] / figures["kit_rise"],
-        "energy_ratio": figures["domino_energy"] / figures["kit_energy"],
+        "energy_ratio": figures["domino_fire_energy"] / figures["kit_toggle_energy"],
         "leakage_ratio": domino_leakage / kit_leakage,
     }
+    for state, ratio in state_ratios.items():
+        results[f"leakage_ratio_{state}"] = ratio
+    results["leakage_ratio_worst"] = state_ratios[worst_state(state_ratios)]
+    return results
 
 
 def main(argv):
