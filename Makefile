@@ -97,3 +97,9 @@ study-or16: build
 .PHONY: study-or4
 study-or4: venv
 	$(BASE_PYTHON) doc/studies/or4_sizing/study.py --domino $(DOMINO) --signoff $(SIGNOFF)
+
+# Writes doc/datasheets/CELL.md and its plot for every cell, from the committed views and the
+# specification table that the last `make signoff` left in build/signoff/domino/spec/.
+.PHONY: datasheets
+datasheets: build
+	$(DOMINO) datasheet all

@@ -1,5 +1,6 @@
 mod cdl;
 mod char;
+mod datasheet;
 mod draw;
 mod liberty;
 mod liberty_read;
@@ -20,11 +21,15 @@ const USAGE: &str = "\
 usage: domino STAGE CELL... [--kit KIT] [--rlimit N] [--min-sites N] [--root DIR] [--cells DIR] [--build DIR]
        domino char CELL... [--corner NAME]... [--jobs N] [--max-step-ps N] [--root DIR] [--cells DIR] [--build DIR]
        domino verilog CELL... [--lib FILE] [--root DIR] [--cells DIR]
+       domino datasheet CELL... [--spec FILE] [--spec-rows FILE] [--out DIR] [--root DIR] [--cells DIR] [--build DIR]
   STAGE is parse, model, solve, draw or build (all four in turn).
   char characterises the netlists in BUILD/extracted into BUILD/lib/domino_CORNER.lib, at every
   corner unless --corner names some, with at most N ngspice processes (default: one a core).
   verilog writes DIR/CELL/CELL.v from cell.toml and the typical Liberty (default
   ROOT/lib/domino_typ_1p20V_25C.lib).
+  datasheet writes DIR/CELL.md and DIR/CELL_clk_z.svg (default ROOT/doc/datasheets) from cell.toml, the
+  CDL, ROOT/lef, ROOT/lib and the specification table of the last signoff run (default
+  BUILD/signoff/domino/spec/table.md), whose rows are those of ROOT/signoff/domino.limits.toml.
   CELL is a folder name under cells/, or 'all'.
   The project root holds template/ and solve/; by default it is the nearest folder above the
   executable that holds template/sg13g2.toml. CELL is read from DIR/CELL (default ROOT/cells)
@@ -65,6 +70,9 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut cells = None;
     let mut build_folder = None;
     let mut lib = None;
+    let mut spec_table = None;
+    let mut spec_rows = None;
+    let mut out = None;
     let mut options = Options {
         kit: "ihp-sg13g2".into(),
         pdk_root: std::env::var_os("PDK_ROOT").filter(|path| !path.is_empty()).map(PathBuf::from),
@@ -103,6 +111,9 @@ fn run(args: &[String]) -> Result<(), String> {
             "--cells" => cells = Some(PathBuf::from(iter.next().ok_or("--cells needs a value")?)),
             "--build" => build_folder = Some(PathBuf::from(iter.next().ok_or("--build needs a value")?)),
             "--lib" => lib = Some(PathBuf::from(iter.next().ok_or("--lib needs a value")?)),
+            "--spec" => spec_table = Some(PathBuf::from(iter.next().ok_or("--spec needs a value")?)),
+            "--spec-rows" => spec_rows = Some(PathBuf::from(iter.next().ok_or("--spec-rows needs a value")?)),
+            "--out" => out = Some(PathBuf::from(iter.next().ok_or("--out needs a value")?)),
             "-h" | "--help" => {
                 println!("{USAGE}");
                 return Ok(());
@@ -157,6 +168,16 @@ fn run(args: &[String]) -> Result<(), String> {
             "build" => build(cell, &options)?,
             "parse" | "model" | "solve" | "draw" => run_stage(stage, cell, &options).map_err(|e| format!("{cell}: {stage}: {e}"))?,
             "verilog" => verilog::run(cell, &options.cells, &lib).map_err(|e| format!("{cell}: verilog: {e}"))?,
+            "datasheet" => {
+                let sources = datasheet::Sources {
+                    root: options.root.clone(),
+                    cells: options.cells.clone(),
+                    spec_table: spec_table.clone().unwrap_or_else(|| options.build.join("signoff/domino/spec/table.md")),
+                    spec_rows: spec_rows.clone().unwrap_or_else(|| options.root.join("signoff/domino.limits.toml")),
+                    out: out.clone().unwrap_or_else(|| options.root.join("doc/datasheets")),
+                };
+                datasheet::run(cell, &sources).map_err(|e| format!("{cell}: datasheet: {e}"))?
+            }
             _ => return Err(format!("unknown stage '{stage}'\n{USAGE}")),
         }
     }
