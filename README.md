@@ -10,9 +10,12 @@ evaluation. The cells abut sg13g2_stdcell and share its row frame.
 |---|---|---|---|---|
 | domino_or4_fdl_1 | CLK & (A \| B \| C \| D) | footed domino, PMOS keeper | sg13g2_or4_1 | 10 sites |
 
-The kit bench of domino_or4_fdl_1 (benches/domino_or4_fdl_1/README.md) compares it with sg13g2_or4_1 on
-extracted netlists at the same load and input edge. In `signoff run signoff/domino.toml` its evaluate edge
-takes 0.90 times the kit gate's rising edge at both corners, and 0.40 to 0.41 times its slower falling edge.
+The benches of domino_or4_fdl_1 (benches/domino_or4_fdl_1/README.md) run on its extracted netlist at both
+corners under `signoff run signoff/domino.toml`. The kit bench drives the cell and sg13g2_or4_1 through the same
+kit buffer at the same load. The cell's evaluate edge takes 0.95 times the kit gate's rising edge and 0.44 to
+0.45 times its slower falling edge. The unity noise gain bench finds 0.586 V at typ_1p20V_25C and 0.550 V at
+slow_1p08V_125C against a limit of 0.45 V, and the hold bench keeps Z below 0.2 % of VDD over 100 us of
+evaluate. doc/datasheets/domino_or4_fdl_1.md is the cell's datasheet.
 
 CLK low precharges the dynamic node and holds Z low. CLK high evaluates. doc/cells.md says how the cells
 are timed and what their Liberty and Verilog views hold. The cells, benches, blocks and studies still to come
@@ -64,6 +67,9 @@ cells with every pin connected, at every offset against the block's Metal2 track
 access, as the tests also do. `make study-or4` runs the OR4 sizing study, which takes a few minutes and stays
 out of CI. `make study-or16` builds the sixteen-input stand-in tests/cases/or16_cmf_case and runs DRC and LVS
 on it, which CI leaves out because z3 gives up on it after about 12 minutes (plan:generator:or16_case).
+`make study-nfoot` runs the N-FOOT study of doc/studies/nfoot.md, which takes over an hour and stays out of CI.
+`make datasheets` writes doc/datasheets/CELL.md and its plot for every cell from the committed views and the
+specification table of the last `make signoff`, and stops, naming `make signoff`, when that table is missing.
 CI starts with an empty HOME, so .ci/run sets RUSTUP_HOME, CARGO_HOME and PATH before it runs `make` and
 `make test` with the time of each stage. `make test` runs the Python tests side by side with pytest-xdist,
 one worker for each core that it may use, and prints the five longest. The tests read the views that `make`
@@ -73,14 +79,14 @@ has built, so run `make` first.
 
 | path | contents |
 |---|---|
-| src/ | the `domino` program: parse, model, solve and draw, the characteriser and the Verilog writer |
+| src/ | the `domino` program: parse, model, solve and draw, the characteriser, the Verilog writer and the datasheet writer |
 | solve/ | the z3 bridge |
 | template/ | the row frame measured from the kit, and its measuring script |
 | cells/CELL/ | hand-written CDL and cell.toml, and the generated Verilog model |
 | lef/, lib/ | the committed LEF and Liberty |
 | char/decks/ | the ngspice deck templates of the characteriser |
-| benches/CELL/ | the cell's signoff benches, with benches/kit_ratios.py for the kit bench's ratios |
-| doc/ | the user guide (cells.md), our design review table, and studies/ with the sizing studies and the second review's schematic cases |
+| benches/CELL/ | the cell's signoff benches, with their post scripts kit_ratios.py, ung.py and hold.py in benches/ and the figure parser that they share, figures.py |
+| doc/ | the user guide (cells.md), our design review table, datasheets/ with the generated datasheets, and studies/ with the sizing and N-FOOT studies and the second review's schematic cases |
 | setup/ | the tool check that `make` and `make test` run first |
 | blocks/pin_access/ | the OpenROAD check that every LEF reads and every pin has an access point |
 | blocks/every_cell/ | the every-cell block: its netlist and generator, ORFS configuration, SDC, runner and clock-tree check |

@@ -79,8 +79,8 @@ These rows are those of domino_or4_fdl_1 in the specification table of the last 
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| unity noise gain, all inputs pulsed for 20 % of the cycle inside evaluate (`ung_or4_fdl_1`) | at least 0.45 V |  |  | not measured |
-| highest Z over 100 us of evaluate with all inputs low, as a share of VDD (`hold_or4_fdl_1`) | at most 10 % |  |  | not measured |
-| highest Z over 100 us of evaluate in the leakiest state that keeps Z low (`hold_worst_or4_fdl_1`) | at most 10 % |  |  | not measured |
-| lowest DYN below VDD over both hold states, from 10 ns after the CLK edge (`droop_or4_fdl_1`) | at most 0.1 % |  |  | not measured |
+| unity noise gain, all inputs pulsed for 20 % of the cycle inside evaluate (`ung_or4_fdl_1`) | at least 0.45 V | 0.54969 V | slow_1p08V_125C | met |
+| highest Z over 100 us of evaluate with all inputs low, as a share of VDD (`hold_or4_fdl_1`) | at most 10 % | 0.19282 % | slow_1p08V_125C | met |
+| highest Z over 100 us of evaluate in the leakiest state that keeps Z low (`hold_worst_or4_fdl_1`) | at most 10 % | 0.19282 % | slow_1p08V_125C | met |
+| lowest DYN below VDD over both hold states, from 10 ns after the CLK edge (`droop_or4_fdl_1`) | at most 0.1 % | 0.00051159 % | slow_1p08V_125C | met |
 | evaluate delay over the nearest kit gate's slower edge, same load and slew (`kit_or4_fdl_1`) | at most 1 | 0.44898 | slow_1p08V_125C | met (stretch) |
