@@ -2,7 +2,7 @@ Design review
 =============
 
 This is our own table for the design review of the plan. It has one row for each finding of the plan's design
-review that the work so far touches, R1 to R14, R17 and R20 to R30, and one row for each case of the
+review that the work so far touches, R1 to R30, and one row for each case of the
 second review, S1 to S4. Each row says what covers the finding today and which later part of the plan covers
 the rest. The plan's review counts every R finding as serious. An S case is serious where its schematic run
 showed that it holds and minor where it did not hold for the stand-in sizing. The S figures come from the
@@ -25,7 +25,13 @@ layout parasitics.
      - The hold bench also reports dyn_droop_pct against a limit of 0.1 % and runs a second state, the
        leakiest one that keeps Z low. DYN is a labelled net in every cell, and the CKL's keeper is K1 and K2
        together.
-     - Not built yet: the hold benches of the keeper cells and their keeper-deletion faults in tests/faults/.
+     - The hold bench of domino_or4_fdl_1 (benches/domino_or4_fdl_1/hold.sp with benches/hold.py) prints
+       z_peak_pct, z_peak_worst_pct and dyn_droop_pct, with DYN probed through its label, and
+       tests/test_hold_bench.py checks each figure just inside and just past its limit on a stand-in. The
+       faults check of ``signoff run`` plants tests/faults/keeper_or4_fdl_1.patch, which deletes MPKEEP,
+       and the hold row fails at 87.7 % of VDD at typ_1p20V_25C and 99.9999 % at slow_1p08V_125C, while the
+       clean cell passes every hold row at both corners. Not built yet: the hold benches and keeper faults
+       of the AO22, AND4 and CKL cells, where the leakiest false state and the droop do the catching.
    * - R2
      - The sixteen interchangeable evaluation devices of the OR16 make the proof one site below the optimum a
        pigeonhole problem that z3 leaves undecided, so the cell would never build.
@@ -55,8 +61,11 @@ layout parasitics.
        qualifies only if tying M9 off lowers UNG by at least 30 mV at both corners at no cost in UNG or
        delay, and otherwise the fault stays in as a listed miss. The UNG bench fails at the edge of its
        bracket or when Z is still rising as CLK falls.
-     - Not built yet: the CMFDL study at both corners, then the M9 fault on the extracted
-       domino_or16_cmf_1.
+     - benches/ung.py fails a state, naming it, when its search ends within half a step of either edge of
+       the bracket or when Z still rises faster than 1 mV/ns as CLK falls, one step below the bracket.
+       tests/test_ung_bench.py runs the deck on a behavioural stand-in with a crossing just past each edge
+       and with a Z that keeps rising. Not built yet: the CMFDL study at both corners, then the M9 fault on
+       the extracted domino_or16_cmf_1.
    * - R4
      - With combinational CLK arcs and a rise setup on every input, OpenSTA times each cascaded domino input
        against its own evaluate edge and carries the clock into Z.
@@ -181,6 +190,27 @@ layout parasitics.
        effect lies inside that spread the fault stays in as a listed miss with its figures.
      - Not built yet: the CMFDL study on extracted netlists with 30 mismatch samples, the tightened limit
        and the M9 fault.
+   * - R15
+     - The kit bench drove CLK and A from ideal sources, which take back the charge that they put on the
+       pins, so the clock energy that a domino cell spends every cycle was missing from its energy.
+     - serious
+     - Both cells' CLK and switching inputs are driven through kit buffers whose supplies are counted, and
+       the bench prints the energy of a cycle in which Z fires and of one with the clock alone.
+     - benches/domino_or4_fdl_1/kit.sp drives every switching pin through sg13g2_buf_1 on its own supply.
+       In ``signoff run`` the fire cycle takes 1.51 times the kit gate's toggle at typ_1p20V_25C and 1.52
+       times at slow_1p08V_125C, against 1.36 at both with ideal sources, and the benches' README
+       gives the clock-only and idle energies. tests/test_kit_bench.py matches every figure to its hand
+       deck within 3 %, and the CLK pin energy to Q times VDD of the pin read from the hand deck's waveform
+       within 15 %.
+   * - R16
+     - The leakage ratio was a mean over states, which hid the stopped-clock state where the domino cell
+       leaks most against the kit gate.
+     - serious
+     - The bench prints each state's ratio against the kit state with the same inputs, and the worst.
+     - benches/kit_ratios.py prints leakage_ratio_precharge, _evaluate_low, _evaluate_high and _worst beside
+       the mean. The worst is evaluate with every input low, 1.10 at typ_1p20V_25C and 1.78 at
+       slow_1p08V_125C (``signoff run``). tests/test_kit_bench.py picks the worst of two unequal made-up
+       ratios in both orders.
    * - R17
      - A keeper-deletion patch to the OR4 did not build: the generator tried placements at 9 to 14 sites and
        gave up, so the fault would judge the clean cell or end in a crash.
@@ -190,15 +220,32 @@ layout parasitics.
      - tests/test_generator.py, test_cell_builds_without_its_keeper, removes the keeper from the CDL and
        from cell.toml in a copy of each keeper cell and builds it, and tests/test_standins.py,
        test_standin_builds_without_its_keeper, does the same for the AO22 and CKL OR8 stand-ins (the OR8 a
-       listed miss, as it does not build with its keeper either). Not built yet: the keeper-deletion
-       [[fault]] itself, which comes with the hold bench.
+       listed miss, as it does not build with its keeper either). The keeper-deletion [[fault]] of
+       domino_or4_fdl_1 builds its cell with ``make cell`` in signoff's copy, at 10 sites, and the faults
+       check catches it (R1).
+   * - R18
+     - Charge sharing in the stacked cells dips DYN in the first nanosecond of evaluate, which the keeper
+       restores before the 10 ns from which dyn_droop_pct counts, so the hold figures show nothing of it.
+     - serious
+     - The charge-sharing sequence prints its own figure, dyn_share_min_pct, bounded by the share rows.
+     - benches/hold.py takes its states from the deck's measures, so a stacked cell's deck adds its states
+       without a change to the script. Not built yet: the sequence in the hold benches of
+       domino_ao22_fdl_1 and domino_and4_fdl_1.
+   * - R19
+     - Characterisation at a 1 ps step would take 42 minutes on two cores.
+     - serious
+     - The time step follows the fastest edge of each transient.
+     - tests/test_char.py, test_clock_arcs_match_a_one_picosecond_deck, compares the clock arcs with a
+       deck at a 1 ps step, and CI prints the characterisation stage's time.
    * - R20
      - Each fault rebuilt the whole library, eleven times the generator's time.
      - serious
      - A one-cell target is each fault's build.
      - ``make cell CELL=name`` builds and extracts one cell, and
        tests/test_generator.py, test_one_cell_build_touches_only_its_own_files, checks that a one-cell
-       build writes nothing of another cell. Not built yet: the faults check and its time in CI.
+       build writes nothing of another cell. .ci/run prints the faults check's time with its stage times.
+       With the one fault of today the check took 792 s in ``signoff run``, almost all of it the z3 solve
+       of the keeperless OR4.
    * - R21
      - The width targets cannot meet the tag compare's area bar, and the AO22's estimate lay below its own
        floor.
@@ -340,5 +387,7 @@ layout parasitics.
      - The decks in doc/studies/review2. At typical (ung_early_tt.sp) the early pulse lowered the CKL
        stand-in's UNG from 0.727 V to 0.649 V and the HSDL's from 0.710 V to 0.593 V. At slow
        (ung_early_ss.sp) it lowered them from 0.677 V to 0.589 V and from 0.670 V to 0.544 V. The FDL OR8
-       control moved by 3 mV at most. Not built yet: the UNG benches of domino_or8_ckl_1 and
-       domino_or8_hsd_1.
+       control moved by 3 mV at most. The UNG bench of domino_or4_fdl_1 runs the state too (all_at_edge),
+       and on the extracted cell it lies 0.4 mV above the late pulse at typ_1p20V_25C and 0.8 mV at
+       slow_1p08V_125C, since the FDL keeper is on from the start. Not built yet: the UNG benches of
+       domino_or8_ckl_1 and domino_or8_hsd_1.
