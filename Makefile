@@ -98,6 +98,13 @@ study-or16: build
 study-or4: venv
 	$(BASE_PYTHON) doc/studies/or4_sizing/study.py --domino $(DOMINO) --signoff $(SIGNOFF)
 
+# Writes domino_or4_fdl_1 at nine evaluation widths, in one finger and folded into two, then generates,
+# extracts and measures each at both corners and rewrites doc/studies/nfoot.md. It stays out of CI: each
+# build keeps z3 busy on one core for 9 to 23 minutes, and the whole study took 49 minutes on three cores.
+.PHONY: study-nfoot
+study-nfoot: build venv
+	$(BASE_PYTHON) doc/studies/nfoot/study.py --domino $(DOMINO) --signoff $(SIGNOFF)
+
 # Writes doc/datasheets/CELL.md and its plot for every cell, from the committed views and the
 # specification table that the last `make signoff` left in build/signoff/domino/spec/.
 .PHONY: datasheets

@@ -178,9 +178,12 @@ layout parasitics.
      - serious
      - Single-finger and folded widths are reported as separate series with the fold point stated, and
        nothing is fitted across it.
-     - The fold point is now 0.935 um in both rows, so the sweep's 1.0 um step is the one folded width.
-       Not built yet, in the N-FOOT study of the benches work: ``make study-nfoot`` and its table in
-       doc/studies/nfoot.md.
+     - ``make study-nfoot`` writes doc/studies/nfoot.md with the fold point read from the generator's
+       parse, 0.935 um, a series in one finger from 0.40 to 0.90 um and a folded series from 0.80 to
+       1.00 um, and a plot that joins no points across the fold. tests/test_nfoot_study.py covers the
+       series split and the peak window. In its one run only the 0.90 um variant built, since z3 left the
+       other eight widths undecided within the committed count, so the folded series is not measured
+       (plan:study:nfoot_widths on signoff/pending).
    * - R14
      - In every CMFDL reading the UNG with M9 tied off stays far above the locked 0.45 V row, so the M9 fault
        cannot fail that row.

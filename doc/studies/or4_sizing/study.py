@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
-import hashlib
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import textwrap
 import time
@@ -19,13 +16,19 @@ ROOT = Path(__file__).resolve().parents[3]
 # The kit bench's choice of the slower kit edge, so that delay_ratio has one definition.
 sys.path.insert(0, str(ROOT / "benches"))
 from kit_ratios import slower_edge  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "doc" / "studies"))
+from variant_cells import (  # noqa: E402
+    EXTRACTED, SPICEINIT, Corner, StudyError, check_netlists, check_variant_name, extract, fill, generate,
+    keeper_ratio, lef_size, ngspice_version, read_corners, read_text, require_kit, run_deck, site_width_um, sites,
+    spice_number,
+)
+
 STUDY = Path("doc/studies/or4_sizing")
 CELLS = STUDY / "cells"
 BUILD = Path("build/study")
-EXTRACTED = Path("build/extracted")
 KIT_GATE = "sg13g2_or4_1"
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 LOAD_FF = 10
 UNG_STEPS = 14
 MAX_JOBS = 3
@@ -34,129 +37,12 @@ VARIANT_FIGURES = ("clk_z_rise", "clk_z_fall", "a_z_rise", "ung_v", "ung_low", "
 KIT_FIGURES = ("a_x_rise", "a_x_fall")
 
 
-class StudyError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    models: str
-    vdd: float
-    temp: float
-
-
 @dataclass(frozen=True)
 class Run:
     cell: str
     corner: Corner
     template: str
     figures: tuple
-
-
-# Numbers and files
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
-
-
-def spice_number(text):
-    match = SPICE_NUMBER.fullmatch(text.strip())
-    if not match:
-        raise StudyError(f"not a number: {text!r}")
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SCALE[match.group(2).lower()]
-    return value
-
-
-def read_text(path, what):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise StudyError(f"cannot read {what} {path}: {error.strerror}") from None
-
-
-def digest(path):
-    return hashlib.sha256(path.read_bytes()).hexdigest() if path.exists() else None
-
-
-# Schematic
-
-def subcircuit(text, cell):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-
-    ports, directions, devices = None, {}, []
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].upper()
-        if ports is None:
-            if head == ".SUBCKT" and len(words) > 1 and words[1] == cell:
-                ports = words[2:]
-            continue
-        if head == ".ENDS":
-            return ports, directions, devices
-        if head == "*.PININFO":
-            for item in words[1:]:
-                pin, _, direction = item.partition(":")
-                directions[pin] = direction.upper()
-        elif head.startswith("M"):
-            if len(words) < 6:
-                raise StudyError(f"{cell}: device line does not parse: {line}")
-            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            if "w" not in params:
-                raise StudyError(f"{cell}: device {words[0]} has no w")
-            devices.append({"name": words[0], "drain": words[1], "gate": words[2], "source": words[3],
-                            "model": words[5], "w": spice_number(params["w"])})
-    if ports is None:
-        raise StudyError(f"no subcircuit {cell} in its CDL")
-    raise StudyError(f"{cell}: subcircuit has no .ENDS")
-
-
-def keeper_ratio(text, cell, keepers):
-    """KR = keeper width over the widest evaluation device, the lower and safer figure."""
-    _, directions, devices = subcircuit(text, cell)
-    by_name = {device["name"]: device for device in devices}
-    missing = [name for name in keepers if name not in by_name]
-    if not keepers or missing:
-        raise StudyError(f"{cell}: keeper devices {missing or keepers} are not in the CDL")
-    keeper_width = sum(by_name[name]["w"] for name in keepers)
-
-    inputs = {pin for pin, direction in directions.items() if direction == "I" and pin != "CLK"}
-    evaluation = [device["w"] for device in devices
-                  if "nmos" in device["model"] and device["gate"] in inputs
-                  and "DYN" in (device["drain"], device["source"])]
-    if not evaluation:
-        raise StudyError(f"{cell}: no evaluation device found on DYN")
-    return keeper_width / max(evaluation)
-
-
-# Abstract
-
-def lef_size(text, macro):
-    match = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$",
-                      text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise StudyError(f"no MACRO {macro} in its LEF")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(1), re.MULTILINE)
-    if not size:
-        raise StudyError(f"MACRO {macro} has no SIZE")
-    return float(size.group(1)), float(size.group(2))
-
-
-def sites(width_um, site_um):
-    count = width_um / site_um
-    if abs(count - round(count)) > 1e-6:
-        raise StudyError(f"width {width_um} um is not a whole number of {site_um} um sites")
-    return round(count)
 
 
 # Simulation results
@@ -195,26 +81,7 @@ def check_noise_search(figures, vdd, deck):
         raise StudyError(f"{deck}: Z is still rising when CLK falls ({figures['z_slope']:.3g} V/ns)")
 
 
-def fill(template, values):
-    text = template
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
-    if left:
-        raise StudyError(f"deck template has unfilled fields {' '.join(left)}")
-    return text
-
-
 # Configuration
-
-def require_kit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise StudyError("PDK_ROOT is not set; point it at the kit root")
-    if not Path(pdk_root).is_dir():
-        raise StudyError(f"PDK_ROOT {pdk_root} is not a folder")
-    return Path(pdk_root)
-
 
 def find_variants(root):
     folder = root / CELLS
@@ -227,79 +94,14 @@ def find_variants(root):
         for needed in (f"{name}.cdl", "cell.toml"):
             if not (folder / name / needed).is_file():
                 raise StudyError(f"variant {name} has no {needed}")
-        # A variant named like a library cell would replace that cell's extracted netlist.
-        if (root / "cells" / name).exists():
-            raise StudyError(f"variant {name} has the name of a library cell; rename it")
+        check_variant_name(root, name)
     return names
-
-
-def read_corners(root):
-    limits = tomllib.loads(read_text(root / "signoff/domino.limits.toml", "the limits file"))
-    corners = [Corner(item["name"], "mos_" + item["process"], float(item["vdd"]), float(item["temp"]))
-               for item in limits.get("corner", [])]
-    if not corners:
-        raise StudyError("signoff/domino.limits.toml has no corner")
-    return limits["kit"], corners
-
-
-def check_netlists(root, names):
-    for name in names:
-        path = EXTRACTED / f"{name}.spice"
-        if not (root / path).is_file():
-            raise StudyError(f"{path} is missing; signoff extract did not write it")
-        text = read_text(root / path, "extracted netlist")
-        if not re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.IGNORECASE | re.MULTILINE):
-            raise StudyError(f"{path} holds no subcircuit {name}")
 
 
 # Steps
 
-def run_logged(command, root, log, env=None):
-    log.parent.mkdir(parents=True, exist_ok=True)
-    try:
-        with open(log, "w") as out:
-            return subprocess.run(command, cwd=root, stdout=out, stderr=subprocess.STDOUT, env=env).returncode
-    except FileNotFoundError:
-        raise StudyError(f"cannot run {command[0]}") from None
-
-
-def generate(root, name, domino):
-    for stale in (BUILD / "gds" / f"{name}.gds", BUILD / "lef" / f"{name}.lef"):
-        (root / stale).unlink(missing_ok=True)
-    log = root / BUILD / "logs" / f"{name}.build.log"
-    command = [domino, "build", name, "--cells", str(CELLS), "--build", str(BUILD)]
-    if run_logged(command, root, log) == 0:
-        return None
-    lines = read_text(log, "build log").splitlines()
-    errors = [line for line in lines if line.startswith("domino:")]
-    return (errors or lines or ["no output"])[-1]
-
-
-def extract(root, names, signoff):
-    config = root / BUILD / "cells.toml"
-    config.parent.mkdir(parents=True, exist_ok=True)
-    listed = ", ".join(f'"{name}"' for name in names)
-    config.write_text(f'include = "{STUDY}/study.toml"\n\n[library]\ncells = [{listed}]\n')
-
-    library = sorted((root / EXTRACTED).glob("*.spice")) if (root / EXTRACTED).is_dir() else []
-    guarded = {path: digest(path) for path in library if (root / "cells" / path.stem).is_dir()}
-    for name in names:
-        (root / EXTRACTED / f"{name}.spice").unlink(missing_ok=True)
-
-    log = root / BUILD / "logs" / "extract.log"
-    command = [signoff, "extract", str(BUILD / "cells.toml"), *names, KIT_GATE]
-    if run_logged(command, root, log) != 0:
-        raise StudyError(f"signoff extract failed; see {log.relative_to(root)}")
-    for path, before in guarded.items():
-        if digest(path) != before:
-            raise StudyError(f"signoff extract changed {path.relative_to(root)}")
-
-
 def simulate(root, pdk_root, kit, run):
     folder = root / BUILD / "runs" / f"{run.cell}_{run.corner.name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(pdk_root / SPICEINIT, folder / ".spiceinit")
-
     netlist = os.path.relpath(root / EXTRACTED / f"{run.cell}.spice", folder)
     template = read_text(root / STUDY / run.template, "deck template")
     deck = fill(template, {
@@ -307,21 +109,9 @@ def simulate(root, pdk_root, kit, run):
         "TEMP": f"{run.corner.temp:g}", "VDD": f"{run.corner.vdd:g}", "HALF": f"{run.corner.vdd / 2:g}",
         "LOAD": f"{LOAD_FF}f", "UNG_STEPS": UNG_STEPS,
     })
-    (folder / "deck.sp").write_text(deck)
 
     name = f"{run.template} for {run.cell} at {run.corner.name}"
-    env = dict(os.environ, PDK=kit)
-    with open(folder / "deck.log", "w") as out, open(folder / "deck.err", "w") as err:
-        try:
-            code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=err,
-                                  env=env).returncode
-        except FileNotFoundError:
-            raise StudyError("cannot run ngspice") from None
-    log = read_text(folder / "deck.log", "ngspice log")
-    complaints = read_text(folder / "deck.err", "ngspice log").splitlines()
-    errors = [line for line in complaints if "error" in line.lower()]
-    if code != 0 or errors:
-        raise StudyError(f"{name}: ngspice {'exited with ' + str(code) if code else errors[0]}")
+    log = run_deck(folder, deck, pdk_root, kit, name)
     figures = parse_figures(log, run.figures, name)
     if "ung_v" in figures:
         check_noise_search(figures, run.corner.vdd, name)
@@ -350,8 +140,7 @@ def measure(root, pdk_root, kit, corners, variants, jobs):
 # Report
 
 def layout_facts(root, pdk_root, variants):
-    template = tomllib.loads(read_text(root / "template/sg13g2.toml", "row template"))
-    site_um = template["row"]["site_width_nm"] / 1000
+    site_um = site_width_um(root)
     facts = {}
     for name in variants:
         lef = root / BUILD / "lef" / f"{name}.lef"
@@ -363,17 +152,6 @@ def layout_facts(root, pdk_root, variants):
     width, height = lef_size(read_text(pdk_root / KIT_LEF, "kit LEF"), KIT_GATE)
     facts[KIT_GATE] = {"sites": sites(width, site_um), "area": width * height}
     return facts
-
-
-def ngspice_version():
-    try:
-        text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    except FileNotFoundError:
-        raise StudyError("cannot run ngspice") from None
-    match = re.search(r"ngspice-\S+", text)
-    if not match:
-        raise StudyError("ngspice -v printed no version")
-    return match.group(0)
 
 
 def ps(seconds):
@@ -437,14 +215,15 @@ def main(argv=None, root=ROOT):
         failed = {}
         if not args.measure_only:
             with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-                outcomes = dict(zip(variants, pool.map(lambda name: generate(root, name, args.domino), variants)))
+                outcomes = dict(zip(variants, pool.map(
+                    lambda name: generate(root, name, args.domino, CELLS, BUILD), variants)))
             failed = {name: message for name, message in outcomes.items() if message}
             for name, message in failed.items():
                 print(f"study.py: {name} did not generate: {message}", file=sys.stderr)
             built = [name for name in variants if name not in failed]
             if not built:
                 raise StudyError("no variant generated")
-            extract(root, built, args.signoff)
+            extract(root, BUILD, STUDY / "study.toml", built, args.signoff, [KIT_GATE])
         built = [name for name in variants if name not in failed]
         check_netlists(root, built + [KIT_GATE])
 

@@ -67,7 +67,7 @@ cells with every pin connected, at every offset against the block's Metal2 track
 access, as the tests also do. `make study-or4` runs the OR4 sizing study, which takes a few minutes and stays
 out of CI. `make study-or16` builds the sixteen-input stand-in tests/cases/or16_cmf_case and runs DRC and LVS
 on it, which CI leaves out because z3 gives up on it after about 12 minutes (plan:generator:or16_case).
-`make study-nfoot` runs the N-FOOT study of doc/studies/nfoot.md, which takes over an hour and stays out of CI.
+`make study-nfoot` runs the N-FOOT study of doc/studies/nfoot.md, which took 49 minutes on three cores and stays out of CI.
 `make datasheets` writes doc/datasheets/CELL.md and its plot for every cell from the committed views and the
 specification table of the last `make signoff`, and stops, naming `make signoff`, when that table is missing.
 CI starts with an empty HOME, so .ci/run sets RUSTUP_HOME, CARGO_HOME and PATH before it runs `make` and
