@@ -1,9 +1,7 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,6 +9,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "benches"))
 from figures import parse_figures  # noqa: E402
+from spice_runs import CORNERS, SPECIFICATION, deck_body, header, read_waves, simulation_folder  # noqa: E402
 
 # The ngspice runs of this module go to one pytest-xdist worker together.
 pytestmark = pytest.mark.xdist_group("hold_bench")
@@ -19,8 +18,6 @@ POST = REPO / "benches" / "hold.py"
 DECK = Path("benches") / "domino_or4_fdl_1" / "hold.sp"
 CASE = REPO / "tests" / "cases" / "hold_or4_fdl_1"
 EXTRACTED = REPO / "build" / "extracted" / "domino_or4_fdl_1.spice"
-SPECIFICATION = tomllib.loads((REPO / "signoff" / "domino.limits.toml").read_text())
-CORNERS = {corner["name"]: corner for corner in SPECIFICATION["corner"]}
 
 SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
 
@@ -183,34 +180,17 @@ def test_missing_deck_argument_fails():
 
 # The deck in ngspice
 
-def simulation_folder(folder, netlist):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set; it must name the kit root")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir()
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    shutil.copy(netlist, folder / "domino_or4_fdl_1.spice")
-    return folder
-
-
 def bench_deck(folder, corner, parameters=(), lines=(), control=()):
     """hold.sp behind the header that signoff writes for the corner, with more lines and .control lines if asked."""
-    body = (REPO / DECK).read_text().split("\n", 1)[1]
+    body = deck_body(REPO / DECK)
     assert "\n.control\nset num_threads=1\n" in body, "hold.sp has no .control block to add to"
     if lines:
         body = body.replace("\n.control\n", "\n" + "\n".join(lines) + "\n.control\n", 1)
     if control:
         body = body.replace("set num_threads=1\n", "set num_threads=1\n" + "\n".join(control) + "\n", 1)
-    header = [
-        f"hold bench of domino_or4_fdl_1, {corner}",
-        f".lib cornerMOSlv.lib mos_{CORNERS[corner]['process']}",
-        f".temp {CORNERS[corner]['temp']}",
-        f".param vdd={CORNERS[corner]['vdd']}",
-        ".include domino_or4_fdl_1.spice",
-    ] + [f".param {name}={value}" for name, value in parameters]
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
+    text = header(f"hold bench of domino_or4_fdl_1, {corner}", corner, ["domino_or4_fdl_1.spice"])
+    text += [f".param {name}={value}" for name, value in parameters]
+    (folder / "run.sp").write_text("\n".join(text) + "\n" + body)
 
 
 def run_bench(folder):
@@ -227,7 +207,7 @@ def run_bench(folder):
 def standin_figures(folder, z_share, droop_share):
     # The dip of DYN must be in the run for its absence from dyn_droop_pct to mean anything.
     dip = ".meas tran dyn_dip min v(xdut.dyn) from={tedge} to={tedge+tsettle}"
-    bench_deck(simulation_folder(folder, CASE / "standin.spice"), "typ_1p20V_25C",
+    bench_deck(simulation_folder(folder, {"domino_or4_fdl_1.spice": CASE / "standin.spice"}), "typ_1p20V_25C",
                [("z_share", f"{z_share:.9g}"), ("droop_share", f"{droop_share:.9g}")], [dip])
     figures = run_bench(folder)
     dyn_dip = parse_figures((folder / "run.log").read_text(), ["dyn_dip"])["dyn_dip"]
@@ -261,20 +241,10 @@ def test_standin_just_inside_the_z_limit_and_past_the_droop_limit(tmp_path):
     assert figures["dyn_droop_pct"] > limit["dyn_droop_pct"]
 
 
-def read_waves(path):
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    for line in lines[1:]:
-        for name, value in zip(names, line.split()):
-            columns[name].append(float(value))
-    return columns
-
-
 def test_droop_on_the_extracted_cell_matches_its_waveform(tmp_path):
     if not EXTRACTED.is_file():
         pytest.fail(f"missing {EXTRACTED.relative_to(REPO)}; run `make extract` first")
-    folder = simulation_folder(tmp_path / "extracted", EXTRACTED)
+    folder = simulation_folder(tmp_path / "extracted", [EXTRACTED])
     # The same run writes its waveform, and quit keeps batch mode from running the deck a second time.
     control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run",
                "wrdata waves.txt v(vdd) v(z) v(xdut.dyn)", "quit"]

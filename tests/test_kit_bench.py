@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from spice_runs import deck_body, finish, header, read_waves, simulation_folder, start_ngspice
 
 # The module runs on one pytest-xdist worker, which makes the runs of typical_runs once.
 pytestmark = pytest.mark.xdist_group("kit_bench")
@@ -223,19 +224,6 @@ def test_unset_signoff_dir_fails():
 
 # Simulations at the typical corner
 
-def simulation_folder(folder, netlists):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set; it must name the kit root")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir()
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    for netlist in netlists:
-        shutil.copy(netlist, folder)
-    return folder
-
-
 def extracted_netlists():
     missing = [str(EXTRACTED / f"{cell}.spice") for cell in CELLS if not (EXTRACTED / f"{cell}.spice").is_file()]
     if missing:
@@ -244,36 +232,8 @@ def extracted_netlists():
 
 
 def bench_deck(folder, netlists):
-    # The header that signoff writes for the typical corner, then the deck without its title.
-    body = DECK.read_text().split("\n", 1)[1]
-    header = [
-        "kit bench of domino_or4_fdl_1, typical corner",
-        ".lib cornerMOSlv.lib mos_tt",
-        ".temp 25",
-        f".param vdd={VDD}",
-    ] + [f".include {Path(netlist).name}" for netlist in netlists]
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
-
-
-def start_ngspice(folder, deck):
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log = open(folder / f"{Path(deck).stem}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(process, folder, name):
-    code = process.wait()
-    assert code == 0, f"ngspice failed on {name}; see {folder}"
-
-
-def read_waves(path):
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    for line in lines[1:]:
-        for name, value in zip(names, line.split()):
-            columns[name].append(float(value))
-    return columns
+    text = header("kit bench of domino_or4_fdl_1, typical corner", "typ_1p20V_25C", netlists)
+    (folder / "run.sp").write_text("\n".join(text) + "\n" + deck_body(DECK))
 
 
 def crossing(time, signal, level, rising, after):

@@ -1,12 +1,12 @@
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from spice_runs import deck_body, finish, header, simulation_folder, start_ngspice
 
 # Every ngspice run of the module goes to one pytest-xdist worker, which holds it to two at a time.
 pytestmark = pytest.mark.xdist_group("ung_bench")
@@ -225,40 +225,10 @@ def test_bracket_upside_down_fails(tmp_path):
 
 # The deck's search on a behavioural stand-in
 
-def simulation_folder(folder, netlists):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set; it must name the kit root")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir()
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    for netlist in netlists:
-        shutil.copy(netlist, folder)
-    return folder
-
-
 def typical_deck(folder, deck, netlists, parameters=""):
-    # The header that signoff writes for the typical corner, then the deck without its title.
-    body = deck.read_text().split("\n", 1)[1]
-    header = [
-        f"{deck.stem} at the typical corner",
-        ".lib cornerMOSlv.lib mos_tt",
-        ".temp 25",
-        f".param vdd={VDD}",
-    ] + [f".param {parameters}"] * bool(parameters) + [f".include {Path(netlist).name}" for netlist in netlists]
-    (folder / f"{deck.stem}.sp").write_text("\n".join(header) + "\n" + body)
-
-
-def start_ngspice(folder, deck):
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log = open(folder / f"{Path(deck).stem}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(process, folder, name):
-    code = process.wait()
-    assert code == 0, f"ngspice failed on {name}; see {folder}"
+    text = header(f"{deck.stem} at the typical corner", "typ_1p20V_25C")
+    text += [f".param {parameters}"] * bool(parameters) + [f".include {Path(netlist).name}" for netlist in netlists]
+    (folder / f"{deck.stem}.sp").write_text("\n".join(text) + "\n" + deck_body(deck))
 
 
 def offsets(crossings, drift=0.0):
