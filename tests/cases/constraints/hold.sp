@@ -9,11 +9,11 @@ Hold of domino_or4_fdl_1 for A falling after CLK rises
 
 * A Liberty slew is the 20 % to 80 % time, so the rail-to-rail ramp lasts slew/0.6.
 .param input_ramp={input_slew/0.6} clk_ramp={clk_slew/0.6}
-.param load=0.0648p
+.param load=@LOAD@
 
 * CLK crosses VDD/2 at tclk and A at tfall. The evaluate phase ends at tend.
-* Near the hold, Z rises slowly, and a phase shorter than about 4 ns would raise the hold (README.md).
-.param tclk=1.5n tevaluate=4n
+* Near the hold, Z rises slowly at a heavy load, and a short phase raises the hold (README.md).
+.param tclk=1.5n tevaluate=@EVALUATE@
 .param tfall={tclk + hold} tend={tclk + tevaluate}
 
 * A is high through the precharge, and B, C and D are low throughout.

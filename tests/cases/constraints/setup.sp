@@ -12,10 +12,10 @@ Setup of domino_or4_fdl_1 for inputs that fall before CLK rises
 
 * A Liberty slew is the 20 % to 80 % time, so the rail-to-rail ramp lasts slew/0.6.
 .param input_ramp={input_slew/0.6} clk_ramp={clk_slew/0.6}
-.param load=0.0648p
+.param load=@LOAD@
 
 * CLK crosses VDD/2 at tclk and the inputs at tfall. The evaluate phase ends at tend, as in hold.sp.
-.param tclk=1.5n tevaluate=4n
+.param tclk=1.5n tevaluate=@EVALUATE@
 .param tfall={tclk - setup} tend={tclk + tevaluate}
 
 VDD VDD 0 {vdd}

@@ -1,15 +1,17 @@
 # Setup and hold decks of domino_or4_fdl_1
 
 signoff does not simulate the setup and hold of a precharge cell, so tests/test_constraints.py measures them a
-second time with these two decks, written apart from the characteriser. It searches for each constraint at
-both corners and compares its result with entry [0][0] of the matching table in lib/, where the input slew
-and the CLK slew are both 0.0186 ns.
+second time with these two decks, written apart from the characteriser. The setup_rising and hold_rising tables
+of pins A to D are indexed by the input slew and the CLK slew only, and OpenSTA applies them at every Z load the
+Liberty admits, from the first load of the delay index (0.001 pF) to max_capacitance (0.3 pF). Both constraints
+move with the Z load, because the keeper's gate is Z. We therefore search each one at the load where it is
+worst and compare it with the committed table.
 
 ## Decks
 
-Both decks simulate build/extracted/domino_or4_fdl_1.spice with 0.0648 pF on Z. Every edge is a straight
+Both decks simulate build/extracted/domino_or4_fdl_1.spice with a capacitor on Z. Every edge is a straight
 ramp from rail to rail that lasts the Liberty slew divided by 0.6, and every time is taken where an edge
-crosses half of VDD. CLK crosses it at 1.5 ns, and the evaluate phase lasts 4 ns from there.
+crosses half of VDD. CLK crosses it at 1.5 ns, and the evaluate phase lasts 16 ns from there.
 
 | deck | stimulus | a run passes when |
 |---|---|---|
@@ -26,50 +28,99 @@ The test fills the placeholders of each deck before a run.
 |---|---|
 | @MODELS@ | cornerMOSlv.lib under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models |
 | @CORNER@, @TEMPERATURE@, @VDD@ | mos_tt, 25 and 1.2 at typ_1p20V_25C, mos_ss, 125 and 1.08 at slow_1p08V_125C |
-| @INPUT_SLEW@, @CLK_SLEW@ | the Liberty slews |
+| @INPUT_SLEW@, @CLK_SLEW@ | a pair of slews from the constraint index |
+| @LOAD@ | the capacitance on Z |
+| @EVALUATE@ | the length of the evaluate phase |
 | @SETUP@, @HOLD@ | the offset under test |
 | @TOGETHER@ | 1 or 0 |
 
-## Search
+## Searches
 
-Each search bisects from −0.5 to +0.5 ns. It simulates both edges first and fails unless the lower edge fails
-and the upper edge passes, so a crossing outside the bracket is never returned as an edge. Ten halvings
-then leave the least passing offset within 1 ps of the crossing, 12 ngspice runs in all. Every run has its
-own folder with a .spiceinit that sets one thread and loads the kit's OSDI models, and two searches run side
-by side. A run also checks that ngspice placed the edges at the offset asked for and, in the setup deck, that
-B starts at the level that together asks for.
+A setup search bisects from −0.5 to +0.5 ns. A hold search bisects from −0.5 to +1.5 ns, because at 0.3 pF
+the hold approaches 0.8 ns. Each search simulates both edges first and fails unless the lower edge fails and the
+upper edge passes, so a crossing outside the bracket is never returned as an edge. The halvings that follow
+leave the least passing offset within 1 ps of the crossing, which takes 12 ngspice runs for a setup and 13 for
+a hold. Every run has its own folder with a .spiceinit that sets one thread and loads the kit's OSDI models,
+and three searches run side by side. A run also checks that ngspice placed the edges at the offset asked for
+and, in the setup deck, that B starts at the level that together asks for.
+
+Every setup search below drops all four inputs except the one marked A alone, and every hold search is of A.
+Slews are given as input slew, then CLK slew.
+
+| search | Z load | slews | test against the table of pin A |
+|---|---|---|---|
+| setup | 0.001 pF | all four pairs of 0.0186 and 0.3294 ns | not late, and within the tolerance |
+| hold | 0.3 pF | all four pairs | not late, and within the tolerance |
+| setup | 0.012 pF | 0.0186 and 0.0186 ns | not late |
+| hold | 0.24 pF | 0.0186 and 0.0186 ns | not late |
+| setup, setup with A alone, hold | 0.0648 pF | 0.0186 and 0.0186 ns | not late, and A alone below all four |
+
+The tolerance is 5 % of the table entry or 2 ps, whichever is more. A search that needs a later setup or a
+longer hold than the entry by more than that makes the table optimistic, and the "not late" tests fail. The
+repaired tables take the worst of the five loads of the delay index, so at 0.001 pF for the setup and 0.3 pF
+for the hold they must also be no earlier than the search by more than the tolerance. The loads of 0.012 and
+0.24 pF lie between two index loads, where the repaired tables are not measured. The test also checks that
+0.001 and 0.3 pF are still the least load and the max_capacitance of pin Z in both Liberty files.
 
 ## Results
 
-`.venv/bin/python -m pytest -s tests/test_constraints.py` prints these for the 13-site cell. Each search took about 8 s.
+`.venv/bin/python -m pytest -s tests/test_constraints.py` printed these figures for
+build/extracted/domino_or4_fdl_1.spice of the 10-site cell, against lib/ as committed at a3137b8. The module
+took about 8 min with the machine shared with a make run, and each search took 40 to 59 s.
 
-| corner | setup, all four falling | setup, A alone | hold |
-|---|---|---|---|
-| typ_1p20V_25C | −38.1 ps | −64.5 ps | 94.7 ps |
-| slow_1p08V_125C | −54.7 ps | −98.6 ps | 141.6 ps |
+| corner | search | Z load | slews | search result | Liberty |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | setup | 0.001 pF | 0.0186, 0.0186 ns | −30.3 ps | −36.1 ps |
+| typ_1p20V_25C | setup | 0.001 pF | 0.0186, 0.3294 ns | −93.8 ps | −117.5 ps |
+| typ_1p20V_25C | setup | 0.001 pF | 0.3294, 0.0186 ns | −82.0 ps | −103.4 ps |
+| typ_1p20V_25C | setup | 0.001 pF | 0.3294, 0.3294 ns | −160.2 ps | −190.4 ps |
+| typ_1p20V_25C | setup | 0.012 pF | 0.0186, 0.0186 ns | −32.2 ps | −36.1 ps |
+| typ_1p20V_25C | setup | 0.0648 pF | 0.0186, 0.0186 ns | −36.1 ps | −36.1 ps |
+| typ_1p20V_25C | setup, A alone | 0.0648 pF | 0.0186, 0.0186 ns | −61.5 ps | |
+| typ_1p20V_25C | hold | 0.0648 pF | 0.0186, 0.0186 ns | 90.8 ps | 89.8 ps |
+| typ_1p20V_25C | hold | 0.24 pF | 0.0186, 0.0186 ns | 300.8 ps | 89.8 ps |
+| typ_1p20V_25C | hold | 0.3 pF | 0.0186, 0.0186 ns | 386.7 ps | 89.8 ps |
+| typ_1p20V_25C | hold | 0.3 pF | 0.0186, 0.3294 ns | 475.6 ps | 182.4 ps |
+| typ_1p20V_25C | hold | 0.3 pF | 0.3294, 0.0186 ns | 435.5 ps | 221.7 ps |
+| typ_1p20V_25C | hold | 0.3 pF | 0.3294, 0.3294 ns | 524.4 ps | 303.0 ps |
+| slow_1p08V_125C | setup | 0.001 pF | 0.0186, 0.0186 ns | −41.0 ps | −50.8 ps |
+| slow_1p08V_125C | setup | 0.001 pF | 0.0186, 0.3294 ns | −131.8 ps | −160.2 ps |
+| slow_1p08V_125C | setup | 0.001 pF | 0.3294, 0.0186 ns | −116.2 ps | −143.3 ps |
+| slow_1p08V_125C | setup | 0.001 pF | 0.3294, 0.3294 ns | −215.8 ps | −249.9 ps |
+| slow_1p08V_125C | setup | 0.012 pF | 0.0186, 0.0186 ns | −44.9 ps | −50.8 ps |
+| slow_1p08V_125C | setup | 0.0648 pF | 0.0186, 0.0186 ns | −50.8 ps | −50.8 ps |
+| slow_1p08V_125C | setup, A alone | 0.0648 pF | 0.0186, 0.0186 ns | −93.8 ps | |
+| slow_1p08V_125C | hold | 0.0648 pF | 0.0186, 0.0186 ns | 134.8 ps | 134.8 ps |
+| slow_1p08V_125C | hold | 0.24 pF | 0.0186, 0.0186 ns | 440.4 ps | 134.8 ps |
+| slow_1p08V_125C | hold | 0.3 pF | 0.0186, 0.0186 ns | 567.4 ps | 134.8 ps |
+| slow_1p08V_125C | hold | 0.3 pF | 0.0186, 0.3294 ns | 677.7 ps | 247.0 ps |
+| slow_1p08V_125C | hold | 0.3 pF | 0.3294, 0.0186 ns | 644.5 ps | 277.8 ps |
+| slow_1p08V_125C | hold | 0.3 pF | 0.3294, 0.3294 ns | 753.9 ps | 381.6 ps |
+
+At 0.0648 pF, the load the tables were characterised at, every search agrees with its entry within 1 ps. At
+every other load the table is optimistic by more than the tolerance, so all 36 tests at 0.001, 0.012, 0.24 and
+0.3 pF fail on these views. They are meant to pass once the tables take the worst load.
 
 A alone may fall later than all four together at both corners, as the plan says. The setup deck's sense is
-also checked from its waveform. With all four falling, Z stays below 10 % of VDD at S + 20 ps and crosses
-half of VDD at S − 20 ps. With A alone it stays low at S + 20 ps, but at S − 20 ps it has not yet reached half
-of VDD, and that case is an expected failure. The reason is that the A-alone setup stimulus is the hold
-stimulus with H = −S. For an offset between −S and H, Z rises only part of the way, and one conducting
-input moves it slowly.
+also checked from its waveform at 0.0648 pF. With all four falling, Z stays below 10 % of VDD at S + 20 ps and
+crosses half of VDD at S − 20 ps. With A alone it stays low at S + 20 ps, but at S − 20 ps it has not yet
+reached half of VDD, and that case is an expected failure. The reason is that the A-alone setup stimulus is
+the hold stimulus with H = −S. For an offset between −S and H, Z rises only part of the way, and one
+conducting input moves it slowly.
 
 ## Length of the evaluate phase
 
-The definitions do not fix the length of the evaluate phase. The setup is the same for any length from 0.6 ns
-to 4 ns, but the hold is not, because near the hold Z rises slowly and a short phase ends before it reaches
-90 % of VDD.
-We measured this table on the earlier 12-site layout of the cell, before the track model redrew it, and have
-not repeated it on the 13-site layout.
+The definitions do not fix the length of the evaluate phase. Near the hold, Z rises slowly, and a phase that
+ends before Z reaches 90 % of VDD raises the hold. At 0.3 pF this reaches much further than at 0.0648 pF.
+We re-measured it on the 10-site cell by running the module's search with each phase length in turn.
 
-| evaluate phase | hold, typ_1p20V_25C | hold, slow_1p08V_125C |
-|---|---|---|
-| 0.6 ns | 104.5 ps | 204.1 ps |
-| 1 ns | 96.7 ps | 156.2 ps |
-| 2 ns | 94.7 ps | 143.6 ps |
-| 4 ns | 93.8 ps | 140.6 ps |
-| 8 ns | 93.8 ps | 140.6 ps |
+| evaluate phase | hold, slow_1p08V_125C, 0.3 pF, 0.3294 and 0.3294 ns | hold, typ_1p20V_25C, 0.3 pF, 0.0186 and 0.0186 ns | setup, slow_1p08V_125C, 0.001 pF, 0.3294 and 0.3294 ns |
+|---|---|---|---|
+| 4 ns | 788.1 ps | not run | same as at 16 ns |
+| 8 ns | 759.8 ps | 387.7 ps | not run |
+| 16 ns | as in Results | as in Results | as in Results |
+| 32 ns | 752.9 ps | same as at 16 ns | not run |
 
-The decks use 4 ns, where the hold no longer moves. A characteriser with a phase of 2 ns or less would sit 3
-ps or more above our hold at the slow corner. Halving the time step to 0.5 ps changed no result.
+From 16 to 32 ns the hold moved by at most one search step, so the decks use 16 ns. The setup did not move
+with the phase. The maximum time step is 1 ps. An earlier layout of the cell gave the same results with
+0.5 ps, and we have not repeated that check on the 10-site cell.
