@@ -2,8 +2,8 @@ Design review
 =============
 
 This is our own table for the design review of the plan. It has one row for each finding of the plan's design
-review that the work so far touches, R1 to R30, and one row for each case of the
-second review, S1 to S4. Each row says what covers the finding today and which later part of the plan covers
+review that the work so far touches, R1 to R30, one row for each case of the
+second review, S1 to S4, and one row, F1, for a fault that our own checks missed. Each row says what covers the finding today and which later part of the plan covers
 the rest. The plan's review counts every R finding as serious. An S case is serious where its schematic run
 showed that it holds and minor where it did not hold for the stand-in sizing. The S figures come from the
 schematic decks in doc/studies/review2, which run plain stand-ins of cells that have no CDL yet, without
@@ -394,3 +394,9 @@ layout parasitics.
        and on the extracted cell it lies 0.4 mV above the late pulse at typ_1p20V_25C and 0.8 mV at
        slow_1p08V_125C, since the FDL keeper is on from the start. Not built yet: the UNG benches of
        domino_or8_ckl_1 and domino_or8_hsd_1.
+   * - F1
+     - Constraints searched at 0.0648 pF only, so STA passed input falls that fail at 0.001 pF (setup) or
+       0.3 pF (hold).
+     - serious
+     - Each entry is the worst of the five Z loads.
+     - tests/test_constraints.py, both corners and slew pairs.

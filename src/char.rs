@@ -1,5 +1,5 @@
 use crate::cdl;
-use crate::liberty::{self, CellTables, ClockArcs, InputArc, PinPower, Table};
+use crate::liberty::{self, CellTables, ClockArcs, Constraint, InputArc, PinPower, Table};
 use crate::logic::Expr;
 use std::collections::{BTreeMap, VecDeque};
 use std::io::{BufRead, BufReader, Write};
@@ -25,11 +25,10 @@ pub const CORNERS: [Corner; 2] = [
 pub const SLEWS: [f64; 5] = [0.0186, 0.0966, 0.3294, 1.263, 2.5074];
 pub const LOADS: [f64; 5] = [0.001, 0.0234, 0.0648, 0.18, 0.3];
 
-/// Index of the constraint tables: input slew by CLK slew (ns).
+/// Index of the constraint tables: input slew by CLK slew (ns). The keeper's gate is Z, so both
+/// constraints move with the Z load. Each entry is searched at every load of LOADS, and the
+/// Liberty takes the greatest, which a light load sets for the setup and a heavy one for the hold.
 pub const CONSTRAINT_SLEWS: [f64; 2] = [0.0186, 0.3294];
-
-/// Z load while a constraint is searched (pF), the middle of the load index.
-pub const CONSTRAINT_LOAD: f64 = 0.0648;
 
 /// Liberty slews run from 20 % to 80 % of the swing, and each source is a straight ramp, so its
 /// whole edge takes the slew over this share.
@@ -39,10 +38,13 @@ pub const SLEW_SHARE: f64 = 0.6;
 const SETUP_Z_LIMIT: f64 = 0.1;
 const HOLD_Z_LIMIT: f64 = 0.9;
 
-/// The first constraint point searches a wide bracket in enough steps for 1 ps. The others start
-/// from the point beside them, and their bracket widens with the change of ramp.
+/// The first constraint point searches a wide bracket in enough steps for 1 ps. Its upper edge
+/// grows with the Z load, since a heavy load holds the keeper on for longer and so lengthens the
+/// hold. The other points start from the point beside them, and their bracket widens with the
+/// change of ramp.
 const FIRST_BRACKET_NS: (f64, f64) = (-0.5, 0.5);
-const FIRST_STEPS: u32 = 10;
+const BRACKET_NS_PER_PF: f64 = 4.0;
+const RESOLUTION_NS: f64 = 0.001;
 const NEIGHBOUR_HALF_WIDTH_NS: f64 = 0.1;
 const NEIGHBOUR_STEPS: u32 = 8;
 
@@ -234,6 +236,36 @@ pub fn search(lo: f64, hi: f64, steps: u32, mut passes: impl FnMut(f64) -> Resul
         }
     }
     Ok(passing)
+}
+
+/// The first bracket of a constraint search at a Z load (pF): its edges (ns) and halvings.
+fn first_bracket(load_pf: f64) -> (f64, f64, u32) {
+    let (low, high) = (FIRST_BRACKET_NS.0, FIRST_BRACKET_NS.1 + BRACKET_NS_PER_PF * load_pf);
+    (low, high, ((high - low) / RESOLUTION_NS).log2().ceil() as u32)
+}
+
+/// Each entry of a constraint table as the greatest over the tables of the loads (pF), with the
+/// load that gave it. The first load of equals is named.
+pub fn worst_over_loads(tables: &[(f64, Table)]) -> Result<Constraint, String> {
+    if tables.is_empty() {
+        return Err("no constraint table at any load".into());
+    }
+    let (mut values, mut loads) = (Table::new(), Table::new());
+    for row in 0..CONSTRAINT_SLEWS.len() {
+        for column in 0..CONSTRAINT_SLEWS.len() {
+            let mut worst: Option<(f64, f64)> = None;
+            for (load, table) in tables {
+                let value = table.value(row, column).ok_or_else(|| format!("the table at {load} pF has no value at row {row}, column {column}"))?;
+                if worst.map_or(true, |(w, _)| value > w) {
+                    worst = Some((value, *load));
+                }
+            }
+            let (value, load) = worst.expect("at least one table");
+            values.set(row, column, value);
+            loads.set(row, column, load);
+        }
+    }
+    Ok(Constraint { values, loads })
 }
 
 /// The index of the slowest candidate: the greatest figure, the first of equals.
@@ -508,6 +540,21 @@ fn settle(ramp_ns: f64, load_pf: f64) -> f64 {
     1.5 + ramp_ns + 15.0 * load_pf
 }
 
+/// Lines of the constraint report: one a load, naming the constraint.
+fn constraint_lines(name: &str, tables: &[(f64, Table)]) -> String {
+    let mut lines = String::new();
+    for (load, table) in tables {
+        let mut entries = Vec::new();
+        for row in 0..CONSTRAINT_SLEWS.len() {
+            for column in 0..CONSTRAINT_SLEWS.len() {
+                entries.push(table.value(row, column).map_or("missing".to_string(), |v| format!("{v:.4}")));
+            }
+        }
+        lines.push_str(&format!("{name}  {load}  {}\n", entries.join("  ")));
+    }
+    lines
+}
+
 // Jobs
 
 struct Job<'a> {
@@ -526,8 +573,8 @@ impl Job<'_> {
 enum Outcome {
     Clock(ClockArcs),
     Input(usize, InputArc),
-    Setup(Table),
-    Hold(usize, Table),
+    Setup(usize, Table),
+    Hold(usize, usize, Table),
     Pins(Vec<PinPower>),
     Leakage(Vec<(String, f64)>),
 }
@@ -654,14 +701,18 @@ fn input_job(job: &Job, simulator: &mut Simulator, input: usize) -> Result<Outco
     Ok(Outcome::Input(input, InputArc { state: cell.describe(&state), delay, slew, power }))
 }
 
-/// Searches a 2 by 2 constraint table. `passes(offset, input_slew, clock_slew)` runs one point.
-fn constraint_table(mut passes: impl FnMut(f64, f64, f64) -> Result<bool, String>) -> Result<Table, String> {
+/// Searches a 2 by 2 constraint table at one Z load (pF). `passes(offset, input_slew, clock_slew)`
+/// runs one point.
+fn constraint_table(load: f64, mut passes: impl FnMut(f64, f64, f64) -> Result<bool, String>) -> Result<Table, String> {
     let mut table = Table::new();
     let order = [(0, 0, None), (0, 1, Some((0, 0))), (1, 0, Some((0, 0))), (1, 1, Some((0, 1)))];
     for (i, j, neighbour) in order {
         let (input_slew, clock_slew) = (CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]);
         let result = match neighbour {
-            None => search(FIRST_BRACKET_NS.0, FIRST_BRACKET_NS.1, FIRST_STEPS, |t| passes(t, input_slew, clock_slew)),
+            None => {
+                let (low, high, steps) = first_bracket(load);
+                search(low, high, steps, |t| passes(t, input_slew, clock_slew))
+            }
             Some((a, b)) => {
                 let centre = table.get(a, b);
                 let change = (ramp(input_slew) - ramp(CONSTRAINT_SLEWS[a])).abs() + (ramp(clock_slew) - ramp(CONSTRAINT_SLEWS[b])).abs();
@@ -677,21 +728,30 @@ fn constraint_table(mut passes: impl FnMut(f64, f64, f64) -> Result<bool, String
 
 /// Times of a constraint point (ns): CLK rises at `clock_at`, the moving inputs fall at
 /// `fall_at`, and the run stops once Z has settled after the later of the two.
-fn constraint_times(offset: f64, input_slew: f64, clock_slew: f64, setup: bool) -> (f64, f64, f64) {
+fn constraint_times(offset: f64, input_slew: f64, clock_slew: f64, load: f64, setup: bool) -> (f64, f64, f64) {
     let (input_edge, clock_edge) = (ramp(input_slew), ramp(clock_slew));
-    let clock_at = 1.0 + FIRST_BRACKET_NS.1.max(-FIRST_BRACKET_NS.0) + input_edge + clock_edge + offset.abs();
+    let (low, high, _) = first_bracket(load);
+    let clock_at = 1.0 + high.max(-low) + input_edge + clock_edge + offset.abs();
     let fall_at = if setup { clock_at - offset } else { clock_at + offset };
-    let stop = clock_at.max(fall_at) + input_edge.max(clock_edge) + settle(0.0, CONSTRAINT_LOAD) + 1.5;
+    let stop = clock_at.max(fall_at) + input_edge.max(clock_edge) + settle(0.0, load) + 1.5;
     (clock_at, fall_at, stop)
 }
 
-fn constraint_parameters(job: &Job, state: &[bool], moving: &[usize], offset: f64, input_slew: f64, clock_slew: f64, setup: bool) -> Vec<(String, f64)> {
-    let (clock_at, fall_at, stop) = constraint_times(offset, input_slew, clock_slew, setup);
+struct ConstraintPoint<'a> {
+    state: &'a [bool],
+    moving: &'a [usize],
+    load: f64,
+    setup: bool,
+}
+
+fn constraint_parameters(job: &Job, point: &ConstraintPoint, offset: f64, input_slew: f64, clock_slew: f64) -> Vec<(String, f64)> {
+    let ConstraintPoint { state, moving, load, setup } = *point;
+    let (clock_at, fall_at, stop) = constraint_times(offset, input_slew, clock_slew, load, setup);
     let mut parameters = state_parameters(job.cell, state, moving);
     parameters.extend([
         ("input_ramp".to_string(), ns(ramp(input_slew))),
         ("clock_ramp".to_string(), ns(ramp(clock_slew))),
-        ("load".to_string(), CONSTRAINT_LOAD * 1e-12),
+        ("load".to_string(), load * 1e-12),
         ("step".to_string(), job.step(ramp(input_slew).min(ramp(clock_slew)))),
         ("stop".to_string(), ns(stop)),
         ("clock_at".to_string(), ns(clock_at)),
@@ -701,24 +761,26 @@ fn constraint_parameters(job: &Job, state: &[bool], moving: &[usize], offset: f6
 }
 
 /// Setup with every input falling together, which the plan takes as the worst case.
-fn setup_job(job: &Job, simulator: &mut Simulator) -> Result<Outcome, String> {
+fn setup_job(job: &Job, simulator: &mut Simulator, load: usize) -> Result<Outcome, String> {
     let vdd = job.corner.vdd;
     let all: Vec<usize> = (0..job.cell.inputs.len()).collect();
     let state = vec![false; all.len()];
-    let table = constraint_table(|offset, input_slew, clock_slew| {
-        let m = simulator.point(&constraint_parameters(job, &state, &all, offset, input_slew, clock_slew, true))?;
+    let point = ConstraintPoint { state: &state, moving: &all, load: LOADS[load], setup: true };
+    let table = constraint_table(LOADS[load], |offset, input_slew, clock_slew| {
+        let m = simulator.point(&constraint_parameters(job, &point, offset, input_slew, clock_slew))?;
         Ok(m["z_peak"] < SETUP_Z_LIMIT * vdd)
     })?;
-    Ok(Outcome::Setup(table))
+    Ok(Outcome::Setup(load, table))
 }
 
-fn hold_job(job: &Job, simulator: &mut Simulator, input: usize) -> Result<Outcome, String> {
+fn hold_job(job: &Job, simulator: &mut Simulator, input: usize, load: usize) -> Result<Outcome, String> {
     let vdd = job.corner.vdd;
     let candidates = job.cell.input_states(input)?;
     let mut best: Option<(f64, Table)> = None;
     for state in &candidates {
-        let table = constraint_table(|offset, input_slew, clock_slew| {
-            let m = simulator.point(&constraint_parameters(job, state, &[input], offset, input_slew, clock_slew, false))?;
+        let point = ConstraintPoint { state, moving: &[input], load: LOADS[load], setup: false };
+        let table = constraint_table(LOADS[load], |offset, input_slew, clock_slew| {
+            let m = simulator.point(&constraint_parameters(job, &point, offset, input_slew, clock_slew))?;
             Ok(m["z_end"] >= HOLD_Z_LIMIT * vdd)
         })
         .map_err(|e| format!("in state {}: {e}", job.cell.describe(state)))?;
@@ -728,7 +790,7 @@ fn hold_job(job: &Job, simulator: &mut Simulator, input: usize) -> Result<Outcom
         }
     }
     let (_, table) = best.ok_or_else(|| format!("no state lets {} decide Z", job.cell.inputs[input]))?;
-    Ok(Outcome::Hold(input, table))
+    Ok(Outcome::Hold(input, load, table))
 }
 
 /// Capacitance and energy of each pin, in the state where its edges move no output: CLK with
@@ -794,8 +856,8 @@ fn leakage_job(job: &Job, simulator: &mut Simulator) -> Result<Outcome, String> 
 enum Kind {
     Clock,
     Input(usize),
-    Setup,
-    Hold(usize),
+    Setup(usize),
+    Hold(usize, usize),
     Pins,
     Leakage,
 }
@@ -805,8 +867,8 @@ impl Kind {
         match self {
             Kind::Clock => "clock",
             Kind::Input(_) => "input",
-            Kind::Setup => "setup",
-            Kind::Hold(_) => "hold",
+            Kind::Setup(_) => "setup",
+            Kind::Hold(..) => "hold",
             Kind::Pins => "pin",
             Kind::Leakage => "leakage",
         }
@@ -814,7 +876,9 @@ impl Kind {
 
     fn label(&self, cell: &Cell) -> String {
         match self {
-            Kind::Input(i) | Kind::Hold(i) => format!("{} ({})", self.deck(), cell.inputs[*i]),
+            Kind::Input(i) => format!("{} ({})", self.deck(), cell.inputs[*i]),
+            Kind::Setup(load) => format!("{} ({} pF)", self.deck(), LOADS[*load]),
+            Kind::Hold(i, load) => format!("{} ({}, {} pF)", self.deck(), cell.inputs[*i], LOADS[*load]),
             _ => self.deck().to_string(),
         }
     }
@@ -829,7 +893,9 @@ fn run_kind(kind: Kind, cell: &Cell, corner: &'static Corner, options: &Options,
     let template = read_deck(options, kind.deck())?;
     let base = options.build.join("char").join(&cell.name).join(corner.name);
     let label = match kind {
-        Kind::Input(i) | Kind::Hold(i) => format!("{}_{}", kind.deck(), cell.inputs[i]),
+        Kind::Input(i) => format!("{}_{}", kind.deck(), cell.inputs[i]),
+        Kind::Setup(load) => format!("{}_{}pF", kind.deck(), LOADS[load]),
+        Kind::Hold(i, load) => format!("{}_{}_{}pF", kind.deck(), cell.inputs[i], LOADS[load]),
         _ => kind.deck().to_string(),
     };
     let start = |folder: PathBuf, source: &str| -> Result<Simulator, String> {
@@ -855,8 +921,8 @@ fn run_kind(kind: Kind, cell: &Cell, corner: &'static Corner, options: &Options,
             match kind {
                 Kind::Clock => clock_job(&job, &mut simulator),
                 Kind::Input(i) => input_job(&job, &mut simulator, i),
-                Kind::Setup => setup_job(&job, &mut simulator),
-                Kind::Hold(i) => hold_job(&job, &mut simulator, i),
+                Kind::Setup(load) => setup_job(&job, &mut simulator, load),
+                Kind::Hold(i, load) => hold_job(&job, &mut simulator, i, load),
                 Kind::Leakage => leakage_job(&job, &mut simulator),
                 Kind::Pins => unreachable!(),
             }
@@ -918,9 +984,11 @@ pub fn run(cell_names: &[String], options: &Options) -> Result<(), String> {
     for (c, corner) in options.corners.iter().enumerate() {
         let corner: &'static Corner = corner;
         for (n, cell) in cells.iter().enumerate() {
-            let mut kinds = vec![Kind::Clock, Kind::Setup];
+            // The constraint searches are the longest jobs, so they go out first.
+            let mut kinds: Vec<Kind> = (0..LOADS.len()).rev().flat_map(|load| (0..cell.inputs.len()).map(move |i| Kind::Hold(i, load))).collect();
+            kinds.extend((0..LOADS.len()).map(Kind::Setup));
+            kinds.push(Kind::Clock);
             kinds.extend((0..cell.inputs.len()).map(Kind::Input));
-            kinds.extend((0..cell.inputs.len()).map(Kind::Hold));
             kinds.extend([Kind::Pins, Kind::Leakage]);
             for kind in kinds {
                 let init = init.as_str();
@@ -938,15 +1006,33 @@ pub fn run(cell_names: &[String], options: &Options) -> Result<(), String> {
         let mut tables = Vec::new();
         for (n, cell) in cells.iter().enumerate() {
             let mut parts = CellTables::new(cell.inputs.len());
+            let mut setups = Vec::new();
+            let mut holds = vec![Vec::new(); cell.inputs.len()];
             for (_, _, outcome) in outcomes.iter().filter(|(oc, on, _)| *oc == c && *on == n) {
                 match outcome {
                     Outcome::Clock(arcs) => parts.clock = Some(arcs.clone()),
                     Outcome::Input(i, arc) => parts.inputs[*i] = Some(arc.clone()),
-                    Outcome::Setup(table) => parts.setup = Some(table.clone()),
-                    Outcome::Hold(i, table) => parts.hold[*i] = Some(table.clone()),
+                    Outcome::Setup(load, table) => setups.push((LOADS[*load], table.clone())),
+                    Outcome::Hold(i, load, table) => holds[*i].push((LOADS[*load], table.clone())),
                     Outcome::Pins(pins) => parts.pins = pins.clone(),
                     Outcome::Leakage(states) => parts.leakage = states.clone(),
                 }
+            }
+            setups.sort_by(|a, b| a.0.total_cmp(&b.0));
+            for list in &mut holds {
+                list.sort_by(|a, b| a.0.total_cmp(&b.0));
+            }
+            let mut report = String::from("# Setup and hold (ns) at each Z load (pF), the 2 by 2 entries in row order\n");
+            report.push_str(&constraint_lines("setup", &setups));
+            for (i, list) in holds.iter().enumerate() {
+                report.push_str(&constraint_lines(&format!("hold {}", cell.inputs[i]), list));
+            }
+            let path = options.build.join("char").join(&cell.name).join(corner.name).join("constraint_loads.txt");
+            std::fs::write(&path, report).map_err(|e| format!("{}: {e}", path.display()))?;
+            parts.setup = Some(worst_over_loads(&setups).map_err(|e| format!("{}, {}, setup: {e}", cell.name, corner.name))?);
+            for (i, list) in holds.iter().enumerate() {
+                let worst = worst_over_loads(list).map_err(|e| format!("{}, {}, hold of {}: {e}", cell.name, corner.name, cell.inputs[i]))?;
+                parts.hold[i] = Some(worst);
             }
             tables.push((cell, parts));
         }
@@ -1048,29 +1134,29 @@ slew_rise           =  3.100000e-11 targ=  1.3e-09 trig=  1.2e-09
 
     #[test]
     fn search_finds_a_negative_crossing() {
-        let result = search(-0.5, 0.5, FIRST_STEPS, crossing_at(-0.018)).unwrap();
+        let result = search(-0.5, 0.5, 10, crossing_at(-0.018)).unwrap();
         assert!(result >= -0.018 && result - -0.018 < 0.001, "{result}");
     }
 
     #[test]
     fn search_finds_a_positive_crossing() {
-        let result = search(-0.5, 0.5, FIRST_STEPS, crossing_at(0.231)).unwrap();
+        let result = search(-0.5, 0.5, 10, crossing_at(0.231)).unwrap();
         assert!(result >= 0.231 && result - 0.231 < 0.001, "{result}");
     }
 
     #[test]
     fn search_just_inside_either_edge_passes() {
-        let near_low = search(-0.5, 0.5, FIRST_STEPS, crossing_at(-0.499)).unwrap();
+        let near_low = search(-0.5, 0.5, 10, crossing_at(-0.499)).unwrap();
         assert!(near_low >= -0.499 && near_low < -0.497, "{near_low}");
-        let near_high = search(-0.5, 0.5, FIRST_STEPS, crossing_at(0.4995)).unwrap();
+        let near_high = search(-0.5, 0.5, 10, crossing_at(0.4995)).unwrap();
         assert!(near_high >= 0.4995 && near_high <= 0.5, "{near_high}");
     }
 
     #[test]
     fn search_at_either_edge_fails() {
-        let below = search(-0.5, 0.5, FIRST_STEPS, crossing_at(-0.5)).unwrap_err();
+        let below = search(-0.5, 0.5, 10, crossing_at(-0.5)).unwrap_err();
         assert!(below.contains("low edge"), "{below}");
-        let above = search(-0.5, 0.5, FIRST_STEPS, crossing_at(0.5001)).unwrap_err();
+        let above = search(-0.5, 0.5, 10, crossing_at(0.5001)).unwrap_err();
         assert!(above.contains("high edge"), "{above}");
     }
 
@@ -1078,6 +1164,53 @@ slew_rise           =  3.100000e-11 targ=  1.3e-09 trig=  1.2e-09
     fn search_stops_on_a_simulator_error() {
         let error = search(-0.5, 0.5, 8, |_| Err("measure z_peak failed".to_string())).unwrap_err();
         assert!(error.contains("z_peak"));
+    }
+
+    #[test]
+    fn the_first_bracket_resolves_1_ps_at_every_load() {
+        for load in LOADS {
+            let (low, high, steps) = first_bracket(load);
+            assert!((high - low) / 2f64.powi(steps as i32) <= RESOLUTION_NS, "{load} pF");
+            assert!((high - low) / 2f64.powi(steps as i32 - 1) > RESOLUTION_NS, "{load} pF");
+        }
+        assert_eq!(first_bracket(0.0), (-0.5, 0.5, 10));
+        assert_eq!(first_bracket(0.3).2, 12);
+    }
+
+    fn square(values: [f64; 4]) -> Table {
+        let mut table = Table::new();
+        for (k, value) in values.into_iter().enumerate() {
+            table.set(k / 2, k % 2, value);
+        }
+        table
+    }
+
+    #[test]
+    fn each_entry_takes_its_greatest_load_in_either_order() {
+        let light = (0.001, square([-0.0305, -0.1100, 0.0898, 0.2000]));
+        let heavy = (0.3, square([-0.0412, -0.1003, 0.3890, 0.1999]));
+        for tables in [vec![light.clone(), heavy.clone()], vec![heavy, light]] {
+            let worst = worst_over_loads(&tables).unwrap();
+            let values: Vec<f64> = (0..4).map(|k| worst.values.get(k / 2, k % 2)).collect();
+            let loads: Vec<f64> = (0..4).map(|k| worst.loads.get(k / 2, k % 2)).collect();
+            assert_eq!(values, [-0.0305, -0.1003, 0.3890, 0.2000]);
+            assert_eq!(loads, [0.001, 0.3, 0.3, 0.001]);
+        }
+    }
+
+    #[test]
+    fn equal_entries_name_the_first_load() {
+        let tables = [(0.0234, square([0.1; 4])), (0.18, square([0.1; 4]))];
+        assert_eq!(worst_over_loads(&tables).unwrap().loads.get(1, 1), 0.0234);
+    }
+
+    #[test]
+    fn a_missing_load_table_or_entry_fails() {
+        assert!(worst_over_loads(&[]).unwrap_err().contains("no constraint table"));
+        let mut partial = Table::new();
+        partial.set(0, 0, 0.1);
+        let error = worst_over_loads(&[(0.001, square([0.1; 4])), (0.18, partial)]).unwrap_err();
+        assert!(error.contains("0.18 pF") && error.contains("row 0, column 1"), "{error}");
     }
 
     #[test]

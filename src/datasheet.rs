@@ -978,7 +978,9 @@ fn write_page(p: &Page) -> Result<String, String> {
     line("");
     line(&format!(
         "CLK low precharges the dynamic node and holds {z} low. CLK high evaluates, and {z} rises once the function is true. \
-         An input may rise at any time while CLK is high. It may fall only while CLK is low, and at least its setup time before CLK rises.",
+         An input may rise at any time while CLK is high, and it then stays high until CLK falls. \
+         An input that is high in precharge may fall before its setup time ahead of the CLK rise or after its hold time past it, \
+         and {z} then keeps the value it evaluated to until CLK falls.",
         z = p.output
     ));
     line("");
@@ -1092,7 +1094,8 @@ fn write_page(p: &Page) -> Result<String, String> {
     let (hold_point, hold_texts) = column(&holds, "ps");
     line(&format!(
         "Both constrain a falling input against the rising CLK (setup_rising and hold_rising, fall_constraint). \
-         Each value is the largest entry of its table, as in the Verilog model. {} {} \
+         Each entry of a table is the greatest over the Z loads of the delay tables, so it holds at any load up to max_capacitance. \
+         Each value here is the largest entry of its table, as in the Verilog model. {} {} \
          A negative setup means that the input may still fall that long after CLK rises.",
         match &setup_point {
             Some(point) => format!("The setup values lie at {point}."),

@@ -21,6 +21,10 @@ impl Table {
         self.values[&(row, column)]
     }
 
+    pub fn value(&self, row: usize, column: usize) -> Option<f64> {
+        self.values.get(&(row, column)).copied()
+    }
+
     fn rows(&self, rows: usize, columns: usize, decimals: usize) -> Result<Vec<String>, String> {
         let mut lines = Vec::new();
         for row in 0..rows {
@@ -56,6 +60,13 @@ pub struct InputArc {
     pub power: Table,
 }
 
+/// A setup or hold table, each entry the worst over the Z loads, with the load that gave it.
+#[derive(Clone, Debug)]
+pub struct Constraint {
+    pub values: Table,
+    pub loads: Table,
+}
+
 #[derive(Clone, Debug)]
 pub struct PinPower {
     pub pin: String,
@@ -68,8 +79,8 @@ pub struct PinPower {
 pub struct CellTables {
     pub clock: Option<ClockArcs>,
     pub inputs: Vec<Option<InputArc>>,
-    pub setup: Option<Table>,
-    pub hold: Vec<Option<Table>>,
+    pub setup: Option<Constraint>,
+    pub hold: Vec<Option<Constraint>>,
     pub pins: Vec<PinPower>,
     pub leakage: Vec<(String, f64)>,
 }
@@ -123,8 +134,16 @@ fn grid(out: &mut String, indent: &str, group: &str, template: &str, values: &Ta
     Ok(())
 }
 
-fn constraint(out: &mut String, indent: &str, values: &Table) -> Result<(), String> {
-    let rows = values.rows(CONSTRAINT_SLEWS.len(), CONSTRAINT_SLEWS.len(), TIME).map_err(|e| format!("fall_constraint: {e}"))?;
+fn constraint(out: &mut String, indent: &str, values: &Constraint) -> Result<(), String> {
+    let size = CONSTRAINT_SLEWS.len();
+    let mut loads = Vec::new();
+    for row in 0..size {
+        for column in 0..size {
+            loads.push(format!("{}", values.loads.value(row, column).ok_or_else(|| format!("fall_constraint: no load at row {row}, column {column}"))?));
+        }
+    }
+    let _ = writeln!(out, "{indent}/* the greatest over the Z loads of the delay index, at {} pF in row order */", loads.join(", "));
+    let rows = values.values.rows(size, size, TIME).map_err(|e| format!("fall_constraint: {e}"))?;
     table(out, indent, "fall_constraint", "constraint_2x2", &CONSTRAINT_SLEWS, Some(&CONSTRAINT_SLEWS), rows);
     Ok(())
 }

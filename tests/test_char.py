@@ -113,7 +113,7 @@ def test_an_undefined_parameter_stops_the_run_at_the_hold_deck(project):
     code, messages = characterise(*arguments(project))
     print(f"failed after {time.monotonic() - started:.1f} s: {messages.strip()}")
     assert code != 0
-    assert f"domino: {OR4}, {SLOW}, deck hold (A): " in messages, messages
+    assert f"domino: {OR4}, {SLOW}, deck hold (A, 0.3 pF): " in messages, messages
     assert libraries(project) == []
 
 

@@ -41,7 +41,7 @@ CHARACTERISATION_LOAD = 0.0648
 LIGHTEST_LOAD = 0.001
 HEAVIEST_LOAD = 0.3
 
-# The repaired tables take the worst of the five loads of the delay index, so we also search one load
+# The tables take the worst of the five loads of the delay index, so we also search one load
 # inside the interval next to each extreme.
 SETUP_BETWEEN_LOAD = 0.012
 HOLD_BETWEEN_LOAD = 0.24

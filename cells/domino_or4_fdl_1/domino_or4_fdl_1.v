@@ -20,20 +20,20 @@ module domino_or4_fdl_1 (Z, A, B, C, D, CLK);
     (C => Z) = 0.3112; // rise: Z cell_rise, related_pin C, combinational_rise, middle entry, at index_1[2] = 0.3294, index_2[2] = 0.0648
     (D => Z) = 0.3115; // rise: Z cell_rise, related_pin D, combinational_rise, middle entry, at index_1[2] = 0.3294, index_2[2] = 0.0648
     $setuphold(posedge CLK, negedge A,
-      -0.0361, // setup: A fall_constraint, related_pin CLK, setup_rising, largest of 4, at index_1[0] = 0.0186, index_2[0] = 0.0186
-      0.3030   // hold: A fall_constraint, related_pin CLK, hold_rising, largest of 4, at index_1[1] = 0.3294, index_2[1] = 0.3294
+      -0.0294, // setup: A fall_constraint, related_pin CLK, setup_rising, largest of 4, at index_1[0] = 0.0186, index_2[0] = 0.0186
+      0.5270   // hold: A fall_constraint, related_pin CLK, hold_rising, largest of 4, at index_1[1] = 0.3294, index_2[1] = 0.3294
     );
     $setuphold(posedge CLK, negedge B,
-      -0.0361, // setup: B fall_constraint, related_pin CLK, setup_rising, largest of 4, at index_1[0] = 0.0186, index_2[0] = 0.0186
-      0.3050   // hold: B fall_constraint, related_pin CLK, hold_rising, largest of 4, at index_1[1] = 0.3294, index_2[1] = 0.3294
+      -0.0294, // setup: B fall_constraint, related_pin CLK, setup_rising, largest of 4, at index_1[0] = 0.0186, index_2[0] = 0.0186
+      0.5280   // hold: B fall_constraint, related_pin CLK, hold_rising, largest of 4, at index_1[1] = 0.3294, index_2[1] = 0.3294
     );
     $setuphold(posedge CLK, negedge C,
-      -0.0361, // setup: C fall_constraint, related_pin CLK, setup_rising, largest of 4, at index_1[0] = 0.0186, index_2[0] = 0.0186
-      0.3040   // hold: C fall_constraint, related_pin CLK, hold_rising, largest of 4, at index_1[1] = 0.3294, index_2[1] = 0.3294
+      -0.0294, // setup: C fall_constraint, related_pin CLK, setup_rising, largest of 4, at index_1[0] = 0.0186, index_2[0] = 0.0186
+      0.5269   // hold: C fall_constraint, related_pin CLK, hold_rising, largest of 4, at index_1[1] = 0.3294, index_2[1] = 0.3294
     );
     $setuphold(posedge CLK, negedge D,
-      -0.0361, // setup: D fall_constraint, related_pin CLK, setup_rising, largest of 4, at index_1[0] = 0.0186, index_2[0] = 0.0186
-      0.3030   // hold: D fall_constraint, related_pin CLK, hold_rising, largest of 4, at index_1[1] = 0.3294, index_2[1] = 0.3294
+      -0.0294, // setup: D fall_constraint, related_pin CLK, setup_rising, largest of 4, at index_1[0] = 0.0186, index_2[0] = 0.0186
+      0.5243   // hold: D fall_constraint, related_pin CLK, hold_rising, largest of 4, at index_1[1] = 0.3294, index_2[1] = 0.3294
     );
   endspecify
 endmodule

@@ -57,49 +57,51 @@ Slews are given as input slew, then CLK slew.
 
 The tolerance is 5 % of the table entry or 2 ps, whichever is more. A search that needs a later setup or a
 longer hold than the entry by more than that makes the table optimistic, and the "not late" tests fail. The
-repaired tables take the worst of the five loads of the delay index, so at 0.001 pF for the setup and 0.3 pF
+tables take the worst of the five loads of the delay index, so at 0.001 pF for the setup and 0.3 pF
 for the hold they must also be no earlier than the search by more than the tolerance. The loads of 0.012 and
-0.24 pF lie between two index loads, where the repaired tables are not measured. The test also checks that
+0.24 pF lie between two index loads, where the tables are not measured. The test also checks that
 0.001 and 0.3 pF are still the least load and the max_capacitance of pin Z in both Liberty files.
 
 ## Results
 
 `.venv/bin/python -m pytest -s tests/test_constraints.py` printed these figures for
-build/extracted/domino_or4_fdl_1.spice of the 10-site cell, against lib/ as committed at a3137b8. The module
-took about 8 min with the machine shared with a make run, and each search took 40 to 59 s.
+build/extracted/domino_or4_fdl_1.spice of the 10-site cell, against lib/ as `domino char` now writes it, with
+every constraint entry the worst of the five Z loads of the delay index. The module took 9 min 35 s with the
+machine shared with other runs.
 
 | corner | search | Z load | slews | search result | Liberty |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | setup | 0.001 pF | 0.0186, 0.0186 ns | −30.3 ps | −36.1 ps |
-| typ_1p20V_25C | setup | 0.001 pF | 0.0186, 0.3294 ns | −93.8 ps | −117.5 ps |
-| typ_1p20V_25C | setup | 0.001 pF | 0.3294, 0.0186 ns | −82.0 ps | −103.4 ps |
-| typ_1p20V_25C | setup | 0.001 pF | 0.3294, 0.3294 ns | −160.2 ps | −190.4 ps |
-| typ_1p20V_25C | setup | 0.012 pF | 0.0186, 0.0186 ns | −32.2 ps | −36.1 ps |
-| typ_1p20V_25C | setup | 0.0648 pF | 0.0186, 0.0186 ns | −36.1 ps | −36.1 ps |
+| typ_1p20V_25C | setup | 0.001 pF | 0.0186, 0.0186 ns | −30.3 ps | −29.4 ps |
+| typ_1p20V_25C | setup | 0.001 pF | 0.0186, 0.3294 ns | −93.8 ps | −91.1 ps |
+| typ_1p20V_25C | setup | 0.001 pF | 0.3294, 0.0186 ns | −82.0 ps | −79.9 ps |
+| typ_1p20V_25C | setup | 0.001 pF | 0.3294, 0.3294 ns | −160.2 ps | −158.4 ps |
+| typ_1p20V_25C | setup | 0.012 pF | 0.0186, 0.0186 ns | −32.2 ps | −29.4 ps |
+| typ_1p20V_25C | setup | 0.0648 pF | 0.0186, 0.0186 ns | −36.1 ps | −29.4 ps |
 | typ_1p20V_25C | setup, A alone | 0.0648 pF | 0.0186, 0.0186 ns | −61.5 ps | |
-| typ_1p20V_25C | hold | 0.0648 pF | 0.0186, 0.0186 ns | 90.8 ps | 89.8 ps |
-| typ_1p20V_25C | hold | 0.24 pF | 0.0186, 0.0186 ns | 300.8 ps | 89.8 ps |
-| typ_1p20V_25C | hold | 0.3 pF | 0.0186, 0.0186 ns | 386.7 ps | 89.8 ps |
-| typ_1p20V_25C | hold | 0.3 pF | 0.0186, 0.3294 ns | 475.6 ps | 182.4 ps |
-| typ_1p20V_25C | hold | 0.3 pF | 0.3294, 0.0186 ns | 435.5 ps | 221.7 ps |
-| typ_1p20V_25C | hold | 0.3 pF | 0.3294, 0.3294 ns | 524.4 ps | 303.0 ps |
-| slow_1p08V_125C | setup | 0.001 pF | 0.0186, 0.0186 ns | −41.0 ps | −50.8 ps |
-| slow_1p08V_125C | setup | 0.001 pF | 0.0186, 0.3294 ns | −131.8 ps | −160.2 ps |
-| slow_1p08V_125C | setup | 0.001 pF | 0.3294, 0.0186 ns | −116.2 ps | −143.3 ps |
-| slow_1p08V_125C | setup | 0.001 pF | 0.3294, 0.3294 ns | −215.8 ps | −249.9 ps |
-| slow_1p08V_125C | setup | 0.012 pF | 0.0186, 0.0186 ns | −44.9 ps | −50.8 ps |
-| slow_1p08V_125C | setup | 0.0648 pF | 0.0186, 0.0186 ns | −50.8 ps | −50.8 ps |
+| typ_1p20V_25C | hold | 0.0648 pF | 0.0186, 0.0186 ns | 90.8 ps | 386.8 ps |
+| typ_1p20V_25C | hold | 0.24 pF | 0.0186, 0.0186 ns | 300.8 ps | 386.8 ps |
+| typ_1p20V_25C | hold | 0.3 pF | 0.0186, 0.0186 ns | 386.7 ps | 386.8 ps |
+| typ_1p20V_25C | hold | 0.3 pF | 0.0186, 0.3294 ns | 475.6 ps | 476.5 ps |
+| typ_1p20V_25C | hold | 0.3 pF | 0.3294, 0.0186 ns | 435.5 ps | 437.3 ps |
+| typ_1p20V_25C | hold | 0.3 pF | 0.3294, 0.3294 ns | 524.4 ps | 527.0 ps |
+| slow_1p08V_125C | setup | 0.001 pF | 0.0186, 0.0186 ns | −41.0 ps | −41.1 ps |
+| slow_1p08V_125C | setup | 0.001 pF | 0.0186, 0.3294 ns | −131.8 ps | −130.9 ps |
+| slow_1p08V_125C | setup | 0.001 pF | 0.3294, 0.0186 ns | −116.2 ps | −114.1 ps |
+| slow_1p08V_125C | setup | 0.001 pF | 0.3294, 0.3294 ns | −215.8 ps | −215.0 ps |
+| slow_1p08V_125C | setup | 0.012 pF | 0.0186, 0.0186 ns | −44.9 ps | −41.1 ps |
+| slow_1p08V_125C | setup | 0.0648 pF | 0.0186, 0.0186 ns | −50.8 ps | −41.1 ps |
 | slow_1p08V_125C | setup, A alone | 0.0648 pF | 0.0186, 0.0186 ns | −93.8 ps | |
-| slow_1p08V_125C | hold | 0.0648 pF | 0.0186, 0.0186 ns | 134.8 ps | 134.8 ps |
-| slow_1p08V_125C | hold | 0.24 pF | 0.0186, 0.0186 ns | 440.4 ps | 134.8 ps |
-| slow_1p08V_125C | hold | 0.3 pF | 0.0186, 0.0186 ns | 567.4 ps | 134.8 ps |
-| slow_1p08V_125C | hold | 0.3 pF | 0.0186, 0.3294 ns | 677.7 ps | 247.0 ps |
-| slow_1p08V_125C | hold | 0.3 pF | 0.3294, 0.0186 ns | 644.5 ps | 277.8 ps |
-| slow_1p08V_125C | hold | 0.3 pF | 0.3294, 0.3294 ns | 753.9 ps | 381.6 ps |
+| slow_1p08V_125C | hold | 0.0648 pF | 0.0186, 0.0186 ns | 134.8 ps | 572.6 ps |
+| slow_1p08V_125C | hold | 0.24 pF | 0.0186, 0.0186 ns | 440.4 ps | 572.6 ps |
+| slow_1p08V_125C | hold | 0.3 pF | 0.0186, 0.0186 ns | 567.4 ps | 572.6 ps |
+| slow_1p08V_125C | hold | 0.3 pF | 0.0186, 0.3294 ns | 677.7 ps | 682.0 ps |
+| slow_1p08V_125C | hold | 0.3 pF | 0.3294, 0.0186 ns | 644.5 ps | 648.3 ps |
+| slow_1p08V_125C | hold | 0.3 pF | 0.3294, 0.3294 ns | 753.9 ps | 760.5 ps |
 
-At 0.0648 pF, the load the tables were characterised at, every search agrees with its entry within 1 ps. At
-every other load the table is optimistic by more than the tolerance, so all 36 tests at 0.001, 0.012, 0.24 and
-0.3 pF fail on these views. They are meant to pass once the tables take the worst load.
+Every search lies within the tolerance of its entry at 0.001 pF and 0.3 pF, and the table is safe at the
+other loads. At 0.0648 pF, where the tables were searched before the characteriser took the worst load, they
+agreed with these searches within 1 ps, and the table was optimistic by more than the tolerance at every other
+load searched here.
 
 A alone may fall later than all four together at both corners, as the plan says. The setup deck's sense is
 also checked from its waveform at 0.0648 pF. With all four falling, Z stays below 10 % of VDD at S + 20 ps and
