@@ -984,10 +984,11 @@ pub fn run(cell_names: &[String], options: &Options) -> Result<(), String> {
     for (c, corner) in options.corners.iter().enumerate() {
         let corner: &'static Corner = corner;
         for (n, cell) in cells.iter().enumerate() {
-            // The constraint searches are the longest jobs, so they go out first.
-            let mut kinds: Vec<Kind> = (0..LOADS.len()).rev().flat_map(|load| (0..cell.inputs.len()).map(move |i| Kind::Hold(i, load))).collect();
+            // The clock deck is short and goes first, so that a broken template stops the run within
+            // seconds. The constraint searches are the longest jobs and follow.
+            let mut kinds = vec![Kind::Clock];
+            kinds.extend((0..LOADS.len()).rev().flat_map(|load| (0..cell.inputs.len()).map(move |i| Kind::Hold(i, load))));
             kinds.extend((0..LOADS.len()).map(Kind::Setup));
-            kinds.push(Kind::Clock);
             kinds.extend((0..cell.inputs.len()).map(Kind::Input));
             kinds.extend([Kind::Pins, Kind::Leakage]);
             for kind in kinds {

@@ -21,9 +21,10 @@ SLOW = "slow_1p08V_125C"
 TYPICAL = "typ_1p20V_25C"
 INPUTS = ("A", "B", "C", "D")
 
-# A guard of the test harness, not a limit of the characteriser. A whole corner takes about 30 s
-# with two jobs; a run that waits on ngspice for ever must still end the test.
-GUARD_SECONDS = 240
+# A guard of the test harness, not a limit of the characteriser: a run that waits on ngspice for
+# ever must still end the test. A whole slow corner with two jobs takes about 3 min on an idle
+# machine, and the suite runs it beside other simulations.
+GUARD_SECONDS = 1200
 
 # A clock.sp measure that cannot succeed, since CLK never passes VDD.
 IMPOSSIBLE_MEASURE = ".meas tran clock_overshoot when v(clk)={2*vdd} rise=1\n"
@@ -126,6 +127,10 @@ def test_a_failing_measure_stops_the_run_at_the_clock_deck(project):
     assert f"domino: {OR4}, {SLOW}, deck clock: " in messages, messages
     assert "clock_overshoot" in messages, messages
     assert libraries(project) == []
+
+    # The clock deck goes out first, so with two jobs only the job beside it has started.
+    started = sorted(path.name for path in (project / "build" / "char" / OR4 / SLOW).iterdir() if path.is_dir())
+    assert started == ["clock", "hold_A_0.3pF"], started
 
 
 def test_relative_folders_reach_the_deck_error(project):
