@@ -3,7 +3,7 @@ Design review
 
 This is our own table for the design review of the plan. It has one row for each finding of the plan's design
 review that the work so far touches, R1 to R30, one row for each case of the
-second review, S1 to S4, and one row, F1, for a fault that our own checks missed. Each row says what covers the finding today and which later part of the plan covers
+second review, S1 to S4, and two rows, F1 and F2, for faults that our own checks missed. Each row says what covers the finding today and which later part of the plan covers
 the rest. The plan's review counts every R finding as serious. An S case is serious where its schematic run
 showed that it holds and minor where it did not hold for the stand-in sizing. The S figures come from the
 schematic decks in doc/studies/review2, which run plain stand-ins of cells that have no CDL yet, without
@@ -400,3 +400,8 @@ layout parasitics.
      - serious
      - Each entry is the worst of the five Z loads.
      - tests/test_constraints.py, both corners and slew pairs.
+   * - F2
+     - The Verilog model let Z fall when an input fell after its hold, where the cell keeps Z high.
+     - minor
+     - Once risen, Z holds itself high until CLK falls.
+     - tests/test_verilog_falls.py, both corners, 10 fF and 300 fF.

@@ -100,7 +100,7 @@ def run_cell(folder, corner, load, fall, together):
     return level(z_read, vdd), crossings(waves["v(CLK)"], waves["v(Z)"], vdd), z_read / vdd
 
 
-def run_model(folder, fall, together):
+def run_model(folder, fall, together, sdf=None):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH; the model runs in Icarus Verilog")
@@ -108,7 +108,8 @@ def run_model(folder, fall, together):
     compiled = subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", str(CASE / "fall_bench.v"), str(MODEL)],
                               cwd=folder, capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", "bench.vvp", f"+fall={fall:.4f}", f"+together={together}"],
+    annotate = [f"+sdf={sdf.name}"] if sdf else []
+    run = subprocess.run(["vvp", "-n", "bench.vvp", f"+fall={fall:.4f}", f"+together={together}", *annotate],
                          cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     return read_model(run.stdout)
@@ -129,6 +130,49 @@ def test_model_keeps_z_as_the_cell_does(corner, case, load, tmp_path):
     assert (model_z, model_edges) == (cell_z, cell_edges), (
         f"A falls {fall * 1000:.1f} ps after the CLK rise: the cell ends with Z = {cell_z} ({share:.1%} of VDD) "
         f"after {cell_edges} edges, the model with Z = {model_z} after {model_edges}")
+
+
+def heavy_load_sdf(folder, corner):
+    """An SDF file with the CLK to Z delays of the corner's Liberty at 18.6 ps and max_capacitance."""
+    library = read_liberty(REPO / "lib" / f"domino_{corner}.lib")
+    z = library.child("cell", CELL).child("pin", "Z")
+    load = float(z.attributes["max_capacitance"])
+    rise = z.child("timing", related_pin="CLK", timing_type="rising_edge").child("cell_rise").entry(SLEW, load)
+    fall = z.child("timing", related_pin="CLK", timing_type="falling_edge").child("cell_fall").entry(SLEW, load)
+    folder.mkdir()
+    path = folder / "heavy_load.sdf"
+    path.write_text(f"""(DELAYFILE
+  (SDFVERSION "3.0")
+  (DESIGN "fall_bench")
+  (TIMESCALE 1ns)
+  (CELL
+    (CELLTYPE "{CELL}")
+    (INSTANCE dut)
+    (DELAY (ABSOLUTE (IOPATH CLK Z ({rise}) ({fall}))))))
+""")
+    return path, load
+
+
+# The model holds Z from its own rise, and at max_capacitance the CLK to Z delay is longer than the hold,
+# so a fall between the two drops Z in the model alone. The delays that the model carries are shorter.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "plan:verilog:sdf_hold: under the SDF of a heavy load the model lets Z fall for an input that falls after the hold"))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_keeps_z_under_the_sdf_of_a_heavy_load(corner, tmp_path):
+    sdf, load = heavy_load_sdf(tmp_path / "model", corner)
+    fall, together, _ = fall_time(corner, "after_hold")
+
+    # Only the comparison may fail as the listed miss, so a failed run fails the test outright.
+    try:
+        cell_z, cell_edges, share = run_cell(tmp_path / "cell", corner, load, fall, together)
+        model = run_model(tmp_path / "model", fall, together, sdf)
+    except AssertionError as error:
+        pytest.fail(f"a run failed: {error}")
+    if cell_z != 1:
+        pytest.fail(f"the cell ends with Z at {share:.1%} of VDD at {load} pF")
+    assert model == (cell_z, cell_edges), (
+        f"A falls {fall * 1000:.1f} ps after the CLK rise: the cell ends with Z = 1 after {cell_edges} edges, "
+        f"the model with Z = {model[0]} after {model[1]}")
 
 
 # The readings

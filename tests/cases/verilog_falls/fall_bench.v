@@ -6,6 +6,7 @@ module fall_bench;
   reg evaluating = 1'b0;
   wire Z;
   real fall;
+  reg [8 * 1024:1] sdf;
   integer together;
   integer edges = 0;
 
@@ -21,6 +22,8 @@ module fall_bench;
       $display("fall_bench: give +fall=NANOSECONDS and +together=0 or 1");
       $finish;
     end
+    if ($value$plusargs("sdf=%s", sdf))
+      $sdf_annotate(sdf);
     others = together;
     fork
       #1.5 begin

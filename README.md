@@ -54,8 +54,9 @@ needs the python3-venv package for the venv. CI builds the venv with Python 3.11
 also pass in a fresh shell with an empty HOME, only the system's bin folders and cargo's folder on PATH, and
 RUSTUP_HOME set, where python3 is Debian's 3.13.5 (the run of issue 14's repairs, 128 Python tests).
 
-Beyond these, signoff calls ngspice, KLayout, Magic and Netgen, and `make access` and the pin access tests
-call OpenROAD (`openroad` on PATH, or $OPENROAD). ORFS finds its own OpenROAD, Yosys and KLayout. `make tools`
+Beyond these, signoff calls ngspice, KLayout, Magic and Netgen, `make access` and the pin access tests
+call OpenROAD (`openroad` on PATH, or $OPENROAD), and tests/test_verilog_falls.py runs the Verilog model in
+Icarus Verilog (`iverilog` and `vvp` on PATH). ORFS finds its own OpenROAD, Yosys and KLayout. `make tools`
 does not check these programs.
 
 Other targets are `make cells`, which rebuilds every cell, and `make lef`, which copies build/lef/ to lef/

@@ -39,6 +39,11 @@ cascaded OR4s between kit flip-flops in OpenSTA in this way.
 The corners are typ_1p20V_25C (mos_tt, 1.20 V, 25 C) and slow_1p08V_125C (mos_ss, 1.08 V, 125 C). The fast
 corner is not characterised yet.
 
+The Verilog model follows the inputs from the CLK rise until Z rises and then keeps Z high until CLK falls, so
+with its own delays, under which Z rises before the shortest hold, an input that falls after its hold leaves Z
+high as in the cell. Under an SDF delay from CLK to Z that is longer than the hold, as at max_capacitance, the
+model lets such a fall drop Z where the cell keeps it high (plan:verilog:sdf_hold on signoff/pending).
+
 ## Liberty form
 
 CLK carries `clock : true`. The CLK to Z arcs are typed `rising_edge` (evaluate, cell_rise and

@@ -27,3 +27,9 @@ The cell's Z is read where its CLK ramp begins to fall, and it must lie within a
 edges are its crossings of VDD/2 while CLK is above VDD/2. The model's Z is read 16 ps before its CLK falls,
 and its edges are the changes of Z from its CLK rise to that point. A case passes when the cell ends with the
 Z that the Liberty promises and the model has the cell's Z and number of edges.
+
+## SDF case
+
+fall_bench.v annotates the model with the SDF file that +sdf names. test_model_keeps_z_under_the_sdf_of_a_heavy_load
+writes one with the CLK to Z delays of the corner's Liberty at 18.6 ps and max_capacitance, and runs the
+after_hold case at that load. It is a listed miss, plan:verilog:sdf_hold on signoff/pending.
